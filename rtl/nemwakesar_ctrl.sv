@@ -1,0 +1,139 @@
+// Conversion frame, SAR register and wake sequencing of the nemwakesar converter.
+`timescale 1ns / 1ps
+
+module nemwakesar_ctrl (
+    input  logic       clk,
+    input  logic       rst_n,       // asynchronous assert, synchronous release
+    input  logic       en,
+    input  logic       cont,
+    input  logic       cmp,         // SAR comparator, valid from each falling edge
+    input  logic       evt_hi,      // detector, valid from each falling edge
+    input  logic       evt_lo,
+    output logic       sample,      // sampler closed
+    output logic       bias_pd,
+    output logic       comp_en,
+    output logic       det_en,
+    output logic [8:0] cdn_p,       // 1 puts a dn group on vssa
+    output logic [8:0] cdn_n,
+    output logic [8:1] cup_p,       // 0 puts an up group on vref
+    output logic [8:1] cup_n,
+    output logic [9:0] dout,
+    output logic       valid,
+    output logic       awake,
+    output logic       evt_hi_out,
+    output logic       evt_lo_out
+);
+
+    // RESET SYNCHRONISER
+    logic [1:0] reset_sync;
+    logic       reset_n;
+
+    always_ff @(posedge clk or negedge rst_n)
+        if (!rst_n) reset_sync <= 2'b00;
+        else        reset_sync <= {reset_sync[0], 1'b1};
+
+    assign reset_n = reset_sync[1];
+
+    // WAKE LOGIC, ALWAYS CLOCKED
+    logic       enabled;
+    logic       blank;       // ignore the first detector decision after the sampler closes
+    logic [1:0] cause;       // detector flags that started the running frame
+    logic [3:0] phase;
+    logic       event_seen;
+    logic       frame_end;
+
+    assign event_seen = evt_hi | evt_lo;
+    assign frame_end  = awake && phase == 4'd15;
+
+    always_ff @(posedge clk or negedge reset_n)
+        if (!reset_n) begin
+            enabled <= 1'b0;
+            awake   <= 1'b0;
+            blank   <= 1'b1;
+            cause   <= 2'b00;
+        end else begin
+            enabled <= en;
+            if (!enabled) begin
+                awake <= 1'b0;
+                blank <= 1'b1;
+            end else if (!awake) begin
+                blank <= 1'b0;
+                if (cont || (event_seen && !blank)) begin
+                    awake <= 1'b1;
+                    cause <= {evt_hi & ~blank, evt_lo & ~blank};
+                end
+            end else if (frame_end) begin
+                cause <= {evt_hi, evt_lo};
+                if (!(cont || event_seen)) begin
+                    awake <= 1'b0;
+                    blank <= 1'b1;
+                end
+            end
+        end
+
+    // CLOCK GATE
+    // The frame, SAR and output registers only see the clock while awake, and for one more edge to end valid.
+    logic gate_open;
+    logic gated_clk;
+
+    always_latch
+        if (!clk) gate_open = awake | valid;
+
+    assign gated_clk = clk & gate_open;
+
+    // Disabling mid-frame must not leave the frame half done for the next wake.
+    logic frame_reset_n;
+    assign frame_reset_n = reset_n & enabled;
+
+    // FRAME AND SAR REGISTERS
+    logic [9:0] result;
+    logic [3:0] bit_index;
+    logic [3:0] group;
+
+    assign bit_index = 4'd15 - phase;   // phase 6 decides bit 9
+    assign group     = 4'd14 - phase;   // and moves the weight-256 groups
+
+    always_ff @(posedge gated_clk or negedge frame_reset_n)
+        if (!frame_reset_n) begin
+            phase      <= 4'd0;
+            result     <= 10'd0;
+            cdn_p      <= 9'd0;
+            cdn_n      <= 9'd0;
+            cup_p      <= 8'hff;
+            cup_n      <= 8'hff;
+            dout       <= 10'd0;
+            valid      <= 1'b0;
+            evt_hi_out <= 1'b0;
+            evt_lo_out <= 1'b0;
+        end else begin
+            valid <= 1'b0;
+            phase <= phase + 4'd1;
+            if (phase >= 4'd6 && phase <= 4'd14) begin
+                result[bit_index] <= cmp;
+                if (cmp) begin
+                    cdn_p[group] <= 1'b1;
+                    if (group != 4'd0) cup_n[group] <= 1'b0;
+                end else begin
+                    cdn_n[group] <= 1'b1;
+                    if (group != 4'd0) cup_p[group] <= 1'b0;
+                end
+            end else if (phase == 4'd15) begin
+                dout       <= {result[9:1], cmp};
+                valid      <= 1'b1;
+                evt_hi_out <= cause[1];
+                evt_lo_out <= cause[0];
+                result     <= 10'd0;
+                cdn_p      <= 9'd0;
+                cdn_n      <= 9'd0;
+                cup_p      <= 8'hff;
+                cup_n      <= 8'hff;
+            end
+        end
+
+    // ANALOG CONTROLS
+    assign sample  = enabled && (!awake || phase < 4'd6);
+    assign bias_pd = !awake;
+    assign comp_en = awake;
+    assign det_en  = enabled;
+
+endmodule
