@@ -107,7 +107,9 @@ module nemwakesar_ctrl (
             evt_lo_out <= 1'b0;
         end else begin
             valid <= 1'b0;
-            phase <= phase + 4'd1;
+            // The gate stays open one edge past the frame for valid, so the counter is held at phase 0
+            // there; every frame, the first after sleep included, then tracks for six cycles.
+            phase <= awake ? phase + 4'd1 : 4'd0;
             if (phase >= 4'd6 && phase <= 4'd14) begin
                 result[bit_index] <= cmp;
                 if (cmp) begin

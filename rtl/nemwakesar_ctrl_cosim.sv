@@ -1,10 +1,17 @@
-// One input and one output vector around the controller, for ngspice's d_cosim.
+// Controller with one input and one output vector per bracket, for ngspice's d_cosim.
 `timescale 1ns / 1ps
 
 module nemwakesar_ctrl_cosim (
-    input  logic [6:0]  pins_in,    // {evt_lo, evt_hi, cmp, cont, en, rst_n, clk}
-    output logic [51:0] pins_out    // {evt_lo_out, evt_hi_out, awake, valid, dout, cup_n, cup_p, cdn_n, cdn_p, det_en, comp_en, bias_pd, sample}
+    input  logic [6:0]  pins_in,     // {evt_lo, evt_hi, cmp, cont, en, rst_n, clk}
+    output logic [31:0] pins_low,    // {cup_n[2:1], cup_p, cdn_n, cdn_p, det_en, comp_en, bias_pd, sample}
+    output logic [19:0] pins_high    // {evt_lo_out, evt_hi_out, awake, valid, dout, cup_n[8:3]}
 );
+
+    // Ports stay at 32 bits or fewer: ngspice's Icarus shim hangs on a wider one.
+    logic [51:0] pins_out;
+
+    assign pins_low  = pins_out[31:0];
+    assign pins_high = pins_out[51:32];
 
     nemwakesar_ctrl ctrl (
         .clk       (pins_in[0]),

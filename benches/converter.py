@@ -1,0 +1,153 @@
+"""The whole macro in one ngspice session: frames advanced by breakpoints, inputs and trim changed between them."""
+
+import math
+import os
+import re
+from pathlib import Path
+
+from session import Session, SpiceError
+
+ROOT = Path(__file__).resolve().parent.parent
+FRAME_US = 8.0
+FULL_SCALE = 1.2             # differential, each way
+LSB = 2 * FULL_SCALE / 1024
+DC_FRACTIONS = (-0.9, -0.6, -0.3, -0.05, 0.05, 0.3, 0.6, 0.9)
+BITS = [f"dout{bit}" for bit in range(9, -1, -1)]
+
+
+def ideal_code(volts):
+    """Offset binary: code 512 starts at zero differential input."""
+    return min(1023, max(0, 512 + math.floor(volts / LSB)))
+
+
+def code_centre(fraction):
+    """Differential input at the centre of the code nearest to fraction of full scale."""
+    code = ideal_code(fraction * FULL_SCALE)
+    return (code - 512 + 0.5) * LSB, code
+
+
+def code_error(results):
+    """Worst |code - ideal| over (code, ideal) pairs; an empty or incomplete list raises."""
+    if not results:
+        raise ValueError("no conversions to judge")
+    errors = []
+    for code, ideal in results:
+        if code is None or ideal is None:
+            raise ValueError(f"conversion without a code: {code!r} against {ideal!r}")
+        errors.append(abs(int(code) - int(ideal)))
+    return max(errors)
+
+
+def code_from_levels(levels, vdd):
+    """dout9..dout0 voltages to a code; a level between the rails raises rather than guessing."""
+    if len(levels) != 10:
+        raise ValueError(f"{len(levels)} output levels, expected 10")
+    code = 0
+    for level in levels:
+        if level > 0.8 * vdd:
+            bit = 1
+        elif level < 0.2 * vdd:
+            bit = 0
+        else:
+            raise ValueError(f"output at {level:.3g} V is neither 0 nor 1")
+        code = code << 1 | bit
+    return code
+
+
+def deck(header, netlist, vdd, vcm, trim_code=16, cont=True, th_hi=None, th_lo=None, saves=()):
+    """Bench around the macro; inputs, trim and mode come from sources that a session can alter."""
+    fixture = (ROOT / "benches" / "fixture.spice").read_text().replace("$ROOT", str(ROOT))
+    th_hi = vcm + 0.02 if th_hi is None else th_hi
+    th_lo = vcm - 0.02 if th_lo is None else th_lo
+    trim = "\n".join(f"vtrim{bit} trim{bit} 0 dc {vdd if trim_code >> bit & 1 else 0}" for bit in range(5))
+    nodes = " ".join(["v(valid)", "v(awake)"] + [f"v({name})" for name in BITS] + list(saves))
+    return f"""* nemwakesar whole macro
+.include {header}
+.include {netlist}
+.include {ROOT}/spice/comparator.spice
+.include {ROOT}/spice/nemwakesar.spice
+{fixture}
+* STIMULUS
+vinp inp_source 0 dc {vcm}
+vinn inn_source 0 dc {vcm}
+vth_hi th_hi 0 dc {th_hi}
+vth_lo th_lo 0 dc {th_lo}
+vrst_n rst_n 0 pwl(0 0 1.2u 0 1.201u {vdd})
+ven en 0 dc {vdd}
+vcont cont 0 dc {vdd if cont else 0}
+{trim}
+.save {nodes}
+.end
+"""
+
+
+class Macro:
+    """Drives one transient of the macro through breakpoints; every change lands just after a frame boundary."""
+
+    def __init__(self, folder, text, vdd, stop_us, step="5n"):
+        self.folder = Path(folder)
+        self.vdd = vdd
+        self.stop_us = stop_us
+        self.step = step
+        path = self.folder / "macro.sp"
+        path.write_text(text)
+        self.session = Session(path.name, self.folder, "macro.log")
+        self.started = False
+        self.first_valid_us = None
+
+    def advance(self, time_us):
+        """Run on to time_us and stop there."""
+        if time_us >= self.stop_us:
+            raise SpiceError(f"breakpoint at {time_us} us lies past the end of the transient at {self.stop_us} us")
+        self.session.command("delete all")
+        self.session.command(f"stop when time > {time_us:.6g}u")
+        output = self.session.command("resume" if self.started else f"tran {self.step} {self.stop_us}u")
+        self.started = True
+        if "condition met" not in output:
+            raise SpiceError(f"transient did not reach {time_us} us: {output.strip()[-300:]!r}")
+
+    def level(self, node):
+        return self.session.value(f"v({node})[length(time)-1]")
+
+    def code(self):
+        """The code on dout now; valid must be high."""
+        if self.level("valid") < 0.8 * self.vdd:
+            raise SpiceError("valid is low where a new code was expected")
+        return code_from_levels([self.level(name) for name in BITS], self.vdd)
+
+    def start(self):
+        """Run to the first valid edge, which fixes every later frame boundary, and stop just after it."""
+        self.session.command(f"stop when v(valid) > {self.vdd / 2}")
+        output = self.session.command(f"tran {self.step} {self.stop_us}u")
+        self.started = True
+        if "condition met" not in output:
+            raise SpiceError(f"the first frame ended without valid: {output.strip()[-300:]!r}")
+        self.first_valid_us = self.session.value("time[length(time)-1]") * 1e6
+        self.boundary = 0
+        self.advance(self.first_valid_us + 0.1)
+
+    def next_frame(self):
+        """Move to just after the next frame boundary and return the code that frame produced."""
+        self.boundary += 1
+        self.advance(self.first_valid_us + FRAME_US * self.boundary + 0.1)
+        return self.code()
+
+    def set_inputs(self, differential, vcm):
+        self.session.command(f"alter vinp dc = {vcm + differential / 2:.9g}")
+        self.session.command(f"alter vinn dc = {vcm - differential / 2:.9g}")
+
+    def set_trim(self, code):
+        for bit in range(5):
+            self.session.command(f"alter vtrim{bit} dc = {self.vdd if code >> bit & 1 else 0}")
+
+    def close(self):
+        self.session.close()
+
+
+def signoff_environment():
+    """Header, netlist, folder and corner values that signoff hands a command bench; a missing one raises."""
+    names = ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_VCM", "SIGNOFF_VREF"]
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        raise SystemExit(f"not run by signoff: {', '.join(missing)} unset")
+    return {name: os.environ[name] for name in names}

@@ -1,0 +1,6 @@
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+for folder in ("benches", "sizing"):
+    sys.path.insert(0, str(ROOT / folder))
