@@ -30,10 +30,17 @@ signoff: tables rtl
 pending:
 	@echo "== signoff/pending"; cat signoff/pending
 
-test: pytest signoff pending
+# pytest, then sign-off, then the open list, which is printed whatever went before.
+test: tables rtl
+	@status=0; \
+	$(PYTHON) -m pytest -q tests || status=1; \
+	$(MAKE) --no-print-directory signoff || status=1; \
+	$(MAKE) --no-print-directory pending; \
+	exit $$status
 
+# The eight DC inputs at typical, after the production trim search, with the codes printed.
 run: tables rtl
-	$(PYTHON) benches/converter_dc.py --standalone --corner tt
+	signoff sim signoff/nemwakesar.toml converter_dc --corner tt
 
 clean:
 	rm -rf build

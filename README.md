@@ -1,0 +1,65 @@
+# nemwakesar
+
+nemwakesar is a 10-bit, 125 kS/s differential SAR ADC hard macro in SKY130 that sleeps until its input leaves a band. It digitises piezoelectric vibration and impact sensors behind a charge amplifier. While asleep, the sampler tracks the input, the bias is off, and a clocked window detector compares the input against the band set by the threshold pins on every falling clock edge. When the input leaves the band, the macro wakes its bias, converts one 16-cycle frame and goes back to sleep, unless the input is still outside the band or continuous mode is selected. The first valid code arrives within 10 us of an event.
+
+Every analog block is hand-written SPICE on the kit's devices, sized by Python scripts from gm/ID and delay tables that ngspice sweeps of the kit devices produce. The controller is one SystemVerilog FSM, run inside ngspice through d_cosim and Icarus.
+
+```
+             th_hi th_lo                                 clk rst_n en cont
+                 |   |                                          |
+   inp ----+---[ detector ]--- evt_hi, evt_lo -------->+--------+--------+
+   inn --+-|---[ 2 x StrongARM, band by charge ]       |    ctrl (FSM)   |--> dout[9:0], valid,
+         | |                                           |  frame, SAR,    |    awake, evt_hi, evt_lo
+         | +--[ sampler ]-- top_p --[ cdac p ]--+      |  wake, clock    |
+         +----[ sampler ]-- top_n --[ cdac n ]--|--+   |  gate           |
+                               ^                |  |   +--+---------+----+
+                               |  dac_driver x 34  |      |         |
+                               +---- vref ------+  |   cdn/cup   bias_pd, sample,
+                                                   |              comp_en, det_en
+                       trim[4:0] -->[ preamp + trim ]--[ latch ]--> cmp
+                                         ^
+                                    [ bias ] (beta multiplier, off while asleep)
+```
+
+## Ports
+
+| Port | Direction | Description |
+|---|---|---|
+| vdda, vssa | supply | analog, 1.62 to 1.98 V |
+| vddd, vssd | supply | logic, same range |
+| vref | input | 1.2 V reference, returned to vssa |
+| inp, inn | input | differential input, plus or minus 1.2 V about 0.6 V, source impedance up to 1 kOhm |
+| th_hi, th_lo | input | band: abs(inp - inn) < V(th_hi) - V(th_lo), 20 to 300 mV; the pins' mean must lie within 30 mV of the inputs' common mode |
+| clk | input | 2 MHz |
+| rst_n | input | asynchronous assert, synchronous release |
+| en | input | 0 turns everything off, sampler open, detector stopped |
+| cont | input | 1 converts every frame, 0 is event-woken |
+| trim[4:0] | input | comparator trim code from the production trim search, offset binary, 16 is zero |
+| dout[9:0] | output | offset binary, 0 is minus full scale |
+| valid | output | high for one cycle when dout is new |
+| awake | output | high while the bias is on |
+| evt_hi, evt_lo | output | which side of the band woke the macro, held with dout |
+
+## Results
+
+RESULTS_TABLE
+
+## Using it
+
+`make run` converts the eight DC inputs at typical after the production trim search and prints the codes. `make test` runs the pytest suite, then `signoff run` on every configuration in signoff/, then prints signoff/pending. Both do their own set-up (device tables, the compiled controller) on a fresh machine; `.ci/run` also installs the packages they use.
+
+The project needs the `signoff` command, which is installed on the machine and is the project's sign-off. Only a run whose last line is SIGNOFF PASS is signed off. A last line of SIGNOFF OPEN means that everything that failed is listed in signoff/pending, with its reason.
+
+Other tools it needs: ngspice 45 with its Icarus shim for d_cosim, Icarus Verilog, the SKY130 kit under $PDK_ROOT, Python 3 with NumPy and pytest.
+
+## Layout of the repository
+
+| Folder | Holds |
+|---|---|
+| spice/ | one subcircuit a block, the comparator (preamp, trim and latch) and the top level |
+| sizing/ | the device sweeps and one sizing script a block |
+| rtl/ | the controller and its d_cosim wrapper |
+| benches/ | ngspice decks, the command benches and their measurement scripts |
+| signoff/ | the configuration, the locked limits copy and the pending list |
+| tests/ | pytest for the measurement scripts, the trim search and the sizing |
+| doc/ | design review table and design notes |
