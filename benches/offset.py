@@ -1,0 +1,80 @@
+"""Comparator offset from decisions: bisection of the input, trim search and the best code around zero."""
+
+import re
+
+import trim_search
+
+CODES = 1 << trim_search.BITS
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+
+
+def bit(decision):
+    if decision is True or decision is False:
+        return decision
+    raise ValueError(f"decision {decision!r} is not a bit")
+
+
+def bisect(decide, low_mv, high_mv, resolution_mv=0.05, steps=16):
+    """Input offset in mV: the differential input at which decide() turns from 0 to 1.
+
+    decide(input_mv) gives the comparator's decision, True for q = 1. Both ends of the bracket are tried
+    first, and a bracket without a 0 below and a 1 above raises rather than returning an end.
+    """
+    if bit(decide(low_mv)) or not bit(decide(high_mv)):
+        raise ValueError(f"the offset lies outside {low_mv} to {high_mv} mV")
+    for _ in range(steps):
+        if high_mv - low_mv <= resolution_mv:
+            return (low_mv + high_mv) / 2
+        middle = (low_mv + high_mv) / 2
+        if bit(decide(middle)):
+            high_mv = middle
+        else:
+            low_mv = middle
+    raise ValueError(f"no {resolution_mv} mV resolution within {steps} steps")
+
+
+def neighbour(code, offset_mv):
+    """The code next to code on the other side of zero offset, or None past either end of the range."""
+    other = code + 1 if offset_mv > 0 else code - 1
+    return other if 0 <= other < CODES else None
+
+
+def best_code(code, measure):
+    """Offsets at the code found and at its neighbour across zero; the one of smaller magnitude wins.
+
+    measure(code) gives the input offset in mV at that code. Returns (code, offset_mv, {code: offset_mv}).
+    """
+    offsets = {code: measure(code)}
+    other = neighbour(code, offsets[code])
+    if other is not None:
+        offsets[other] = measure(other)
+    chosen = min(offsets, key=lambda key: (abs(offsets[key]), key))
+    return chosen, offsets[chosen], offsets
+
+
+def code_bits(code):
+    """trim[4:0] of a code, most significant first."""
+    if not 0 <= code < CODES:
+        raise ValueError(f"trim code {code} is outside 0 to {CODES - 1}")
+    return [(code >> bit_index) & 1 for bit_index in reversed(range(trim_search.BITS))]
+
+
+def decision(volts, supply):
+    """A logic output voltage as True or False; one near mid supply is a latch that has not decided, and raises."""
+    if not isinstance(volts, (int, float)) or volts != volts:
+        raise ValueError(f"{volts!r} is no voltage")
+    if volts > 1.05 * supply or volts < -0.05 * supply:
+        raise ValueError(f"{volts} V lies outside a {supply} V supply")
+    if volts > 0.8 * supply:
+        return True
+    if volts < 0.2 * supply:
+        return False
+    raise ValueError(f"{volts:.3f} V is no logic level at a {supply} V supply")
+
+
+def logic_level(text, name, supply):
+    """The decision in an ngspice line 'name = value'; a missing, repeated or garbled value raises."""
+    found = re.findall(rf"(?mi)^\s*{re.escape(name)}\s*=\s*({NUMBER})(?:\s|$)", text)
+    if len(found) != 1:
+        raise ValueError(f"no single value of {name} in {text.strip()[-200:]!r}")
+    return decision(float(found[0]), supply)

@@ -1,0 +1,89 @@
+#!/usr/bin/env python3
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import preamp  # noqa: E402
+import tables  # noqa: E402
+
+# CURRENTS
+COPY_SEGMENTS = 1  # pfet units of the preamp's ib diode copied into the trim reference
+REFERENCE_SEGMENTS = 11  # nfet units in the trim reference diode
+STACK = 8  # series nfet units in one trim unit, so a unit carries one eighth of a reference unit
+STEP_WINDOW_MV = (0.68, 1.22)
+
+
+def reference_current():
+    return preamp.BIAS_CURRENT * COPY_SEGMENTS / preamp.MIRROR_SEGMENTS
+
+
+def unit_current():
+    return reference_current() / REFERENCE_SEGMENTS / STACK
+
+
+def step_mv(corner):
+    """Input-referred offset change for one code: two units move from one load to the other."""
+    return 1e3 * 2 * unit_current() / preamp.pair_point(corner)["gm"]
+
+
+def range_mv(corner):
+    return 16 * step_mv(corner)
+
+
+# DEVICES
+def mos(width, length, mult=1):
+    return {"w": width, "l": length, "nf": 1, "mult": mult}
+
+
+SEGMENT = (1, 2)  # nfet unit, um
+SWITCH = (0.42, 0.15)
+INVERTER_N = (0.42, 0.15)
+INVERTER_P = (0.84, 0.15)
+LETTERS = "ABCDEFGH"
+
+DEVICES = {
+    "XMP1": (mos(2, 2, COPY_SEGMENTS), "one unit of the ib diode, 0.2 uA trim reference"),
+}
+for index in range(REFERENCE_SEGMENTS):
+    DEVICES[f"XMN1{'ABCDEFGHIJK'[index]}"] = (mos(*SEGMENT), f"trim reference diode, {index + 1} of 11 units at 18 nA")
+
+# Bits 0 to 2 and the fixed unit stack the reference unit in series, which keeps their ratio to the diode
+# exact in weak inversion, where a single long device would bring its own threshold.
+UNIT_STACKS = {"0": 8, "1": 4, "2": 2, "F": 8}
+for bit, depth in UNIT_STACKS.items():
+    weight = "fixed unit" if bit == "F" else f"bit {bit}, {2 ** int(bit)} unit" + ("s" if bit != "0" else "")
+    for index in range(depth):
+        DEVICES[f"XMU{bit}{LETTERS[index]}"] = (mos(*SEGMENT), f"{weight}, {index + 1} of {depth} in series")
+DEVICES["XMU3"] = (mos(*SEGMENT), "bit 3, 8 units, one reference unit")
+DEVICES["XMU4A"] = (mos(*SEGMENT), "bit 4, 16 units, 1 of 2 reference units in parallel")
+DEVICES["XMU4B"] = (mos(*SEGMENT), "bit 4, 16 units, 2 of 2 reference units in parallel")
+
+for bit in "43210":
+    DEVICES[f"XMS{bit}P"] = (mos(*SWITCH), f"steers bit {bit} to outp when t{bit} = 0, cascodes the unit")
+    DEVICES[f"XMS{bit}N"] = (mos(*SWITCH), f"steers bit {bit} to outn when t{bit} = 1, cascodes the unit")
+DEVICES["XMSF"] = (mos(*SWITCH), "always on, gives the fixed unit the same drain as the others")
+for bit in "43210":
+    DEVICES[f"XMI{bit}P"] = (mos(*INVERTER_P), f"t{bit} inverter, static")
+    DEVICES[f"XMI{bit}N"] = (mos(*INVERTER_N), f"t{bit} inverter, static")
+
+
+def sizes():
+    return {name: dict(values) for name, (values, _) in DEVICES.items()}
+
+
+def main():
+    print("device  w      l      nf  mult  reason")
+    for name, (values, reason) in DEVICES.items():
+        print(f"{name:7s} {values['w']:<6g} {values['l']:<6g} {values['nf']:<3d} {values['mult']:<5d} {reason}")
+    print()
+    print(f"unit current = {unit_current() * 1e9:.2f} nA, total {32 * unit_current() * 1e9:.1f} nA "
+          f"plus {reference_current() * 1e6:.2f} uA reference")
+    for corner in tables.CORNERS:
+        low, high = STEP_WINDOW_MV
+        step = step_mv(corner)
+        verdict = "inside" if low <= step <= high else "OUTSIDE"
+        print(f"{corner}: step = {step:.3f} mV ({verdict} {low} to {high}), range = +/-{range_mv(corner):.1f} mV")
+
+
+if __name__ == "__main__":
+    main()

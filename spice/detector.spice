@@ -1,0 +1,161 @@
+.subckt detector inp inn th_hi th_lo clk en evt_hi evt_lo vref vdda vssa
+
+* CLOCK PHASES
+* a is high in reset. The top plates float one gate after a falls, the threshold switches open at the
+* fourth gate, the input switches close at the eighth, and the tails fire after the slow pair.
+XCKP clkb clk vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum inverter
+XCKN clkb clk vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum inverter
+XENP1 a clkb vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ NAND with en, minimum
+XENP2 a en vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ NAND with en, minimum
+XENN1 a clkb nand vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ NAND with en, minimum
+XENN2 nand en vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ NAND with en, minimum
+XA1P b1 a vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum inverter
+XA1N b1 a vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum inverter
+XA2P b2 b1 vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum inverter
+XA2N b2 b1 vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum inverter
+XA3P b3 b2 vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum inverter
+XA3N b3 b2 vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum inverter
+XA4P b4 b3 vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum inverter
+XA4N b4 b3 vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum inverter
+XA5P b5 b4 vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum inverter
+XA5N b5 b4 vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum inverter
+XA6P b6 b5 vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum inverter
+XA6N b6 b5 vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum inverter
+XS1P s1 b6 vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=1 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ L = 1 um, firing delay for input settling
+XS1N s1 b6 vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ L = 1 um, firing delay for input settling
+XS2P s2 s1 vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=1 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ L = 1 um, firing delay for input settling
+XS2N s2 s1 vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ L = 1 um, firing delay for input settling
+XINP1 nor_i a vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ NOR, minimum
+XINP2 phi_i b6 nor_i vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ NOR, minimum
+XINN1 phi_i a vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ NOR, minimum
+XINN2 phi_i b6 vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ NOR, minimum
+XBIP phi_ib phi_i vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ drives the PMOS gates of four switches
+XBIN phi_ib phi_i vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ drives the PMOS gates of four switches
+XTHP1 nor_t phi_i vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ NOR, minimum
+XTHP2 phi_t b3 nor_t vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ NOR, minimum
+XTHN1 phi_t phi_i vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ NOR, minimum
+XTHN2 phi_t b3 vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ NOR, minimum
+XBTP phi_tb phi_t vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ drives the PMOS gates of four switches
+XBTN phi_tb phi_t vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ drives the PMOS gates of four switches
+XFIP1 nor_f a vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ NOR, minimum
+XFIP2 phi_e s2 nor_f vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ NOR, minimum
+XFIN1 phi_e a vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ NOR, minimum
+XFIN2 phi_e s2 vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ NOR, minimum
+Cwb1 b1 vssa 2f $ wire estimate, four reset gates 40 um apart
+Cwi phi_i vssa 3f $ wire estimate, route past four switches
+Cwib phi_ib vssa 3f $ wire estimate, route past four switches
+Cwt phi_t vssa 3f $ wire estimate, route past four switches
+Cwtb phi_tb vssa 3f $ wire estimate, route past four switches
+Cwe phi_e vssa 3f $ wire estimate, two tails and eight reset gates
+
+
+* BAND CAPACITORS, HIGH SIDE
+* The bottoms of A1 and A2 swap a threshold for an input, so the top of A moves by the input beyond the
+* band. B1 and B2 switch the same way between equal sources, so switch injection and the pair's kickback
+* meet the same network on both sides and cancel, however far apart inp and inn sit.
+XHCA1 hta hba1 sky130_fd_pr__cap_mim_m3_1 w=3 l=3 mult=1 $ about 20 fF, two a top plate against 7 fF of parasitic
+XHSA1TN hba1 phi_t th_hi vssa sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ lvt, reset-phase switch
+XHSA1TP hba1 phi_tb th_hi vdda sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ lvt, reset-phase switch
+XHSA1IN hba1 phi_i inp vssa sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ lvt, decision-phase switch
+XHSA1IP hba1 phi_ib inp vdda sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ lvt, decision-phase switch
+XHCA2 hta hba2 sky130_fd_pr__cap_mim_m3_1 w=3 l=3 mult=1 $ about 20 fF, two a top plate against 7 fF of parasitic
+XHSA2TN hba2 phi_t inn vssa sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ lvt, reset-phase switch
+XHSA2TP hba2 phi_tb inn vdda sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ lvt, reset-phase switch
+XHSA2IN hba2 phi_i th_lo vssa sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ lvt, decision-phase switch
+XHSA2IP hba2 phi_ib th_lo vdda sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ lvt, decision-phase switch
+XHCB1 htb hbb1 sky130_fd_pr__cap_mim_m3_1 w=3 l=3 mult=1 $ about 20 fF, two a top plate against 7 fF of parasitic
+XHSB1TN hbb1 phi_t inp vssa sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ lvt, reset-phase switch
+XHSB1TP hbb1 phi_tb inp vdda sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ lvt, reset-phase switch
+XHSB1IN hbb1 phi_i inp vssa sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ lvt, decision-phase switch
+XHSB1IP hbb1 phi_ib inp vdda sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ lvt, decision-phase switch
+XHCB2 htb hbb2 sky130_fd_pr__cap_mim_m3_1 w=3 l=3 mult=1 $ about 20 fF, two a top plate against 7 fF of parasitic
+XHSB2TN hbb2 phi_t th_lo vssa sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ lvt, reset-phase switch
+XHSB2TP hbb2 phi_tb th_lo vdda sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ lvt, reset-phase switch
+XHSB2IN hbb2 phi_i th_lo vssa sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ lvt, decision-phase switch
+XHSB2IP hbb2 phi_ib th_lo vdda sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ lvt, decision-phase switch
+XHVA hta b1 vref vdda sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ lvt, resets a top plate to vref, off before the bottoms move
+Cwhta hta vssa 2f $ wire estimate, top plate to the pair
+XHVB htb b1 vref vdda sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ lvt, resets a top plate to vref, off before the bottoms move
+Cwhtb htb vssa 2f $ wire estimate, top plate to the pair
+
+* BAND CAPACITORS, LOW SIDE
+XLCA1 lta lba1 sky130_fd_pr__cap_mim_m3_1 w=3 l=3 mult=1 $ about 20 fF, two a top plate against 7 fF of parasitic
+XLSA1TN lba1 phi_t th_hi vssa sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ lvt, reset-phase switch
+XLSA1TP lba1 phi_tb th_hi vdda sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ lvt, reset-phase switch
+XLSA1IN lba1 phi_i inn vssa sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ lvt, decision-phase switch
+XLSA1IP lba1 phi_ib inn vdda sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ lvt, decision-phase switch
+XLCA2 lta lba2 sky130_fd_pr__cap_mim_m3_1 w=3 l=3 mult=1 $ about 20 fF, two a top plate against 7 fF of parasitic
+XLSA2TN lba2 phi_t inp vssa sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ lvt, reset-phase switch
+XLSA2TP lba2 phi_tb inp vdda sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ lvt, reset-phase switch
+XLSA2IN lba2 phi_i th_lo vssa sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ lvt, decision-phase switch
+XLSA2IP lba2 phi_ib th_lo vdda sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ lvt, decision-phase switch
+XLCB1 ltb lbb1 sky130_fd_pr__cap_mim_m3_1 w=3 l=3 mult=1 $ about 20 fF, two a top plate against 7 fF of parasitic
+XLSB1TN lbb1 phi_t inn vssa sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ lvt, reset-phase switch
+XLSB1TP lbb1 phi_tb inn vdda sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ lvt, reset-phase switch
+XLSB1IN lbb1 phi_i inn vssa sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ lvt, decision-phase switch
+XLSB1IP lbb1 phi_ib inn vdda sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ lvt, decision-phase switch
+XLCB2 ltb lbb2 sky130_fd_pr__cap_mim_m3_1 w=3 l=3 mult=1 $ about 20 fF, two a top plate against 7 fF of parasitic
+XLSB2TN lbb2 phi_t th_lo vssa sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ lvt, reset-phase switch
+XLSB2TP lbb2 phi_tb th_lo vdda sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ lvt, reset-phase switch
+XLSB2IN lbb2 phi_i th_lo vssa sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ lvt, decision-phase switch
+XLSB2IP lbb2 phi_ib th_lo vdda sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ lvt, decision-phase switch
+XLVA lta b1 vref vdda sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ lvt, resets a top plate to vref, off before the bottoms move
+Cwlta lta vssa 2f $ wire estimate, top plate to the pair
+XLVB ltb b1 vref vdda sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ lvt, resets a top plate to vref, off before the bottoms move
+Cwltb ltb vssa 2f $ wire estimate, top plate to the pair
+
+* STRONGARM AND SR LATCH, HIGH SIDE
+XHTAIL htail phi_e vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ clocked tail
+XHINA hp1 hta htail vssa sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ input pair, 1 um2 for a few mV of spread
+XHINB hp2 htb htail vssa sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ input pair, 1 um2 for a few mV of spread
+XHNA hon hop hp1 vssa sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 mult=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ cross-coupled NMOS
+XHNB hop hon hp2 vssa sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 mult=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ cross-coupled NMOS
+XHPA hon hop vdda vdda sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 nf=1 mult=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ cross-coupled PMOS
+XHPB hop hon vdda vdda sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 nf=1 mult=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ cross-coupled PMOS
+XHRA hon phi_e vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ reset, minimum
+XHRB hop phi_e vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ reset, minimum
+XHRC hp1 phi_e vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ reset, minimum
+XHRD hp2 phi_e vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ reset, minimum
+XHOAP hsa hon vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ output inverter, equal loads on both latch nodes
+XHOAN hsa hon vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ output inverter, equal loads on both latch nodes
+XHOBP hsb hop vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ output inverter, equal loads on both latch nodes
+XHOBN hsb hop vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ output inverter, equal loads on both latch nodes
+XHQP1 hq1 hsb vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ SR latch NOR, minimum
+XHQP2 evt_hi hqb hq1 vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ SR latch NOR, minimum
+XHQN1 evt_hi hsb vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ SR latch NOR, minimum
+XHQN2 evt_hi hqb vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ SR latch NOR, minimum
+XHQBP1 hq2 hsa vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ SR latch NOR, minimum
+XHQBP2 hqb evt_hi hq2 vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ SR latch NOR, minimum
+XHQBN1 hqb hsa vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ SR latch NOR, minimum
+XHQBN2 hqb evt_hi vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ SR latch NOR, minimum
+Cwhon hon vssa 1f $ wire estimate, latch node
+Cwhop hop vssa 1f $ wire estimate, latch node
+
+* STRONGARM AND SR LATCH, LOW SIDE
+XLTAIL ltail phi_e vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ clocked tail
+XLINA lp1 lta ltail vssa sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ input pair, 1 um2 for a few mV of spread
+XLINB lp2 ltb ltail vssa sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ input pair, 1 um2 for a few mV of spread
+XLNA lon lop lp1 vssa sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 mult=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ cross-coupled NMOS
+XLNB lop lon lp2 vssa sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 mult=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ cross-coupled NMOS
+XLPA lon lop vdda vdda sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 nf=1 mult=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ cross-coupled PMOS
+XLPB lop lon vdda vdda sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 nf=1 mult=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ cross-coupled PMOS
+XLRA lon phi_e vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ reset, minimum
+XLRB lop phi_e vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ reset, minimum
+XLRC lp1 phi_e vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ reset, minimum
+XLRD lp2 phi_e vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ reset, minimum
+XLOAP lsa lon vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ output inverter, equal loads on both latch nodes
+XLOAN lsa lon vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ output inverter, equal loads on both latch nodes
+XLOBP lsb lop vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ output inverter, equal loads on both latch nodes
+XLOBN lsb lop vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ output inverter, equal loads on both latch nodes
+XLQP1 lq1 lsb vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ SR latch NOR, minimum
+XLQP2 evt_lo lqb lq1 vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ SR latch NOR, minimum
+XLQN1 evt_lo lsb vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ SR latch NOR, minimum
+XLQN2 evt_lo lqb vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ SR latch NOR, minimum
+XLQBP1 lq2 lsa vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ SR latch NOR, minimum
+XLQBP2 lqb evt_lo lq2 vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ SR latch NOR, minimum
+XLQBN1 lqb lsa vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ SR latch NOR, minimum
+XLQBN2 lqb evt_lo vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ SR latch NOR, minimum
+Cwlon lon vssa 1f $ wire estimate, latch node
+Cwlop lop vssa 1f $ wire estimate, latch node
+
+.ends detector

@@ -1,0 +1,74 @@
+import importlib
+import re
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+BLOCKS = ["sampler", "cdac", "dac_driver", "preamp", "trim", "latch", "bias", "detector"]
+KIT_DEVICE = re.compile(r"^sky130_fd_pr__\w+$")
+
+
+def instances(path):
+    """Instance name to (subcircuit, parameters) for every X line of a netlist, continuation lines joined."""
+    lines = []
+    for raw in path.read_text().splitlines():
+        line = raw.split("$")[0].rstrip()
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        elif line.strip():
+            lines.append(line.strip())
+    found = {}
+    for line in lines:
+        if not line[0] in "xX":
+            continue
+        words = line.split()
+        positional = [word for word in words[1:] if "=" not in word]
+        parameters = {}
+        for word in words[1:]:
+            if "=" in word:
+                key, value = word.split("=", 1)
+                parameters[key.lower()] = value
+        found[words[0]] = (positional[-1], parameters)
+    return found
+
+
+def same(written, expected):
+    try:
+        return abs(float(written) - float(expected)) <= 1e-9 * max(1.0, abs(float(expected)))
+    except ValueError:
+        return str(written) == str(expected)
+
+
+@pytest.mark.parametrize("block", BLOCKS)
+def test_netlist_carries_the_sizes_its_script_prints(block):
+    script = importlib.import_module(block)
+    expected = script.sizes()
+    netlist = instances(ROOT / "spice" / f"{block}.spice")
+    kit_devices = {name for name, (model, _) in netlist.items() if KIT_DEVICE.match(model)}
+    assert kit_devices, f"spice/{block}.spice has no kit device"
+    assert kit_devices == set(expected), f"devices without a size from sizing/{block}.py: {sorted(kit_devices ^ set(expected))}"
+    for name, parameters in expected.items():
+        written = netlist[name][1]
+        for key, value in parameters.items():
+            assert key in written, f"{block} {name}: no {key} in the netlist"
+            assert same(written[key], value), f"{block} {name}: {key}={written[key]} in the netlist, {value} from the script"
+
+
+def test_instances_parser_on_a_known_netlist(tmp_path):
+    path = tmp_path / "block.spice"
+    path.write_text(".subckt block a b\nXM1 a b 0 0 sky130_fd_pr__nfet_01v8 w=1.5 l=0.15  $ reason w=9\n"
+                    "XM2 a b 0 0 sky130_fd_pr__nfet_01v8\n+ w=2 l=0.5\n.ends\n")
+    found = instances(path)
+    assert found["XM1"] == ("sky130_fd_pr__nfet_01v8", {"w": "1.5", "l": "0.15"})
+    assert found["XM2"][1] == {"w": "2", "l": "0.5"}
+    assert not same("1.5", "1.51")
+
+
+@pytest.mark.parametrize("corner", ["tt", "ss_cold", "ff_hot"])
+def test_top_plate_parasitic_stays_below_one_unit(corner):
+    # the termination is one unit minus Cp, so Cp must leave it positive at every corner
+    cdac = importlib.import_module("cdac")
+    side = cdac.unit_side()
+    assert cdac.parasitic_ff(corner) < cdac.mim_ff(side, side, corner)
+    assert cdac.termination_side() > 0
