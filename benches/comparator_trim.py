@@ -78,8 +78,8 @@ class Bench:
         self.input_mv = input_mv
 
     def set_temperature(self, celsius):
+        # A reset would bring back the deck's own .temp, so the option alone moves the temperature.
         self.session.command(f"option temp = {celsius}")
-        self.session.command("reset")
 
     def decide(self, input_mv, code):
         self.set_code(code)

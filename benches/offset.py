@@ -24,13 +24,15 @@ def bisect(decide, low_mv, high_mv, resolution_mv=0.05, steps=16):
         raise ValueError(f"the offset lies outside {low_mv} to {high_mv} mV")
     for _ in range(steps):
         if high_mv - low_mv <= resolution_mv:
-            return (low_mv + high_mv) / 2
+            break
         middle = (low_mv + high_mv) / 2
         if bit(decide(middle)):
             high_mv = middle
         else:
             low_mv = middle
-    raise ValueError(f"no {resolution_mv} mV resolution within {steps} steps")
+    if high_mv - low_mv > resolution_mv:
+        raise ValueError(f"no {resolution_mv} mV resolution within {steps} steps")
+    return (low_mv + high_mv) / 2
 
 
 def neighbour(code, offset_mv):

@@ -7,8 +7,8 @@ import preamp  # noqa: E402
 import tables  # noqa: E402
 
 # CURRENTS
-COPY_SEGMENTS = 1  # pfet units of the preamp's ib diode copied into the trim reference
-REFERENCE_SEGMENTS = 11  # nfet units in the trim reference diode
+COPY_SEGMENTS = 2  # pfet units of the preamp's ib diode copied into the trim reference
+REFERENCE_SEGMENTS = 25  # nfet units in the trim reference diode
 STACK = 8  # series nfet units in one trim unit, so a unit carries one eighth of a reference unit
 STEP_WINDOW_MV = (0.68, 1.22)
 
@@ -23,7 +23,7 @@ def unit_current():
 
 def step_mv(corner):
     """Input-referred offset change for one code: two units move from one load to the other."""
-    return 1e3 * 2 * unit_current() / preamp.pair_point(corner)["gm"]
+    return 1e3 * 2 * unit_current() / preamp.pair_point(corner)["gm"] * MIRROR_CORRECTION
 
 
 def range_mv(corner):
@@ -39,13 +39,16 @@ SEGMENT = (1, 2)  # nfet unit, um
 SWITCH = (0.42, 0.15)
 INVERTER_N = (0.42, 0.15)
 INVERTER_P = (0.84, 0.15)
-LETTERS = "ABCDEFGH"
+# Simulated step over the table prediction (comparator_trim without mismatch): the tail runs at a lower drain
+# voltage than its diode, and the stacked units carry a little more than an eighth of a reference unit.
+MIRROR_CORRECTION = 1.17
+LETTERS = "ABCDEFGHIJKLMNOPQRSTUVWXY"
 
-DEVICES = {
-    "XMP1": (mos(2, 2, COPY_SEGMENTS), "one unit of the ib diode, 0.2 uA trim reference"),
-}
+DEVICES = {}
+for index in range(COPY_SEGMENTS):
+    DEVICES[f"XMP1{'AB'[index]}"] = (mos(2, 2), f"copy of one ib diode unit, {index + 1} of 2 for the 0.4 uA trim reference")
 for index in range(REFERENCE_SEGMENTS):
-    DEVICES[f"XMN1{'ABCDEFGHIJK'[index]}"] = (mos(*SEGMENT), f"trim reference diode, {index + 1} of 11 units at 18 nA")
+    DEVICES[f"XMN1{LETTERS[index]}"] = (mos(*SEGMENT), f"trim reference diode, {index + 1} of {REFERENCE_SEGMENTS} units at 16 nA")
 
 # Bits 0 to 2 and the fixed unit stack the reference unit in series, which keeps their ratio to the diode
 # exact in weak inversion, where a single long device would bring its own threshold.

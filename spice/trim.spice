@@ -1,18 +1,33 @@
 .subckt trim outp outn t4 t3 t2 t1 t0 ib vdda vssa
 
 * REFERENCE
-XMP1 nt ib vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ one unit of the ib diode, 0.2 uA trim reference
-XMN1A nt nt vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=2 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ trim reference diode, 1 of 11 units at 18 nA
-XMN1B nt nt vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=2 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ trim reference diode, 2 of 11 units at 18 nA
-XMN1C nt nt vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=2 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ trim reference diode, 3 of 11 units at 18 nA
-XMN1D nt nt vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=2 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ trim reference diode, 4 of 11 units at 18 nA
-XMN1E nt nt vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=2 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ trim reference diode, 5 of 11 units at 18 nA
-XMN1F nt nt vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=2 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ trim reference diode, 6 of 11 units at 18 nA
-XMN1G nt nt vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=2 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ trim reference diode, 7 of 11 units at 18 nA
-XMN1H nt nt vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=2 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ trim reference diode, 8 of 11 units at 18 nA
-XMN1I nt nt vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=2 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ trim reference diode, 9 of 11 units at 18 nA
-XMN1J nt nt vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=2 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ trim reference diode, 10 of 11 units at 18 nA
-XMN1K nt nt vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=2 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ trim reference diode, 11 of 11 units at 18 nA
+XMP1A nt ib vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ copy of one ib diode unit, 1 of 2 for the 0.4 uA trim reference
+XMP1B nt ib vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ copy of one ib diode unit, 2 of 2 for the 0.4 uA trim reference
+XMN1A nt nt vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=2 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ trim reference diode, 1 of 25 units at 16 nA
+XMN1B nt nt vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=2 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ trim reference diode, 2 of 25 units at 16 nA
+XMN1C nt nt vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=2 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ trim reference diode, 3 of 25 units at 16 nA
+XMN1D nt nt vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=2 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ trim reference diode, 4 of 25 units at 16 nA
+XMN1E nt nt vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=2 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ trim reference diode, 5 of 25 units at 16 nA
+XMN1F nt nt vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=2 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ trim reference diode, 6 of 25 units at 16 nA
+XMN1G nt nt vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=2 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ trim reference diode, 7 of 25 units at 16 nA
+XMN1H nt nt vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=2 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ trim reference diode, 8 of 25 units at 16 nA
+XMN1I nt nt vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=2 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ trim reference diode, 9 of 25 units at 16 nA
+XMN1J nt nt vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=2 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ trim reference diode, 10 of 25 units at 16 nA
+XMN1K nt nt vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=2 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ trim reference diode, 11 of 25 units at 16 nA
+XMN1L nt nt vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=2 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ trim reference diode, 12 of 25 units at 16 nA
+XMN1M nt nt vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=2 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ trim reference diode, 13 of 25 units at 16 nA
+XMN1N nt nt vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=2 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ trim reference diode, 14 of 25 units at 16 nA
+XMN1O nt nt vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=2 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ trim reference diode, 15 of 25 units at 16 nA
+XMN1P nt nt vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=2 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ trim reference diode, 16 of 25 units at 16 nA
+XMN1Q nt nt vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=2 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ trim reference diode, 17 of 25 units at 16 nA
+XMN1R nt nt vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=2 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ trim reference diode, 18 of 25 units at 16 nA
+XMN1S nt nt vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=2 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ trim reference diode, 19 of 25 units at 16 nA
+XMN1T nt nt vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=2 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ trim reference diode, 20 of 25 units at 16 nA
+XMN1U nt nt vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=2 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ trim reference diode, 21 of 25 units at 16 nA
+XMN1V nt nt vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=2 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ trim reference diode, 22 of 25 units at 16 nA
+XMN1W nt nt vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=2 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ trim reference diode, 23 of 25 units at 16 nA
+XMN1X nt nt vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=2 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ trim reference diode, 24 of 25 units at 16 nA
+XMN1Y nt nt vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=2 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ trim reference diode, 25 of 25 units at 16 nA
 
 * UNITS
 XMU0A u01 nt vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=2 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ bit 0, 1 unit, 1 of 8 in series
