@@ -2,9 +2,9 @@
 
 import math
 import os
-import re
 from pathlib import Path
 
+import waveforms
 from session import Session, SpiceError
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -151,3 +151,27 @@ def signoff_environment():
     if missing:
         raise SystemExit(f"not run by signoff: {', '.join(missing)} unset")
     return {name: os.environ[name] for name in names}
+
+
+def wakes_after_return(folder, header, netlist, vdd, vcm, band=0.02, stop_us=32.0):
+    """A large event whose input returns into the band during the frame: the macro must convert once and sleep.
+
+    The input steps to +0.9 of full scale 1 ns after the falling edge at 6 us, returns to the common mode at 12 us,
+    before f15 of the frame it started, and the record runs 17 us past that frame. Returns the number of times the
+    macro woke, which is 1 when the entry into sleep raises no false event.
+    """
+    text = deck(header, netlist, vdd, vcm, cont=False, th_hi=vcm + band / 2, th_lo=vcm - band / 2, saves=())
+    macro = Macro(folder, text, vdd, stop_us=stop_us + 1)
+    try:
+        macro.advance(6.0021)
+        macro.set_inputs(0.9 * FULL_SCALE, vcm)
+        macro.advance(12.0021)
+        macro.set_inputs(0.0, vcm)
+        macro.advance(stop_us)
+        macro.session.command("set wr_singlescale")
+        macro.session.command("set wr_vecnames")
+        macro.session.command("wrdata frame_case.txt v(awake)")
+    finally:
+        macro.close()
+    columns = waveforms.load(Path(folder) / "frame_case.txt", ["v(awake)"])
+    return len(waveforms.rising_crossings(columns["time"], columns["v(awake)"], vdd / 2))
