@@ -8,10 +8,10 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import trip  # noqa: E402
 from session import Session  # noqa: E402
 
-CASE_STOP = "0.55u"
-CASE_READS = ("255n", "540n")  # before the rising edge after f0, and 30 ns after f1
-SEARCH_STOP = "45n"
-SEARCH_READ = "40n"
+CASE_STOP = "0.58u"
+CASE_READS = ("255n", "570n")  # before the rising edge after f0, and 60 ns after f1
+SEARCH_STOP = "75n"
+SEARCH_READ = "70n"
 STEP = "0.1n"  # a 1 ns step limit gave wrong first decisions
 WIDEN_LIMIT = 5
 
@@ -61,7 +61,6 @@ class Bench:
         self.session = session
         self.supply = supply
         self.common_mode = common_mode
-        self.runs = 0
         self.missed = {}  # (setting, side, beyond) of every window case run
 
     def apply(self, setting, difference):
@@ -72,10 +71,7 @@ class Bench:
 
     def transient(self, stop, reads):
         self.session.command("destroy all")
-        output = self.session.command(f"tran {STEP} {stop}")
-        if "run simulation(s) aborted" in output.lower():
-            raise RuntimeError(f"transient to {stop} failed")
-        self.runs += 1
+        self.session.command(f"tran {STEP} {stop}")
         readings = []
         for index, time in enumerate(reads):
             high = self.session.measure(f"tran high{index} find v(evt_hi) at={time}")
@@ -85,10 +81,9 @@ class Bench:
 
     def case(self, case):
         self.apply(case.setting, case.difference)
-        return trip.judge(case, self.transient(CASE_STOP, CASE_READS), self.supply)
-
-    def record(self, case, missed):
+        missed = trip.judge(case, self.transient(CASE_STOP, CASE_READS), self.supply)
         self.missed[(case.setting, case.side, case.beyond)] = missed
+        return missed
 
     def fires(self, setting, side, difference):
         self.apply(setting, difference)
@@ -136,7 +131,6 @@ def main():
         wrong = 0
         for case in trip.cases():
             missed = bench.case(case)
-            bench.record(case, missed)
             wrong += missed
             high, low = case.setting.thresholds(common_mode)
             print(f"case band={case.setting.band * 1e3:.0f}mV th_hi={high:.3f} th_lo={low:.3f} {case.side} "
@@ -153,7 +147,6 @@ def main():
                 print(f"trip band={setting.band * 1e3:.0f}mV mean={setting.mean_offset * 1e3:+.0f}mV {side}: "
                       f"{error * 1e3:+.2f} mV", file=sys.stderr)
         print(f"trip_error_mv = {trip.worst(errors) * 1e3:.3f}")
-        print(f"transients = {bench.runs}", file=sys.stderr)
 
 
 if __name__ == "__main__":

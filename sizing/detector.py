@@ -9,8 +9,6 @@ import tables  # noqa: E402
 
 # OPERATING FIGURES
 VREF = 1.2
-PIN_RESISTANCE = 1e3  # source impedance of inp and inn
-PIN_CAPACITANCE = 20e-12  # the array a side, tracking while asleep
 BAND = 0.300
 MEAN_OFFSET = 0.030  # thresholds' mean above the input common mode
 SUPPLY = {"tt": 1.80, "ss_cold": 1.62, "ff_hot": 1.98}
@@ -25,8 +23,8 @@ SAMPLE_SIDE = 3.0  # MIM side, um
 PAIR_WIDTH = 1.0
 PAIR_LENGTH = 1.0
 TOP_WIRE = 2e-15  # top plate route to the pair
-SLOW_LENGTH = 1.0  # length of the two firing-delay inverters
-SLOW_STAGE_FACTOR = 7.0  # a stage at L = 1 um against a minimum inverter, from the phases seen at tt
+SLOW_LENGTH = 4.0  # length of the two firing-delay inverters
+SLOW_STAGE_FACTOR = 81.0  # a stage at L = 4 um against a minimum inverter, from the phases seen at tt
 
 
 def mos(width, length, reason):
@@ -37,7 +35,7 @@ def device_table():
     """Every device with its parameters and reason, in netlist order."""
     devices = {}
     inverter = "minimum inverter"
-    slow = "L = 1 um, firing delay for input settling"
+    slow = "L = 4 um, firing delay for bottom-plate settling at ss_cold"
 
     # CLOCK PHASES
     for name in ("XCK", "XA1", "XA2", "XA3", "XA4", "XA5", "XA6"):

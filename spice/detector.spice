@@ -21,10 +21,10 @@ XA5P b5 b4 vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 mult=1 ad=0.1218
 XA5N b5 b4 vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum inverter
 XA6P b6 b5 vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum inverter
 XA6N b6 b5 vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum inverter
-XS1P s1 b6 vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=1 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ L = 1 um, firing delay for input settling
-XS1N s1 b6 vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ L = 1 um, firing delay for input settling
-XS2P s2 s1 vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=1 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ L = 1 um, firing delay for input settling
-XS2N s2 s1 vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ L = 1 um, firing delay for input settling
+XS1P s1 b6 vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=4 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ L = 4 um, firing delay for bottom-plate settling at ss_cold
+XS1N s1 b6 vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=4 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ L = 4 um, firing delay for bottom-plate settling at ss_cold
+XS2P s2 s1 vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=4 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ L = 4 um, firing delay for bottom-plate settling at ss_cold
+XS2N s2 s1 vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=4 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ L = 4 um, firing delay for bottom-plate settling at ss_cold
 XINP1 nor_i a vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ NOR, minimum
 XINP2 phi_i b6 nor_i vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ NOR, minimum
 XINN1 phi_i a vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ NOR, minimum
