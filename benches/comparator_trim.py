@@ -1,5 +1,3 @@
-"""Comparator offset before and after the trim search, and the drift of a code found at 27 C, in one ngspice session."""
-
 import os
 import sys
 from pathlib import Path
@@ -61,8 +59,6 @@ class Bench:
         self.supply = supply
         self.common_mode = common_mode
         self.code = None
-        self.input_mv = None
-        self.trials = 0
 
     def set_code(self, code):
         if code == self.code:
@@ -75,7 +71,6 @@ class Bench:
         volts = input_mv * 1e-3
         self.session.command(f"alter Vinp dc = {self.common_mode + volts / 2:.9f}")
         self.session.command(f"alter Vinn dc = {self.common_mode - volts / 2:.9f}")
-        self.input_mv = input_mv
 
     def set_temperature(self, celsius):
         # A reset would bring back the deck's own .temp, so the option alone moves the temperature.
@@ -87,7 +82,6 @@ class Bench:
         self.session.command(f"tran {TRANSIENT}")
         volts = self.session.measure(f"tran qlevel find v(q) at={DECISION_TIME}")
         self.session.command("destroy all")
-        self.trials += 1
         return offset.decision(volts, self.supply)
 
     def offset_mv(self, code):

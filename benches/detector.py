@@ -5,6 +5,7 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+import converter  # noqa: E402
 import trip  # noqa: E402
 from session import Session  # noqa: E402
 
@@ -135,7 +136,6 @@ def main():
             high, low = case.setting.thresholds(common_mode)
             print(f"case band={case.setting.band * 1e3:.0f}mV th_hi={high:.3f} th_lo={low:.3f} {case.side} "
                   f"{'beyond' if case.beyond else 'inside'}: {'WRONG' if missed else 'right'}", file=sys.stderr)
-        print(f"wrong_decisions = {wrong}")
 
         # TRIP POINTS
         errors = []
@@ -147,6 +147,17 @@ def main():
                 print(f"trip band={setting.band * 1e3:.0f}mV mean={setting.mean_offset * 1e3:+.0f}mV {side}: "
                       f"{error * 1e3:+.2f} mV", file=sys.stderr)
         print(f"trip_error_mv = {trip.worst(errors) * 1e3:.3f}")
+
+    # FRAME CASE
+    # The whole macro converts a +0.9 full-scale event whose input is back inside a 20 mV band before f15; it must
+    # go back to sleep with no second wake. Mismatch samples only feed the trip-point spread, so they leave it out.
+    if os.environ.get("SIGNOFF_SEED"):
+        print("mismatch sample: frame case and wrong_decisions belong to the runs without mismatch", file=sys.stderr)
+        return
+    wakes = converter.wakes_after_return(folder, header, netlist, supply, common_mode)
+    print(f"frame case: the macro woke {wakes} time(s), once is right", file=sys.stderr)
+    wrong += wakes != 1
+    print(f"wrong_decisions = {wrong}")
 
 
 if __name__ == "__main__":

@@ -1,5 +1,3 @@
-"""Comparator offset from decisions: bisection of the input, trim search and the best code around zero."""
-
 import re
 
 import trim_search

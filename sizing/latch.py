@@ -7,7 +7,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import preamp  # noqa: E402
 import tables  # noqa: E402
 
-INPUT_WIDTH = 3.0  # um
+INPUT_WIDTH = 4.0  # um
 INPUT_LENGTH = 0.5  # um
 MATCHING_MV_UM = 3.356  # kit's sw_mm_vth0 for nfet_01v8, per device
 OXIDE_FF_PER_UM2 = 8.4  # 4.1 nm gate oxide
@@ -26,12 +26,12 @@ DEVICES = {
     "XMC1N": (mos(0.84, 0.15), "clock NOR, clk pull-down, starts the reset within one gate delay"),
     "XMC2N": (mos(0.42, 0.15), "clock NOR, enb pull-down, static"),
     "XMT": (mos(2, 0.15), "tail, strong inversion so the pair sees the whole preamp common mode"),
-    "XM1": (mos(INPUT_WIDTH, INPUT_LENGTH), "input pair, W L = 1.5 um2, 3.9 mV sigma before the preamp gain"),
-    "XM2": (mos(INPUT_WIDTH, INPUT_LENGTH), "input pair, W L = 1.5 um2, 3.9 mV sigma before the preamp gain"),
-    "XM3": (mos(1, 0.15), "cross-coupled nfet, minimum length for regeneration"),
-    "XM4": (mos(1, 0.15), "cross-coupled nfet, minimum length for regeneration"),
-    "XM5": (mos(1, 0.15), "cross-coupled pfet, minimum length for regeneration"),
-    "XM6": (mos(1, 0.15), "cross-coupled pfet, minimum length for regeneration"),
+    "XM1": (mos(INPUT_WIDTH, INPUT_LENGTH), "input pair, W L = 2 um2, 3.4 mV sigma before the preamp gain"),
+    "XM2": (mos(INPUT_WIDTH, INPUT_LENGTH), "input pair, W L = 2 um2, 3.4 mV sigma before the preamp gain"),
+    "XM3": (mos(2, 0.5), "cross-coupled nfet, L = 0.5 because at minimum length its mismatch set the offset"),
+    "XM4": (mos(2, 0.5), "cross-coupled nfet, L = 0.5 because at minimum length its mismatch set the offset"),
+    "XM5": (mos(2, 0.5), "cross-coupled pfet, L = 0.5 because at minimum length its mismatch set the offset"),
+    "XM6": (mos(2, 0.5), "cross-coupled pfet, L = 0.5 because at minimum length its mismatch set the offset"),
     "XMR1": (mos(0.42, 0.15), "reset of the pair drain, 250 ns to do it"),
     "XMR2": (mos(0.42, 0.15), "reset of the output node, 250 ns to do it"),
     "XMR3": (mos(0.42, 0.15), "reset of the output node, 250 ns to do it"),

@@ -17,8 +17,9 @@ PAIR_DEVICE = "nfet_01v8_lvt"
 PAIR_WIDTH = 8.0  # um
 PAIR_LENGTH = 1.0  # um
 
-# Drain overlap of the kit's 1.8 V NMOS (cgdo = 2.45e-10 F/m), the part of the gate that sees the Miller gain.
-OVERLAP_FF_PER_UM = 0.245
+# Gate-drain capacitance that sees the Miller gain. The kit's cgdo alone gives 0.245 fF/um; an AC run of the
+# preamp at tt showed 0.34 fF/um once fringe and bias dependence are in.
+OVERLAP_FF_PER_UM = 0.34
 
 # Threshold matching constants per device from the kit's mismatch model (sw_mm_vth0), mV um.
 PAIR_MATCHING_MV_UM = 5.456

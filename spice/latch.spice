@@ -10,12 +10,12 @@ XMC2N ck enb vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 mult=1 ad=0.12
 
 * STRONGARM
 XMT tail ck vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ tail, strong inversion so the pair sees the whole preamp common mode
-XM1 dp inp tail vssa sky130_fd_pr__nfet_01v8 w=3 l=0.5 nf=1 mult=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ input pair, W L = 1.5 um2, 3.9 mV sigma before the preamp gain
-XM2 dn inn tail vssa sky130_fd_pr__nfet_01v8 w=3 l=0.5 nf=1 mult=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ input pair, W L = 1.5 um2, 3.9 mV sigma before the preamp gain
-XM3 x y dp vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ cross-coupled nfet, minimum length for regeneration
-XM4 y x dn vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ cross-coupled nfet, minimum length for regeneration
-XM5 x y vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ cross-coupled pfet, minimum length for regeneration
-XM6 y x vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ cross-coupled pfet, minimum length for regeneration
+XM1 dp inp tail vssa sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ input pair, W L = 2 um2, 3.4 mV sigma before the preamp gain
+XM2 dn inn tail vssa sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ input pair, W L = 2 um2, 3.4 mV sigma before the preamp gain
+XM3 x y dp vssa sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ cross-coupled nfet, L = 0.5 because at minimum length its mismatch set the offset
+XM4 y x dn vssa sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ cross-coupled nfet, L = 0.5 because at minimum length its mismatch set the offset
+XM5 x y vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=0.5 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ cross-coupled pfet, L = 0.5 because at minimum length its mismatch set the offset
+XM6 y x vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=0.5 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ cross-coupled pfet, L = 0.5 because at minimum length its mismatch set the offset
 XMR1 dp ck vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ reset of the pair drain, 250 ns to do it
 XMR2 x ck vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ reset of the output node, 250 ns to do it
 XMR3 y ck vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ reset of the output node, 250 ns to do it
