@@ -1,0 +1,79 @@
+Design review
+=============
+
+The plan was reviewed before any circuit existed, by readers who had no part in it and worked concrete cases through it. A second read of the plan, a simulation of the landed controller and a review of the changed plan added R10 to R13. The two cases of a later review of the plan are the same faults as R10 and R11 and are covered by their rows. The table keeps each failing case, its severity, the fix, and the test or run in this project that covers it, with its result. Figures are from the schematic unless a row says otherwise, and name the run that made them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 26 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, and result
+   * - R1
+     - A 9 to 20 fF unit cannot absorb about 27 fF of top-plate parasitic, which leaves a 1.7 LSB gain error at +0.9 of full scale.
+     - breaks code_error
+     - Unit at 1.25 times the worst-corner Cp, termination one unit minus Cp. sizing/cdac.py prints Cp, unit and termination (Cp 59 to 66 fF against an 84 fF unit at tt, with the preamp's measured 41 fF input).
+     - tests/test_sizing.py (Cp below one unit at every corner): passes. converter_dc at -0.9 and +0.9 of full scale: RESULT_R1.
+   * - R2
+     - The trim search sees only the sign of the first decision, so it can leave a full step.
+     - breaks code_error
+     - Budget one full step; step held to 0.68 to 1.22 mV; comparator_trim measures both codes around zero and keeps the smaller.
+     - tests/test_trim_search.py, offsets on both sides of a step: passes. converter_dc at ff_hot: RESULT_R2.
+   * - R3
+     - A trim unit copied from a pair in moderate or strong inversion spreads the step by 1.9 to 2.5 over the corners.
+     - risk to offset_trimmed
+     - Pair in weak inversion, unit and tail from the same constant-gm bias. sizing/trim.py prints 0.91, 0.76 and 1.12 mV at tt, ss_cold and ff_hot.
+     - comparator_trim, 20 samples at every corner: RESULT_R3.
+   * - R4
+     - converter_dc had no block characterisation, so model_error_lsb had no value.
+     - breaks model_agreement
+     - converter_dc runs the model's characterisation code at its own corner.
+     - Not built yet: the model does not exist. model_agreement is listed in signoff/pending.
+   * - R5
+     - A wake step to exactly half scale lands on a code transition.
+     - breaks event_to_code
+     - Step to the centre of code 768 (+601.2 mV), 1 ns after a falling edge.
+     - tests/test_converter.py checks the centre of code 768. wake at every corner: RESULT_R5.
+   * - R6
+     - The open lvt sampler NMOS leaks the held top plate by up to 2.4 LSB at ff_hot.
+     - risk to code_error
+     - Hold droop budget of 0.1 LSB; sampler sized against droop at ff_hot and Ron at ss_cold together.
+     - sizing/sampler.py: 0.027 mV over 4.75 us at ff_hot (budget 0.23 mV). converter_dc at ff_hot, -0.9 of full scale: RESULT_R6. The crossing runs are not done yet.
+   * - R7
+     - Ungated logic draws about 3.2 uA asleep, which takes the sleep total over 5 uA.
+     - breaks sleep_total_ua
+     - Latch-based clock gate for the SAR, output and frame registers (rtl/nemwakesar_ctrl.sv); the flow reports power from the routed netlist's own activity.
+     - Not built yet: the flow. The goal sleep_total_ua is listed in signoff/pending.
+   * - R8
+     - Fixed detector cases only bracket a trip point, so trip_error_mv had no value.
+     - breaks detector_spread
+     - The detector bench bisects each trip point in the same ngspice session.
+     - detector bench: RESULT_R8.
+   * - R9
+     - Searches that restart ngspice for every step would take hours.
+     - risk to CI
+     - One ngspice session per sample (benches/session.py); the converter runs one transient with breakpoints, changing trim and inputs between frames.
+     - .ci/run prints its wall time: RESULT_R9.
+   * - R10
+     - A 4-input StrongARM moves its trip point when the thresholds' mean leaves the input common mode (th_lo 0.60 V, th_hi 0.64 V wakes near 65 mV, not 40 mV).
+     - breaks detector_window
+     - The band is subtracted by charge and a 2-input StrongARM decides at the reference's common mode. Four capacitors per comparator give both sides identical switch networks (design notes). The pins' mean must lie within 30 mV of the input common mode.
+     - detector bench, both bands with the mean at vcm and 30 mV above and below, th_lo 0.60 V with th_hi 0.64 V among them: RESULT_R10.
+   * - R11
+     - On entering sleep the arrays drain through the source and the pins show about 24 mV 250 ns later, which wakes the macro for nothing.
+     - false wake
+     - The controller ignores the first detector decision after the sampler closes. sizing/sampler.py prints 0.10 mV of pin residue 750 ns after closing at ss_cold (limit 2 mV).
+     - detector bench frame case on the whole macro (+0.9 of full scale, input back in a 20 mV band before f15; the macro must wake once): RESULT_R11.
+   * - R12
+     - The frame counter rests at phase 1 while asleep, so later frames track for five cycles.
+     - risk to event_to_code
+     - The counter loads phase 0 on any gated edge while asleep.
+     - wake bench, second step after the macro has slept again, worse of the two: RESULT_R12.
+   * - R13
+     - The detector bench had only the detector, so the frame case of R11 could not run.
+     - test missing for R11
+     - The detector bench lists every block among its cells.
+     - signoff/nemwakesar.toml, bench detector.
