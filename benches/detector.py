@@ -118,9 +118,6 @@ def main():
     supply = float(environment("SIGNOFF_VDD"))
     common_mode = float(os.environ.get("SIGNOFF_VCM", "0.6"))
 
-    spiceinit = folder / ".spiceinit"
-    if not spiceinit.exists():
-        spiceinit.write_text("set num_threads=1\n")
     deck = folder / "detector.sp"
     deck.write_text(DECK.format(header=header, netlist=netlist))
 

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit existed, by readers who had no part in it and worked concrete cases through it. A second read of the plan, a simulation of the landed controller and a review of the changed plan added R10 to R13. The two cases of a later review of the plan are the same faults as R10 and R11 and are covered by their rows. The table keeps each failing case, its severity, the fix, and the test or run in this project that covers it, with its result. Figures are from the schematic unless a row says otherwise, and name the run that made them.
+The architecture was reviewed before any circuit existed, by readers who had no part in it and worked concrete cases through it. A second read of the architecture, a simulation of the first controller and a review of the changed architecture added R10 to R13. The two cases of a later review of the architecture are the same faults as R10 and R11 and are covered by their rows. The table keeps each failing case, its severity, the fix, and the test or run in this project that covers it, with its result. Figures are from the schematic unless a row says otherwise, and name the run that made them.
 
 .. list-table::
    :header-rows: 1
