@@ -5,6 +5,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import offset  # noqa: E402
 import trim_search  # noqa: E402
+import waveforms  # noqa: E402
 from session import Session, SpiceError  # noqa: E402
 
 ROOM_TEMPERATURE = 27.0
@@ -82,7 +83,7 @@ class Bench:
         self.session.command(f"tran {TRANSIENT}")
         volts = self.session.measure(f"tran qlevel find v(q) at={DECISION_TIME}")
         self.session.command("destroy all")
-        return offset.decision(volts, self.supply)
+        return waveforms.logic_level(volts, self.supply)
 
     def offset_mv(self, code):
         return offset.bisect(lambda input_mv: self.decide(input_mv, code), *BRACKET_MV, RESOLUTION_MV, STEPS)

@@ -44,13 +44,7 @@ def code_from_levels(levels, vdd):
         raise ValueError(f"{len(levels)} output levels, expected 10")
     code = 0
     for level in levels:
-        if level > 0.8 * vdd:
-            bit = 1
-        elif level < 0.2 * vdd:
-            bit = 0
-        else:
-            raise ValueError(f"output at {level:.3g} V is neither 0 nor 1")
-        code = code << 1 | bit
+        code = code << 1 | waveforms.logic_level(level, vdd)
     return code
 
 

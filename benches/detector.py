@@ -7,6 +7,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import converter  # noqa: E402
 import trip  # noqa: E402
+import waveforms  # noqa: E402
 from session import Session  # noqa: E402
 
 CASE_STOP = "0.58u"
@@ -89,24 +90,24 @@ class Bench:
     def fires(self, setting, side, difference):
         self.apply(setting, difference)
         high, low = self.transient(SEARCH_STOP, (SEARCH_READ,))[0]
-        return trip.level(high if side == "hi" else low, self.supply)
+        return waveforms.logic_level(high if side == "hi" else low, self.supply)
 
     def trip_point(self, setting, side):
-        """Bisect one threshold, widening the bracket where the window cases did not hold it."""
+        """Bisect one threshold, widening the bracket in doubling steps (620 mV at most) where the window cases did not hold it."""
         sign = 1 if side == "hi" else -1
         quiet, firing = sign * (setting.band - trip.MARGIN), sign * (setting.band + trip.MARGIN)
         if self.missed.get((setting, side, False)) is False and self.missed.get((setting, side, True)) is False:
             return trip.bisect(lambda difference: self.fires(setting, side, difference), quiet, firing)
-        for _ in range(WIDEN_LIMIT):
+        for attempt in range(WIDEN_LIMIT):
             if not self.fires(setting, side, quiet):
                 break
-            quiet -= sign * 2 * trip.MARGIN
+            quiet -= sign * 2 * trip.MARGIN * 2 ** attempt
         else:
             raise RuntimeError(f"{side} side of {setting} fires at every input tried")
-        for _ in range(WIDEN_LIMIT):
+        for attempt in range(WIDEN_LIMIT):
             if self.fires(setting, side, firing):
                 break
-            firing += sign * 2 * trip.MARGIN
+            firing += sign * 2 * trip.MARGIN * 2 ** attempt
         else:
             raise RuntimeError(f"{side} side of {setting} never fires")
         return trip.bisect(lambda difference: self.fires(setting, side, difference), quiet, firing)

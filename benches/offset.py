@@ -1,6 +1,7 @@
 import re
 
 import trim_search
+import waveforms
 
 CODES = 1 << trim_search.BITS
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
@@ -59,22 +60,9 @@ def code_bits(code):
     return [(code >> bit_index) & 1 for bit_index in reversed(range(trim_search.BITS))]
 
 
-def decision(volts, supply):
-    """A logic output voltage as True or False; one near mid supply is a latch that has not decided, and raises."""
-    if not isinstance(volts, (int, float)) or volts != volts:
-        raise ValueError(f"{volts!r} is no voltage")
-    if volts > 1.05 * supply or volts < -0.05 * supply:
-        raise ValueError(f"{volts} V lies outside a {supply} V supply")
-    if volts > 0.8 * supply:
-        return True
-    if volts < 0.2 * supply:
-        return False
-    raise ValueError(f"{volts:.3f} V is no logic level at a {supply} V supply")
-
-
 def logic_level(text, name, supply):
     """The decision in an ngspice line 'name = value'; a missing, repeated or garbled value raises."""
     found = re.findall(rf"(?mi)^\s*{re.escape(name)}\s*=\s*({NUMBER})(?:\s|$)", text)
     if len(found) != 1:
         raise ValueError(f"no single value of {name} in {text.strip()[-200:]!r}")
-    return decision(float(found[0]), supply)
+    return waveforms.logic_level(float(found[0]), supply)

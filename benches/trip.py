@@ -3,6 +3,8 @@
 import math
 from dataclasses import dataclass
 
+import waveforms
+
 MARGIN = 0.010  # beyond and inside each threshold
 BANDS = (0.020, 0.300)
 MEAN_OFFSETS = (0.0, 0.030, -0.030)  # thresholds' mean against the input common mode
@@ -52,25 +54,12 @@ def inputs(difference, common_mode):
     return common_mode + difference / 2, common_mode - difference / 2
 
 
-def level(voltage, supply):
-    """A logic level read from an output voltage; anything between 20% and 80% of the supply raises."""
-    if voltage is None or not isinstance(voltage, (int, float)) or math.isnan(voltage):
-        raise ValueError(f"no output voltage: {voltage!r}")
-    if supply <= 0:
-        raise ValueError(f"supply of {supply} V")
-    if voltage > 0.8 * supply:
-        return True
-    if voltage < 0.2 * supply:
-        return False
-    raise ValueError(f"output at {voltage:.3f} V with a {supply} V supply is no logic level")
-
-
 def judge(case, readings, supply):
     """True when any decision of a case is wrong. readings holds (V(evt_hi), V(evt_lo)) after each falling edge."""
     if len(readings) < 2:
         raise ValueError(f"a case needs two or more decisions, got {len(readings)}")
     for high, low in readings:
-        if (level(high, supply), level(low, supply)) != case.expected:
+        if (waveforms.logic_level(high, supply), waveforms.logic_level(low, supply)) != case.expected:
             return True
     return False
 

@@ -35,18 +35,27 @@ def rising_crossings(time, signal, level):
     return time[found] + fraction * (time[found + 1] - time[found])
 
 
+def logic_level(volts, supply):
+    """A logic output voltage as True or False. A value that is no number, lies outside the supply, or sits
+    between 20% and 80% of it (a latch that has not decided) raises."""
+    if isinstance(volts, bool) or not isinstance(volts, (int, float)) or volts != volts:
+        raise ValueError(f"{volts!r} is no voltage")
+    if supply <= 0:
+        raise ValueError(f"supply of {supply} V")
+    if volts > 1.05 * supply or volts < -0.05 * supply:
+        raise ValueError(f"{volts} V lies outside a {supply} V supply")
+    if volts > 0.8 * supply:
+        return True
+    if volts < 0.2 * supply:
+        return False
+    raise ValueError(f"{volts:.3f} V is no logic level at a {supply} V supply")
+
+
 def code_at(time, bits, when, vdd):
     """Code on bits (most significant first) at time when; a bit between the rails raises."""
     code = 0
     for bit in bits:
-        level = float(np.interp(when, time, bit))
-        if level > 0.8 * vdd:
-            value = 1
-        elif level < 0.2 * vdd:
-            value = 0
-        else:
-            raise ValueError(f"output bit at {level:.3g} V at {when * 1e6:.3f} us")
-        code = code << 1 | value
+        code = code << 1 | logic_level(float(np.interp(when, time, bit)), vdd)
     return code
 
 

@@ -2,6 +2,7 @@ import pytest
 
 import offset
 import trim_search
+import waveforms
 
 
 def comparator(offset_mv, step_mv=0.0):
@@ -108,4 +109,4 @@ def test_missing_or_garbled_output_fails(text):
 @pytest.mark.parametrize("volts", [0.9, 1e99, float("nan"), None, "1.8", -0.5])
 def test_undecided_or_stale_level_fails(volts):
     with pytest.raises(ValueError):
-        offset.decision(volts, 1.8)
+        waveforms.logic_level(volts, 1.8)

@@ -6,6 +6,7 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
 import trip  # noqa: E402
+import waveforms  # noqa: E402
 
 SUPPLY = 1.8
 HIGH, LOW = 1.79, 0.01
@@ -78,10 +79,10 @@ def test_missing_or_garbled_output_raises(voltage):
 
 
 def test_level_follows_the_supply():
-    assert trip.level(1.5, 1.62) is True
-    assert trip.level(0.3, 1.98) is False
+    assert waveforms.logic_level(1.5, 1.62) is True
+    assert waveforms.logic_level(0.3, 1.98) is False
     with pytest.raises(ValueError):
-        trip.level(1.5, 1.98)
+        waveforms.logic_level(1.5, 1.98)
 
 
 # WORST PICK
