@@ -42,7 +42,35 @@ Every analog block is hand-written SPICE on the kit's devices, sized by Python s
 
 ## Results
 
-RESULTS_TABLE
+Every figure below is from the transistor schematic in ngspice (no block is drawn yet), made by `signoff run signoff/nemwakesar.toml` in `.ci/run` on a clean clone of commit 6d40911 (21 minutes on 8 cores), unless the run column says otherwise. The model, the controller's benches and the flow are not built yet, so their rows stand in signoff/pending.
+
+| Row | Figure | Limit | Corner | Source | Run |
+|---|---|---|---|---|---|
+| code_error_typical | 0 LSB | at most 1.5 | tt | schematic | converter_dc, after the production trim search (code 15) |
+| code_error | 0 LSB at each corner | at most 1.5 | tt, ss_cold, ff_hot | schematic | converter_dc |
+| event_to_code | 8.750 us (worse of two steps) | at most 10 | tt, ss_cold, ff_hot | schematic | wake |
+| detector_window | 0 wrong of 29 cases | 0 | tt, ss_cold, ff_hot | schematic | detector, 28 window cases and the frame case on the whole macro |
+| detector_spread (reported) | 54 mV sigma of each sample's worst trip error (-93 to +96 mV) | none | tt, 20 samples | schematic | `signoff sim signoff/nemwakesar.toml detector --corner tt` on commit 163bd38; in the full run two samples found no trip point inside the narrower bracket the bench then used |
+| active_current | 6.03 uA | at most 150 | tt | schematic | active |
+| reference_current (reported) | 5.46 uA | none | tt | schematic | active |
+| sleep_current | 1.32 uA | at most 5 | ff_hot | schematic | sleep |
+| bias_startup | 0.996 to 1.000 | 0.98 to 1.02 | tt, ss_cold, ff_hot | schematic | bias_startup, release and supply ramp |
+| offset_trimmed | 0.99 mV worst of 60 samples | at most 2 | tt, ss_cold, ff_hot | schematic; the drawn core is not built yet | comparator_trim |
+| offset_trimmed_stretch | 0.99 mV | at most 1 | tt, ss_cold, ff_hot | schematic | comparator_trim |
+| offset_untrimmed (reported) | 12.0 mV worst of 60 samples | none | tt, ss_cold, ff_hot | schematic | comparator_trim |
+| offset_drift (reported) | 1.44 mV worst of 40 samples | none | ss_cold, ff_hot | schematic | comparator_trim |
+| model_agreement | not built yet | at most 1 LSB | every corner | model | pending |
+| sndr | not built yet | at least 56 dB | ss_cold | model | pending |
+| dnl_stretch | not built yet | at most 0.5 LSB | ss_cold | model | pending |
+| fsm_bench, fsm_reset | not built yet | 0 | none | logic | pending |
+| route_violations, setup_slack, hold_slack | not built yet | 0, at least 0 ns | slow and fast Liberty | flow | pending |
+| goals active_total_ua, sleep_total_ua | not computed, the logic's share comes from the flow | 150 uA, 5 uA | tt, ff_hot | flow | pending |
+| dac_step (own row) | 0.19 LSB worst | at most 0.4 | tt, ss_cold, ff_hot | schematic | dac_step |
+| hold_droop (own row) | 0.026 mV | at most 0.23 | ff_hot | schematic | dac_step |
+
+The last line of that run was SIGNOFF OPEN: everything that failed is listed in signoff/pending.
+
+The detector's mismatch spread is far larger than a 20 mV band can bear: with mismatch, a single detector can wake inside the band or stay asleep well beyond it. The specification only reports this spread, but we treat it as the first thing to mend in the mismatch work (design notes: detector mismatch).
 
 ## Using it
 
