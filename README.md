@@ -42,7 +42,7 @@ Every analog block is hand-written SPICE on the kit's devices, sized by Python s
 
 ## Results
 
-Every figure below is from the transistor schematic in ngspice (no block is drawn yet), made by `signoff run signoff/nemwakesar.toml` in `.ci/run` on a clean clone of commit 6d40911 (21 minutes on 8 cores), unless the run column says otherwise. The model, the controller's benches and the flow are not built yet, so their rows stand in signoff/pending.
+Every figure below is from the transistor schematic in ngspice (no block is drawn yet), made by `signoff run signoff/nemwakesar.toml` in `.ci/run` on a clean clone of commit 4f6d42f (20 minutes on 8 cores), unless the run column says otherwise. The model, the controller's benches and the flow are not built yet, so their rows stand in signoff/pending.
 
 | Row | Figure | Limit | Corner | Source | Run |
 |---|---|---|---|---|---|
@@ -50,7 +50,7 @@ Every figure below is from the transistor schematic in ngspice (no block is draw
 | code_error | 0 LSB at each corner | at most 1.5 | tt, ss_cold, ff_hot | schematic | converter_dc |
 | event_to_code | 8.750 us (worse of two steps) | at most 10 | tt, ss_cold, ff_hot | schematic | wake |
 | detector_window | 0 wrong of 29 cases | 0 | tt, ss_cold, ff_hot | schematic | detector, 28 window cases and the frame case on the whole macro |
-| detector_spread (reported) | 54 mV sigma of each sample's worst trip error (-93 to +96 mV) | none | tt, 20 samples | schematic | `signoff sim signoff/nemwakesar.toml detector --corner tt` on commit 163bd38; in the full run two samples found no trip point inside the narrower bracket the bench then used |
+| detector_spread (reported) | 54 mV sigma of each sample's worst trip error (-93 to +96 mV) | none | tt, 20 samples | schematic | detector, 20 mismatch samples |
 | active_current | 6.03 uA | at most 150 | tt | schematic | active |
 | reference_current (reported) | 5.46 uA | none | tt | schematic | active |
 | sleep_current | 1.32 uA | at most 5 | ff_hot | schematic | sleep |

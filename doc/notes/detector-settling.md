@@ -1,6 +1,6 @@
 # Detector bottom plates unsettled at ss_cold
 
-At 1.62 V and -40 C the lvt input switches are nearly off at mid-rail, and the StrongARM fired 1.4 ns after the plates moved. The trip point was 8.9 mV off at ss_cold.
+At 1.62 V and -40 C the lvt input switches are nearly off at mid-rail, and the StrongARM fired 1.4 ns after the plates moved. The detector bench, run on the schematic at ss_cold while the block was designed, put the trip point 8.9 mV off.
 
 Fix: the firing delay comes from inverters with 4 um channels, 12 ns at tt and about 18 ns at ss_cold, well inside the half cycle. The crowbar current of those slow edges costs about 0.15 uA at ff_hot.
 
