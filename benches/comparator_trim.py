@@ -6,7 +6,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import offset  # noqa: E402
 import trim_search  # noqa: E402
 import waveforms  # noqa: E402
-from session import Session, SpiceError  # noqa: E402
+from session import Session, SpiceError, environment  # noqa: E402
 
 ROOM_TEMPERATURE = 27.0
 BRACKET_MV = (-32.0, 32.0)
@@ -92,13 +92,6 @@ class Bench:
         """Trim search with the inputs shorted, then the better of the code found and its neighbour."""
         code = trim_search.search(lambda trial: self.decide(0.0, trial))
         return offset.best_code(code, self.offset_mv)
-
-
-def environment(name):
-    value = os.environ.get(name)
-    if not value:
-        raise SystemExit(f"{name} is not set: run this bench through signoff")
-    return value
 
 
 def main():

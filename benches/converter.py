@@ -1,11 +1,10 @@
 """The whole macro in one ngspice session: frames advanced by breakpoints, inputs and trim changed between them."""
 
 import math
-import os
 from pathlib import Path
 
 import waveforms
-from session import Session, SpiceError
+from session import Session, SpiceError, environment
 
 ROOT = Path(__file__).resolve().parent.parent
 FRAME_US = 8.0
@@ -141,10 +140,7 @@ class Macro:
 def signoff_environment():
     """Header, netlist, folder and corner values that signoff hands a command bench; a missing one raises."""
     names = ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_VCM", "SIGNOFF_VREF"]
-    missing = [name for name in names if not os.environ.get(name)]
-    if missing:
-        raise SystemExit(f"not run by signoff: {', '.join(missing)} unset")
-    return {name: os.environ[name] for name in names}
+    return {name: environment(name) for name in names}
 
 
 def wakes_after_return(folder, header, netlist, vdd, vcm, band=0.02, stop_us=32.0):

@@ -8,7 +8,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import converter  # noqa: E402
 import trip  # noqa: E402
 import waveforms  # noqa: E402
-from session import Session  # noqa: E402
+from session import Session, environment  # noqa: E402
 
 CASE_STOP = "0.58u"
 CASE_READS = ("255n", "570n")  # before the rising edge after f0, and 60 ns after f1
@@ -49,13 +49,6 @@ Xdut inp inn th_hi th_lo clk en evt_hi evt_lo vref vdda 0 detector
 
 .end
 """
-
-
-def environment(name):
-    value = os.environ.get(name)
-    if not value:
-        raise SystemExit(f"{name} is not set: run this bench through signoff")
-    return value
 
 
 class Bench:

@@ -15,6 +15,14 @@ class SpiceError(RuntimeError):
     pass
 
 
+def environment(name):
+    """A value that signoff hands a command bench; an unset one stops the bench."""
+    value = os.environ.get(name)
+    if not value:
+        raise SystemExit(f"{name} is not set: run this bench through signoff")
+    return value
+
+
 class Session:
     def __init__(self, deck, folder, log_name="session.log"):
         self.folder = Path(folder)
