@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 LOCKED := signoff/nemwakesar.limits.toml
 
-.PHONY: all tables rtl test pytest signoff pending run clean
+.PHONY: all tables rtl layout test pytest signoff pending run clean
 
 all: tables rtl
 
@@ -16,6 +16,10 @@ rtl: build/rtl/nemwakesar_ctrl
 build/rtl/nemwakesar_ctrl: rtl/nemwakesar_ctrl.sv rtl/nemwakesar_ctrl_cosim.sv
 	mkdir -p build/rtl
 	iverilog -g2012 -Wall -o $@ $^
+
+# The drawn comparator core: preamp, trim and latch.
+layout:
+	$(PYTHON) layout/core.py build/gds
 
 pytest: tables rtl
 	$(PYTHON) -m pytest -q tests
