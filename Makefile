@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 LOCKED := signoff/nemwakesar.limits.toml
 
-.PHONY: all tables rtl layout test pytest signoff pending run clean
+.PHONY: all tables rtl layout test pytest signoff pending run crossings clean
 
 all: tables rtl
 
@@ -45,6 +45,10 @@ test: tables rtl
 # The eight DC inputs at typical, after the production trim search, with the codes printed.
 run: tables rtl
 	signoff sim signoff/nemwakesar.toml converter_dc --corner tt
+
+# Outside CI: each block's shortest bench at the crossings of the ranges, recorded in doc/crossings.md.
+crossings: tables rtl
+	$(PYTHON) crossings/run.py -j 4
 
 clean:
 	rm -rf build

@@ -1,0 +1,128 @@
+"""Runs each block's shortest bench at the crossings of the specification's ranges and writes doc/crossings.md."""
+
+import argparse
+import subprocess
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+CONFIG = "crossings/crossings.toml"
+CORNERS = {
+    "ss_cold_high_supply": "ss devices, -40 C, 1.98 V, high resistors and capacitors",
+    "ff_hot_low_supply": "ff devices, 105 C, 1.62 V, low resistors and capacitors",
+    "ss_cold_low_passives": "ss devices, -40 C, 1.62 V, low resistors and capacitors",
+    "ff_hot_high_passives": "ff devices, 105 C, 1.98 V, high resistors and capacitors",
+}
+
+# BENCHES
+# Mismatch rows run on three samples here, the others on the nominal devices.
+BENCHES = {
+    "bias_startup": "bias",
+    "dac_step": "cdac, dac_driver, sampler",
+    "comparator_trim": "preamp, trim, latch",
+    "detector": "detector",
+    "sleep": "whole macro asleep",
+    "wake": "whole macro",
+    "converter_dc": "whole macro",
+}
+SAMPLES = {"comparator_trim": 3, "detector": 0}
+MINUTES = 60
+
+
+def command(bench, corner, out):
+    words = ["signoff", "sim", CONFIG, bench, "--corner", corner, "--out", str(out)]
+    if bench in SAMPLES:
+        words += ["--samples", str(SAMPLES[bench])]
+    return words
+
+
+def parse_table(text):
+    """Rows of a signoff table.md as dictionaries keyed by its header."""
+    lines = [line.strip() for line in text.splitlines() if line.strip().startswith("|")]
+    if len(lines) < 3:
+        raise ValueError("table has no rows")
+    header = [cell.strip() for cell in lines[0].strip("|").split("|")]
+    if header[:2] != ["Row", "Limit"] or "Status" not in header:
+        raise ValueError(f"unexpected table header: {lines[0]}")
+    rows = []
+    for line in lines[2:]:
+        cells = [cell.strip() for cell in line.strip("|").split("|")]
+        if len(cells) != len(header):
+            raise ValueError(f"row with {len(cells)} cells under {len(header)} headings: {line}")
+        rows.append(dict(zip(header, cells)))
+    return rows
+
+
+def run_one(bench, corner, build):
+    out = build / f"{bench}.{corner}"
+    words = command(bench, corner, out)
+    try:
+        result = subprocess.run(["timeout", f"{MINUTES}m"] + words, cwd=ROOT, capture_output=True, text=True)
+        status = result.returncode
+        tail = (result.stdout + result.stderr).strip().splitlines()[-3:]
+    except OSError as error:
+        status, tail = 127, [str(error)]
+    table = out / "spec" / "table.md"
+    try:
+        rows = parse_table(table.read_text())
+    except (OSError, ValueError) as error:
+        rows = []
+        tail.append(f"no table: {error}")
+    return {"bench": bench, "corner": corner, "command": " ".join(words), "status": status, "rows": rows,
+            "tail": tail}
+
+
+def write_report(results, path):
+    lines = [
+        "# Crossings",
+        "",
+        "We run each block's shortest bench once at the crossings that the specification's ranges allow,",
+        "outside CI, on the schematics, with `make crossings`. This file is written by crossings/run.py from",
+        "the tables that `signoff sim` leaves, and each result names the command that made it.",
+        "",
+        "| Corner | Devices, temperature, supply, passives |",
+        "|---|---|",
+    ]
+    lines += [f"| {name} | {words} |" for name, words in CORNERS.items()]
+    lines += ["", "| Bench | Block | Corner | Row | Limit | Worst | Status |", "|---|---|---|---|---|---|---|"]
+    for result in results:
+        block = BENCHES[result["bench"]]
+        if not result["rows"]:
+            lines.append(f"| {result['bench']} | {block} | {result['corner']} | (no result) | | | "
+                         f"failed to run, exit {result['status']} |")
+        for row in result["rows"]:
+            lines.append(f"| {result['bench']} | {block} | {result['corner']} | {row['Row']} | {row['Limit']} | "
+                         f"{row.get('Worst', '')} {row.get('Unit', '')} | {row['Status']} |")
+    lines += ["", "## Commands", ""]
+    for result in results:
+        lines.append(f"- `{result['command']}`: exit {result['status']}")
+        if result["status"] != 0 or not result["rows"]:
+            lines += [f"  - {line}" for line in result["tail"]]
+    path.write_text("\n".join(lines) + "\n")
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("-j", "--jobs", type=int, default=4)
+    parser.add_argument("--bench", action="append", choices=sorted(BENCHES))
+    parser.add_argument("--build", default="build/crossings")
+    parser.add_argument("--report", default="doc/crossings.md")
+    args = parser.parse_args()
+
+    build = ROOT / args.build
+    build.mkdir(parents=True, exist_ok=True)
+    jobs = [(bench, corner) for bench in (args.bench or BENCHES) for corner in CORNERS]
+    with ThreadPoolExecutor(max_workers=args.jobs) as pool:
+        results = list(pool.map(lambda job: run_one(job[0], job[1], build), jobs))
+    write_report(results, ROOT / args.report)
+
+    missed = [r for r in results if r["status"] != 0 or not r["rows"]
+              or any("missed" in row["Status"] or "fail" in row["Status"] for row in r["rows"])]
+    for result in missed:
+        print(f"crossing not clean: {result['bench']} at {result['corner']}", file=sys.stderr)
+    return 1 if missed else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,41 @@
+import pytest
+
+from run import parse_table, write_report
+
+TABLE = """| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| bias current after release | at least 0.98, at most 1.02 | 0.99324 |  | ss_cold_high_supply | 0.99324 | 1 | met on the schematic |
+| supply current asleep | at most 5 | 6.1 | uA | ff_hot_low_supply | 6.1 | 6.1 | missed on the schematic |
+"""
+
+
+def test_rows_keep_their_order_and_values():
+    rows = parse_table(TABLE)
+    assert [row["Worst"] for row in rows] == ["0.99324", "6.1"]
+    assert rows[0]["Status"] == "met on the schematic"
+    assert rows[1]["Unit"] == "uA"
+
+
+def test_a_missed_row_reaches_the_report(tmp_path):
+    result = {"bench": "sleep", "corner": "ff_hot_low_supply", "command": "signoff sim x", "status": 0,
+              "rows": parse_table(TABLE)[1:], "tail": []}
+    report = tmp_path / "crossings.md"
+    write_report([result], report)
+    text = report.read_text()
+    assert "| 6.1 uA | missed on the schematic |" in text
+
+
+def test_a_bench_that_did_not_run_is_reported_as_failed(tmp_path):
+    result = {"bench": "wake", "corner": "ss_cold_high_supply", "command": "signoff sim x", "status": 124,
+              "rows": [], "tail": ["timed out"]}
+    report = tmp_path / "crossings.md"
+    write_report([result], report)
+    assert "failed to run, exit 124" in report.read_text()
+
+
+@pytest.mark.parametrize("text", ["", "| Row | Limit | Status |\n|---|---|---|\n",
+                                  "| Name | Value |\n|---|---|\n| a | b |\n",
+                                  TABLE.replace("| 1 | met", "| met")])
+def test_garbled_tables_fail(text):
+    with pytest.raises(ValueError):
+        parse_table(text)
