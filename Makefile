@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 LOCKED := signoff/nemwakesar.limits.toml
 
-.PHONY: all tables rtl layout test pytest signoff pending run crossings clean
+.PHONY: all tables rtl layout extract test pytest signoff pending run crossings clean
 
 all: tables rtl
 
@@ -19,13 +19,17 @@ build/rtl/nemwakesar_ctrl: rtl/nemwakesar_ctrl.sv rtl/nemwakesar_ctrl_cosim.sv
 
 # The drawn comparator core: preamp, trim and latch.
 layout:
-	$(PYTHON) layout/core.py build/gds
+	$(PYTHON) layout/preamp_part.py build/gds
 
-pytest: tables rtl
+# The extracted preamp, whose input wiring goes into the DAC's Cp.
+extract: layout
+	signoff extract signoff/preamp.toml preamp
+
+pytest: tables rtl extract
 	$(PYTHON) -m pytest -q tests
 
 # Every configuration but the locked limits file, which the configurations include.
-signoff: tables rtl
+signoff: tables rtl layout
 	@status=0; for config in $(filter-out $(LOCKED),$(CONFIGS)); do \
 		echo "== signoff run $$config"; \
 		signoff run $$config || status=1; \
@@ -35,7 +39,7 @@ pending:
 	@echo "== signoff/pending"; cat signoff/pending
 
 # pytest, then sign-off, then the open list, which is printed whatever went before.
-test: tables rtl
+test: tables rtl extract
 	@status=0; \
 	$(PYTHON) -m pytest -q tests || status=1; \
 	$(MAKE) --no-print-directory signoff || status=1; \
@@ -43,11 +47,11 @@ test: tables rtl
 	exit $$status
 
 # The eight DC inputs at typical, after the production trim search, with the codes printed.
-run: tables rtl
+run: tables rtl layout
 	signoff sim signoff/nemwakesar.toml converter_dc --corner tt
 
 # Outside CI: each block's shortest bench at the crossings of the ranges, recorded in doc/crossings.md.
-crossings: tables rtl
+crossings: tables rtl layout
 	$(PYTHON) crossings/run.py -j 4
 
 clean:

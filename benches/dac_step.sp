@@ -22,16 +22,15 @@ Xsampler in_p in_n top_p top_n sample vdda 0 sampler
 Xcdac_p top_p pb8u pb8d pb7u pb7d pb6u pb6d pb5u pb5d pb4u pb4d pb3u pb3d pb2u pb2d pb1u pb1d pb0d 0 cdac
 Xcdac_n top_n nb8u nb8d nb7u nb7d nb6u nb6d nb5u nb5d nb4u nb4d nb3u nb3d nb2u nb2d nb1u nb1d nb0d 0 cdac
 
-* COMPARATOR INPUT STAND-IN
-* The preamp's own pair (lvt NMOS, 8 by 1 um, 0.2 uA a side into 0.8 MOhm) gives each top plate its gate and
-* Miller load.
-XMstand_p out_n top_p tail 0 sky130_fd_pr__nfet_01v8_lvt W=8 L=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMstand_n out_p top_n tail 0 sky130_fd_pr__nfet_01v8_lvt W=8 L=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-Itail tail 0 0.4u
-Rload_p vdda out_p 800k
-Rload_n vdda out_n 800k
-Cload_p out_p 0 20f  $ trim outputs and latch input
-Cload_n out_n 0 20f  $ trim outputs and latch input
+* COMPARATOR INPUT
+* The preamp itself loads each top plate with its gate, Miller part and drawn wiring. The bias block's 1 uA feeds
+* it, and the trim array at code 16 (16 units of 2 nA a side) and the latch input load its outputs.
+Xpreamp top_p top_n out_p out_n ib vdda 0 preamp
+Ibias ib 0 1u
+Itrim_p out_p 0 32n
+Itrim_n out_n 0 32n
+Cload_p out_p 0 20f  $ trim drains and latch input
+Cload_n out_n 0 20f  $ trim drains and latch input
 
 * DAC CONTROLS
 * At +0.9 of full scale every decision is high: the p side moves a dn half to vssa and the n side an up half to

@@ -6,10 +6,13 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+import preamp  # noqa: E402
 import sampler  # noqa: E402
 import tables  # noqa: E402
 
+ROOT = Path(__file__).resolve().parent.parent
 KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/combined/continuous"
+EXTRACTED_PREAMP = ROOT / "build/extracted/preamp.spice"  # written by make extract
 CAPACITOR_CORNER = {"tt": "nom", "ss_cold": "high", "ff_hot": "low"}
 
 # ARRAY
@@ -17,7 +20,6 @@ GROUPS = [8, 7, 6, 5, 4, 3, 2, 1]  # weight 2^K, split into an up half and a dn 
 UNITS = 512
 UNIT_MARGIN = 1.25  # unit over the worst-corner Cp
 WIRE_FF = 10.0  # top-plate route, 250 um of met4 at about 0.04 fF/um
-PREAMP_FALLBACK_FF = 15.0
 
 
 def mim_parameters(corner):
@@ -38,16 +40,38 @@ def mim_ff(width, length, corner):
 
 
 def preamp_input_ff(corner):
-    try:
-        import preamp
-    except ImportError:
-        return PREAMP_FALLBACK_FF
     return preamp.input_capacitance_ff(corner)
 
 
-def parasitic_ff(corner):
-    """Cp: preamp input with its Miller part, the sampler's junctions and overlap, and the top-plate route."""
+def preamp_wiring_ff(corner, netlist=None):
+    """Drawn wiring on the preamp's inp, as the differential DAC step sees it.
+
+    inn moves against inp, outn by the gain against it and outp by the gain with it; every other net stands still.
+    """
+    text = Path(netlist or EXTRACTED_PREAMP).read_text()
+    swing = {"inn": -1.0, "outn": -preamp.gain(corner), "outp": preamp.gain(corner), "inp": 1.0}
+    total = 0.0
+    for line in text.splitlines():
+        words = line.split()
+        if not words or not words[0].upper().startswith("C") or "inp" not in words[1:3]:
+            continue
+        if len(words) < 4:
+            raise ValueError(f"capacitor without a value in the extracted preamp: {line}")
+        other = words[2] if words[1] == "inp" else words[1]
+        total += float(words[3]) * 1e15 * (1.0 - swing.get(other, 0.0))
+    if total == 0.0:
+        raise ValueError("no wiring on inp in the extracted preamp")
+    return total
+
+
+def estimate_ff(corner):
+    """Cp as estimated before layout, which fixed the unit."""
     return preamp_input_ff(corner) + sampler.top_plate_capacitance_ff(corner) + WIRE_FF
+
+
+def parasitic_ff(corner):
+    """Cp: preamp input with its Miller part and its drawn wiring, the sampler's junctions and overlap, and the top-plate route."""
+    return estimate_ff(corner) + preamp_wiring_ff(corner)
 
 
 def square_side(capacitance_ff, corner="tt"):
@@ -56,8 +80,10 @@ def square_side(capacitance_ff, corner="tt"):
     return math.ceil(100 * (math.sqrt(capacitance_ff / area) - growth)) / 100
 
 
+# The unit was fixed on the estimate before layout. The drawn wiring goes into the termination while Cp stays
+# below one unit at every corner.
 def unit_side():
-    worst = max(parasitic_ff(corner) for corner in tables.CORNERS)
+    worst = max(estimate_ff(corner) for corner in tables.CORNERS)
     return square_side(UNIT_MARGIN * worst)
 
 
@@ -101,6 +127,7 @@ def main():
         parasitic = parasitic_ff(corner)
         gain_error = (array_capacitance_ff(corner) - UNITS * unit) / (UNITS * unit)
         print(f"{corner}: Cp = {parasitic:.1f} fF (preamp {preamp_input_ff(corner):.1f}, "
+              f"drawn preamp wiring {preamp_wiring_ff(corner):.1f}, "
               f"sampler {sampler.top_plate_capacitance_ff(corner):.1f}, wire {WIRE_FF:g}), unit = {unit:.1f} fF, "
               f"Cp / unit = {parasitic / unit:.2f}, termination = {mim_ff(last, last, corner):.1f} fF, "
               f"array = {array_capacitance_ff(corner) / 1e3:.2f} pF a side, "

@@ -25,9 +25,4 @@ XRNB rn1 rn2 vssa sky130_fd_pr__res_high_po_0p35 l=215 mult=1 $ load piece, four
 XRNC rn2 rn3 vssa sky130_fd_pr__res_high_po_0p35 l=215 mult=1 $ load piece, four in series for 0.8 MOhm, gain near 4
 XRND rn3 outn vssa sky130_fd_pr__res_high_po_0p35 l=215 mult=1 $ load piece, four in series for 0.8 MOhm, gain near 4
 
-* WIRE ESTIMATES
-CWP outp vssa 6f $ 40 um route to the latch and the trim array
-CWN outn vssa 6f $ 40 um route to the latch and the trim array
-CWT tail vssa 1f $ short route inside the pair
-
 .ends preamp
