@@ -7,7 +7,6 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
-CONFIG = "crossings/crossings.toml"
 CORNERS = {
     "ss_cold_high_supply": "ss devices, -40 C, 1.98 V, high resistors and capacitors",
     "ff_hot_low_supply": "ff devices, 105 C, 1.62 V, low resistors and capacitors",
@@ -16,22 +15,27 @@ CORNERS = {
 }
 
 # BENCHES
-# Mismatch rows run on three samples here, the others on the nominal devices.
+# Each bench with its configuration under crossings/ and the blocks it bears on. Mismatch rows run on three
+# samples here, the others on the nominal devices.
 BENCHES = {
-    "bias_startup": "bias",
-    "dac_step": "cdac, dac_driver, sampler",
-    "comparator_trim": "preamp, trim, latch",
-    "detector": "detector",
-    "sleep": "whole macro asleep",
-    "wake": "whole macro",
-    "converter_dc": "whole macro",
+    "preamp_gain": ("preamp", "preamp"),
+    "trim_step": ("trim", "trim"),
+    "latch_decision": ("latch", "latch"),
+    "bias_startup": ("nemwakesar", "bias"),
+    "dac_step": ("nemwakesar", "cdac, dac_driver, sampler"),
+    "comparator_trim": ("nemwakesar", "preamp, trim, latch"),
+    "detector": ("nemwakesar", "detector"),
+    "sleep": ("nemwakesar", "whole macro asleep"),
+    "wake": ("nemwakesar", "whole macro"),
+    "converter_dc": ("nemwakesar", "whole macro"),
 }
 SAMPLES = {"comparator_trim": 3, "detector": 0}
 MINUTES = 60
 
 
 def command(bench, corner, out):
-    words = ["signoff", "sim", CONFIG, bench, "--corner", corner, "--out", str(out)]
+    config = f"crossings/{BENCHES[bench][0]}.toml"
+    words = ["signoff", "sim", config, bench, "--corner", corner, "--out", str(out)]
     if bench in SAMPLES:
         words += ["--samples", str(SAMPLES[bench])]
     return words
@@ -87,7 +91,7 @@ def write_report(results, path):
     lines += [f"| {name} | {words} |" for name, words in CORNERS.items()]
     lines += ["", "| Bench | Block | Corner | Row | Limit | Worst | Status |", "|---|---|---|---|---|---|---|"]
     for result in results:
-        block = BENCHES[result["bench"]]
+        block = BENCHES[result["bench"]][1]
         if not result["rows"]:
             lines.append(f"| {result['bench']} | {block} | {result['corner']} | (no result) | | | "
                          f"failed to run, exit {result['status']} |")
