@@ -19,7 +19,7 @@ build/rtl/nemwakesar_ctrl: rtl/nemwakesar_ctrl.sv rtl/nemwakesar_ctrl_cosim.sv
 
 # The drawn comparator core: preamp, trim and latch.
 layout:
-	$(PYTHON) layout/preamp_part.py build/gds
+	$(PYTHON) layout/core.py build/gds
 
 # The extracted preamp, whose input wiring goes into the DAC's Cp.
 extract: layout

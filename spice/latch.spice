@@ -37,15 +37,4 @@ XMQ4P qb q sqb vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 mult=1 ad=0.2436 
 XMQ3N qb xb vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ SR NOR, set from xb
 XMQ4N qb q vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ SR NOR feedback
 
-* WIRE ESTIMATES
-CWCK ck vssa 3f $ 20 um clock route to the tail and four reset gates
-CWX x vssa 1f $ 5 um route to its buffer
-CWY y vssa 1f $ 5 um route to its buffer
-CWXB xb vssa 1.5f $ 10 um route to the SR latch
-CWYB yb vssa 1.5f $ 10 um route to the SR latch
-CWDP dp vssa 0.5f $ short local route
-CWDN dn vssa 0.5f $ short local route
-CWQ q vssa 2f $ 15 um route to the output pin
-CWQB qb vssa 2f $ 15 um route to the output pin
-
 .ends latch
