@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 LOCKED := signoff/nemwakesar.limits.toml
 
-.PHONY: all tables rtl layout extract test pytest signoff pending run crossings clean
+.PHONY: all tables rtl layout extract plots test pytest signoff pending run crossings clean
 
 all: tables rtl
 
@@ -20,6 +20,10 @@ build/rtl/nemwakesar_ctrl: rtl/nemwakesar_ctrl.sv rtl/nemwakesar_ctrl_cosim.sv
 # The drawn comparator core: preamp, trim and latch.
 layout:
 	$(PYTHON) layout/core.py build/gds
+
+# The picture of the core in doc/, committed with this target as its generator.
+plots: layout
+	$(PYTHON) layout/render.py build/gds doc/core_layout.png
 
 # The extracted preamp, whose input wiring goes into the DAC's Cp.
 extract: layout

@@ -4,6 +4,8 @@ nemwakesar is a 10-bit, 125 kS/s differential SAR ADC hard macro in SKY130 that 
 
 Every analog block is hand-written SPICE on the kit's devices, sized by Python scripts from gm/ID and delay tables that ngspice sweeps of the kit devices produce. The controller is one SystemVerilog FSM, run inside ngspice through d_cosim and Icarus.
 
+The comparator core (preamp, trim array and latch) is drawn by one gdstk script, layout/core.py. The input pairs, load resistors and trim units are common-centroid with dummies, inside guard rings. Each drawn cell is held to zero DRC errors and an LVS match in a configuration of its own, and every bench of the converter simulates the three extracted netlists. The other blocks are simulated as schematics with junction areas and estimated wire loads. doc/core_layout.png shows the three cells (drawn by `make plots` from the GDS files).
+
 ```
              th_hi th_lo                                 clk rst_n en cont
                  |   |                                          |
@@ -74,11 +76,11 @@ The detector's mismatch spread is far larger than a 20 mV band can bear: with mi
 
 ## Using it
 
-`make run` converts the eight DC inputs at typical after the production trim search and prints the codes. `make test` runs the pytest suite, then `signoff run` on every configuration in signoff/, then prints signoff/pending. Both do their own set-up (device tables, the compiled controller) on a fresh machine; `.ci/run` also installs the packages they use.
+`make run` converts the eight DC inputs at typical after the production trim search and prints the codes. `make layout` writes the core's GDS files to build/gds. `make crossings` runs each block's shortest bench at the crossings of the specification's ranges, outside CI, and writes doc/crossings.md. `make test` runs the pytest suite, then `signoff run` on every configuration in signoff/, then prints signoff/pending. Both do their own set-up (device tables, the compiled controller) on a fresh machine; `.ci/run` also installs the packages they use.
 
 The project needs the `signoff` command, which is installed on the machine and is the project's sign-off. Only a run whose last line is SIGNOFF PASS is signed off. A last line of SIGNOFF OPEN means that everything that failed is listed in signoff/pending, with its reason.
 
-Other tools it needs: ngspice 45 with its Icarus shim for d_cosim, Icarus Verilog, the SKY130 kit under $PDK_ROOT, Python 3 with NumPy and pytest.
+Other tools it needs: ngspice 45 with its Icarus shim for d_cosim, Icarus Verilog, Magic, Netgen and KLayout (which `signoff` calls for DRC, LVS and extraction), the SKY130 kit under $PDK_ROOT, Python 3 with NumPy, gdstk and pytest.
 
 ## Layout of the repository
 
@@ -87,7 +89,9 @@ Other tools it needs: ngspice 45 with its Icarus shim for d_cosim, Icarus Verilo
 | spice/ | one subcircuit a block, the comparator (preamp, trim and latch) and the top level |
 | sizing/ | the device sweeps and one sizing script a block |
 | rtl/ | the controller and its d_cosim wrapper |
+| layout/ | the gdstk script that draws preamp, trim and latch |
 | benches/ | ngspice decks, the command benches and their measurement scripts |
-| signoff/ | the configuration, the locked limits copy and the pending list |
-| tests/ | pytest for the measurement scripts, the trim search and the sizing |
+| signoff/ | the configurations (the macro, and one for each drawn cell), the locked limits copy and the pending list |
+| crossings/ | the crossing corners and their runner, outside CI |
+| tests/ | pytest for the measurement scripts, the trim search and the sizing; tests/faults/ holds the planted faults |
 | doc/ | design review table and design notes |
