@@ -1,6 +1,7 @@
 """Runs each block's shortest bench at the crossings of the specification's ranges and writes doc/crossings.md."""
 
 import argparse
+import json
 import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -35,7 +36,7 @@ MINUTES = 60
 
 def command(bench, corner, out):
     config = f"crossings/{BENCHES[bench][0]}.toml"
-    words = ["signoff", "sim", config, bench, "--corner", corner, "--out", str(out)]
+    words = ["signoff", "sim", "-j", "2", config, bench, "--corner", corner, "--out", str(out)]
     if bench in SAMPLES:
         words += ["--samples", str(SAMPLES[bench])]
     return words
@@ -67,14 +68,24 @@ def run_one(bench, corner, build):
         tail = (result.stdout + result.stderr).strip().splitlines()[-3:]
     except OSError as error:
         status, tail = 127, [str(error)]
-    table = out / "spec" / "table.md"
+    out.mkdir(parents=True, exist_ok=True)
+    (out / "status.json").write_text(json.dumps({"command": " ".join(words), "status": status, "tail": tail}))
+    return collect(bench, corner, build)
+
+
+def collect(bench, corner, build):
+    """The result of one earlier run, from its folder."""
+    out = build / f"{bench}.{corner}"
     try:
-        rows = parse_table(table.read_text())
+        run = json.loads((out / "status.json").read_text())
+    except (OSError, ValueError) as error:
+        run = {"command": " ".join(command(bench, corner, out)), "status": None, "tail": [f"not run: {error}"]}
+    try:
+        rows = parse_table((out / "spec" / "table.md").read_text())
     except (OSError, ValueError) as error:
         rows = []
-        tail.append(f"no table: {error}")
-    return {"bench": bench, "corner": corner, "command": " ".join(words), "status": status, "rows": rows,
-            "tail": tail}
+        run["tail"].append(f"no table: {error}")
+    return {"bench": bench, "corner": corner, "rows": rows, **run}
 
 
 def write_report(results, path):
@@ -94,7 +105,7 @@ def write_report(results, path):
         block = BENCHES[result["bench"]][1]
         if not result["rows"]:
             lines.append(f"| {result['bench']} | {block} | {result['corner']} | (no result) | | | "
-                         f"failed to run, exit {result['status']} |")
+                         f"no result, exit {result['status']} |")
         for row in result["rows"]:
             lines.append(f"| {result['bench']} | {block} | {result['corner']} | {row['Row']} | {row['Limit']} | "
                          f"{row.get('Worst', '')} {row.get('Unit', '')} | {row['Status']} |")
@@ -112,13 +123,17 @@ def main():
     parser.add_argument("--bench", action="append", choices=sorted(BENCHES))
     parser.add_argument("--build", default="build/crossings")
     parser.add_argument("--report", default="doc/crossings.md")
+    parser.add_argument("--collect", action="store_true", help="write the report from the runs already in the build folder")
     args = parser.parse_args()
 
     build = ROOT / args.build
     build.mkdir(parents=True, exist_ok=True)
     jobs = [(bench, corner) for bench in (args.bench or BENCHES) for corner in CORNERS]
-    with ThreadPoolExecutor(max_workers=args.jobs) as pool:
-        results = list(pool.map(lambda job: run_one(job[0], job[1], build), jobs))
+    if args.collect:
+        results = [collect(bench, corner, build) for bench, corner in jobs]
+    else:
+        with ThreadPoolExecutor(max_workers=args.jobs) as pool:
+            results = list(pool.map(lambda job: run_one(job[0], job[1], build), jobs))
     write_report(results, ROOT / args.report)
 
     missed = [r for r in results if r["status"] != 0 or not r["rows"]

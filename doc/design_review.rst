@@ -15,7 +15,7 @@ The architecture was reviewed before any circuit existed, by readers who had no 
    * - R1
      - A 9 to 20 fF unit cannot absorb about 27 fF of top-plate parasitic, which leaves a 1.7 LSB gain error at +0.9 of full scale.
      - breaks code_error
-     - Unit at 1.25 times the worst-corner Cp, termination one unit minus Cp. sizing/cdac.py prints Cp, unit and termination: Cp is 58, 62 and 55 fF against a unit of 78, 90 and 67 fF at tt, ss_cold and ff_hot, with the preamp input at 41 fF at tt.
+     - Unit at 1.25 times the worst-corner Cp as estimated before layout, termination one unit minus Cp. Once the preamp was drawn, sizing/cdac.py adds the extracted wiring on its input, weighted by how far each neighbouring net moves with a differential step (7.3 fF at tt), and the termination shrank from 20.0 to 12.7 fF at tt. Cp is now 65.5, 69.9 and 61.7 fF against a unit of 78, 90 and 67 fF at tt, ss_cold and ff_hot (`python3 sizing/cdac.py` after `make extract`).
      - tests/test_sizing.py (Cp below one unit at every corner): passes. converter_dc at -0.9 and +0.9 of full scale: codes 51 and 972 exact at tt, ss_cold and ff_hot, code_error 0 LSB (full sign-off run on a clean clone of commit 4f6d42f).
    * - R2
      - The trim search sees only the sign of the first decision, so it can leave a full step.

@@ -30,7 +30,7 @@ def test_a_bench_that_did_not_run_is_reported_as_failed(tmp_path):
               "rows": [], "tail": ["timed out"]}
     report = tmp_path / "crossings.md"
     write_report([result], report)
-    assert "failed to run, exit 124" in report.read_text()
+    assert "no result, exit 124" in report.read_text()
 
 
 @pytest.mark.parametrize("text", ["", "| Row | Limit | Status |\n|---|---|---|\n",
@@ -39,3 +39,20 @@ def test_a_bench_that_did_not_run_is_reported_as_failed(tmp_path):
 def test_garbled_tables_fail(text):
     with pytest.raises(ValueError):
         parse_table(text)
+
+
+def test_collect_reads_a_finished_run_and_flags_a_missing_one(tmp_path):
+    import json
+
+    from run import collect
+
+    done = tmp_path / "bias_startup.ss_cold_high_supply"
+    (done / "spec").mkdir(parents=True)
+    (done / "spec" / "table.md").write_text(TABLE)
+    (done / "status.json").write_text(json.dumps({"command": "signoff sim x", "status": 0, "tail": []}))
+    result = collect("bias_startup", "ss_cold_high_supply", tmp_path)
+    assert result["status"] == 0 and len(result["rows"]) == 2
+
+    missing = collect("bias_startup", "ff_hot_low_supply", tmp_path)
+    assert missing["status"] is None and missing["rows"] == []
+    assert any("not run" in line for line in missing["tail"])
