@@ -2,6 +2,7 @@
 
 import argparse
 import json
+import re
 import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -42,20 +43,25 @@ def command(bench, corner, out):
     return words
 
 
+def cells(line):
+    """Cells of one table line; an escaped bar belongs to its cell."""
+    return [cell.strip().replace("\\|", "|") for cell in re.split(r"(?<!\\)\|", line.strip().strip("|"))]
+
+
 def parse_table(text):
     """Rows of a signoff table.md as dictionaries keyed by its header."""
     lines = [line.strip() for line in text.splitlines() if line.strip().startswith("|")]
     if len(lines) < 3:
         raise ValueError("table has no rows")
-    header = [cell.strip() for cell in lines[0].strip("|").split("|")]
+    header = cells(lines[0])
     if header[:2] != ["Row", "Limit"] or "Status" not in header:
         raise ValueError(f"unexpected table header: {lines[0]}")
     rows = []
     for line in lines[2:]:
-        cells = [cell.strip() for cell in line.strip("|").split("|")]
-        if len(cells) != len(header):
-            raise ValueError(f"row with {len(cells)} cells under {len(header)} headings: {line}")
-        rows.append(dict(zip(header, cells)))
+        values = cells(line)
+        if len(values) != len(header):
+            raise ValueError(f"row with {len(values)} cells under {len(header)} headings: {line}")
+        rows.append(dict(zip(header, values)))
     return rows
 
 
@@ -107,7 +113,8 @@ def write_report(results, path):
             lines.append(f"| {result['bench']} | {block} | {result['corner']} | (no result) | | | "
                          f"no result, exit {result['status']} |")
         for row in result["rows"]:
-            lines.append(f"| {result['bench']} | {block} | {result['corner']} | {row['Row']} | {row['Limit']} | "
+            about = row["Row"].replace("|", "\\|")
+            lines.append(f"| {result['bench']} | {block} | {result['corner']} | {about} | {row['Limit']} | "
                          f"{row.get('Worst', '')} {row.get('Unit', '')} | {row['Status']} |")
     lines += ["", "## Commands", ""]
     for result in results:

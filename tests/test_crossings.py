@@ -56,3 +56,10 @@ def test_collect_reads_a_finished_run_and_flags_a_missing_one(tmp_path):
     missing = collect("bias_startup", "ff_hot_low_supply", tmp_path)
     assert missing["status"] is None and missing["rows"] == []
     assert any("not run" in line for line in missing["tail"])
+
+
+def test_an_escaped_bar_stays_inside_its_cell():
+    table = TABLE.replace("bias current after release", "worst \\|code - ideal\\| over eight inputs")
+    rows = parse_table(table)
+    assert rows[0]["Row"] == "worst |code - ideal| over eight inputs"
+    assert rows[0]["Worst"] == "0.99324"
