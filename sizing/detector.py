@@ -19,12 +19,19 @@ SUPPLY = {"tt": 1.80, "ss_cold": 1.62, "ff_hot": 1.98}
 MIM_AREA = {"tt": 2.00e-15, "ss_cold": 2.23e-15, "ff_hot": 1.78e-15}
 MIM_GROWTH = {"tt": 0.15, "ss_cold": 0.245, "ff_hot": 0.055}
 
-SAMPLE_SIDE = 3.0  # MIM side, um
-PAIR_WIDTH = 1.0
-PAIR_LENGTH = 1.0
-TOP_WIRE = 2e-15  # top plate route to the pair
+SAMPLE_SIDE = 6.0  # MIM side, um
+PAIR_WIDTH = 8.0
+PAIR_LENGTH = 2.0
+TOP_WIRE = 3e-15  # top plate route to the pair
+INPUT_SWITCH = {"nfet_01v8_lvt": (2.0, 0.15), "pfet_01v8_lvt": (1.0, 0.35)}  # decision-phase switch, w and l
+THRESHOLD_SWITCH_WIDTH = 0.42  # each of the two devices
 SLOW_LENGTH = 4.0  # length of the two firing-delay inverters
 SLOW_STAGE_FACTOR = 81.0  # a stage at L = 4 um against a minimum inverter, from the phases seen at tt
+
+# PELGROM
+# Typed from the kit's mismatch model (sw_mm_vth0 of nfet_01v8 with its length and width factors): the
+# threshold spread of one device is 3.356 mV um over the square root of its area.
+PELGROM_NFET = 3.356e-3
 
 
 def mos(width, length, reason):
@@ -48,9 +55,11 @@ def device_table():
     for name in ("XS1", "XS2"):
         devices[name + "P"] = mos(0.42, SLOW_LENGTH, slow)
         devices[name + "N"] = mos(0.42, SLOW_LENGTH, slow)
-    for gate in ("XIN", "XTH", "XFI"):
+    for gate in ("XIN", "XTH", "XFI", "XRS", "XFL"):
         for suffix in ("P1", "P2", "N1", "N2"):
             devices[gate + suffix] = mos(0.42, 0.15, "NOR, minimum")
+    for suffix in ("P1", "P2", "N1", "N2"):
+        devices["XDN" + suffix] = mos(0.42, 0.15, "NOR of the high side's outputs, minimum")
     devices["XBIP"] = mos(0.84, 0.15, "drives the PMOS gates of four switches")
     devices["XBIN"] = mos(0.42, 0.15, "drives the PMOS gates of four switches")
     devices["XBTP"] = mos(0.84, 0.15, "drives the PMOS gates of four switches")
@@ -60,26 +69,30 @@ def device_table():
     for half in ("H", "L"):
         for plate in ("A1", "A2", "B1", "B2"):
             devices[f"X{half}C{plate}"] = {"w": SAMPLE_SIDE, "l": SAMPLE_SIDE, "mult": 1,
-                                           "reason": "about 20 fF, two a top plate against 7 fF of parasitic"}
+                                           "reason": "about 75 fF, two a top plate against the 8 x 2 um pair's gate"}
         for plate in ("A", "B"):
             devices[f"X{half}V{plate}"] = mos(0.42, 0.35, "lvt, resets a top plate to vref, off before the bottoms move")
         for plate in ("A1", "A2", "B1", "B2"):
-            for phase in "TI":
-                role = {"T": "reset-phase switch", "I": "decision-phase switch"}[phase]
-                devices[f"X{half}S{plate}{phase}N"] = mos(0.42, 0.15, f"lvt, {role}")
-                devices[f"X{half}S{plate}{phase}P"] = mos(0.42, 0.35, f"lvt, {role}")
+            devices[f"X{half}S{plate}TN"] = mos(THRESHOLD_SWITCH_WIDTH, 0.15, "lvt, reset-phase switch")
+            devices[f"X{half}S{plate}TP"] = mos(THRESHOLD_SWITCH_WIDTH, 0.35, "lvt, reset-phase switch")
+            devices[f"X{half}S{plate}IN"] = mos(*INPUT_SWITCH["nfet_01v8_lvt"],
+                                                "lvt, decision-phase switch, wide so the kickback meets low resistance on A and B")
+            devices[f"X{half}S{plate}IP"] = mos(*INPUT_SWITCH["pfet_01v8_lvt"],
+                                                "lvt, decision-phase switch, wide for the upper levels at ss_cold")
 
     # STRONGARM AND SR LATCH, ONE EACH FOR EVT_HI AND EVT_LO
     for half in ("H", "L"):
-        devices[f"X{half}TAIL"] = mos(1.0, 0.15, "clocked tail")
-        devices[f"X{half}INA"] = mos(PAIR_WIDTH, PAIR_LENGTH, "input pair, 1 um2 for a few mV of spread")
-        devices[f"X{half}INB"] = mos(PAIR_WIDTH, PAIR_LENGTH, "input pair, 1 um2 for a few mV of spread")
+        devices[f"X{half}TAIL"] = mos(0.5, 4.0, "clocked tail, weak so the kickback is slow")
+        devices[f"X{half}INA"] = mos(PAIR_WIDTH, PAIR_LENGTH, "input pair, 16 um2 for about 1 mV of spread at the pins")
+        devices[f"X{half}INB"] = mos(PAIR_WIDTH, PAIR_LENGTH, "input pair, 16 um2 for about 1 mV of spread at the pins")
         for name in ("NA", "NB"):
-            devices[f"X{half}{name}"] = mos(0.5, 0.15, "cross-coupled NMOS")
+            devices[f"X{half}{name}"] = mos(2.0, 1.0, "cross-coupled NMOS, 2 um2 against their share of the spread")
         for name in ("PA", "PB"):
-            devices[f"X{half}{name}"] = mos(0.5, 0.15, "cross-coupled PMOS")
-        for name in ("RA", "RB", "RC", "RD"):
-            devices[f"X{half}{name}"] = mos(0.42, 0.15, "reset, minimum")
+            devices[f"X{half}{name}"] = mos(1.0, 1.0, "cross-coupled PMOS, 1 um2")
+        for name in ("RA", "RB"):
+            devices[f"X{half}{name}"] = mos(0.42, 0.15, "reset, minimum, released early")
+        for name in ("RC", "RD"):
+            devices[f"X{half}{name}"] = mos(0.42, 1.0, "resets a drain of the pair, long so both drains are left equal")
         for name in ("OAP", "OAN", "OBP", "OBN"):
             devices[f"X{half}{name}"] = mos(0.42, 0.15, "output inverter, equal loads on both latch nodes")
         for name in ("QP1", "QP2", "QN1", "QN2", "QBP1", "QBP2", "QBN1", "QBN2"):
@@ -99,16 +112,17 @@ def mim(corner):
     return MIM_AREA[corner] * side * side
 
 
-def top_parasitic(corner):
-    """Pair gate (tail off, so taken at 0.6 V), reset switch drain and the route."""
+def top_parasitic(corner, gate_bias=0.6):
+    """Pair gate (tail off, so taken at 0.6 V unless told), reset switch drain and the route."""
     voltages, gate = tables.curve("nfet_01v8", corner, PAIR_LENGTH, "cgg_ff_per_um")
-    gate_cap = float(gate[abs(voltages - 0.6).argmin()]) * PAIR_WIDTH * 1e-15
+    gate_cap = float(gate[abs(voltages - gate_bias).argmin()]) * PAIR_WIDTH * 1e-15
     _, junction = tables.curve("pfet_01v8_lvt", corner, 0.35, "cjd_ff_per_um")
     return gate_cap + float(junction[0]) * 0.42 * 1e-15 + TOP_WIRE
 
 
 def gain(corner):
-    """Top-plate step over bottom-plate step, two capacitors on each top plate."""
+    """Top-plate step over bottom-plate step, two capacitors on each top plate. The pair sees twice this
+    against the pins, because the tops of A and B move in opposite directions."""
     capacitance = mim(corner)
     return capacitance / (2 * capacitance + top_parasitic(corner))
 
@@ -119,12 +133,13 @@ def switch_resistance(corner, level):
     A square-law device in triode has R = Vov / (2 Id,sat), which is close enough for a settling estimate.
     """
     conductance = 0.0
-    for device, length, drive in (("nfet_01v8_lvt", 0.15, SUPPLY[corner] - level), ("pfet_01v8_lvt", 0.35, level)):
+    for device, drive in (("nfet_01v8_lvt", SUPPLY[corner] - level), ("pfet_01v8_lvt", level)):
+        width, length = INPUT_SWITCH[device]
         voltages, current = tables.curve(device, corner, length, "id_per_um")
         _, threshold = tables.curve(device, corner, length, "vth")
         overdrive = drive - float(threshold[0])
         if overdrive > 0.05:
-            conductance += 2 * float(tables.np.interp(drive, voltages, current)) * 0.42 / overdrive
+            conductance += 2 * float(tables.np.interp(drive, voltages, current)) * width / overdrive
     if conductance <= 0:
         raise ValueError(f"bottom-plate switch is off at {level} V at {corner}")
     return 1 / conductance
@@ -143,27 +158,47 @@ def pair_inputs_at_trip(corner, band=BAND, offset=MEAN_OFFSET, common_mode=0.6):
     """Settled tops of A and B of the evt_hi comparator with the input on its threshold."""
     high, low = common_mode + offset + band / 2, common_mode + offset - band / 2
     positive, negative = common_mode + band / 2, common_mode - band / 2
-    top_a = VREF + gain(corner) * ((positive - high) + (low - negative))
-    return top_a, VREF
+    step = gain(corner) * ((positive - high) + (low - negative))
+    return VREF + step, VREF - step
 
 
 def trip_error(corner, band=BAND, offset=MEAN_OFFSET, common_mode=0.6):
     """Predicted trip of evt_hi minus the band, in mV.
 
-    At the trip the top of A returns to vref like the top of B, so the pair sees one common mode and adds
-    nothing, and B1 cancels any pull on inp between the falling edge and the decision. What is left is the
-    unsettled part of the two steps on A: they are equal and opposite at the trip, but settle through
-    switches at different levels.
+    At the trip both tops stay at vref, so the pair sees one common mode and adds nothing. What is left is
+    the unsettled part of the bottom steps: on each top they are equal and opposite at the trip, but settle
+    through switches at different levels. The pins see half the difference of the two tops' residues.
     """
     high, low = common_mode + offset + band / 2, common_mode + offset - band / 2
     positive, negative = common_mode + band / 2, common_mode - band / 2
     capacitance, parasitic = mim(corner), top_parasitic(corner)
-    bottom = capacitance * (capacitance + parasitic) / (2 * capacitance + parasitic) + 4 * 0.42 * 0.4e-15
+    switch_width = 2 * THRESHOLD_SWITCH_WIDTH + sum(width for width, _ in INPUT_SWITCH.values())
+    bottom = capacitance * (capacitance + parasitic) / (2 * capacitance + parasitic) + switch_width * 0.4e-15
     delay = firing_delay(corner)
-    residue = 0.0
-    for step, level in ((positive - high, positive), (low - negative, low)):
-        residue += step * math.exp(-delay / (switch_resistance(corner, level) * bottom))
-    return -residue * 1e3
+
+    def residue(steps):
+        return sum(step * math.exp(-delay / (switch_resistance(corner, level) * bottom)) for step, level in steps)
+
+    top_a = residue(((positive - high, positive), (low - negative, low)))
+    top_b = residue(((high - positive, high), (negative - low, negative)))
+    return -0.5 * (top_a - top_b) * 1e3
+
+
+def pair_spread(corner):
+    """Sigma of the trip at the pins from the input pair's threshold mismatch alone, in mV.
+
+    A threshold step moves the pair's inversion charge with it, so at the trip only the top-plate charge that
+    does not follow the threshold divides the offset: the gate's overlap and depletion part (the table at
+    Vgs = 0), the route and the reset switch's drain. The cross-coupled devices and the switches add to this;
+    their share is measured, not predicted here.
+    """
+    length_factor = 0.008 * 8 / PAIR_LENGTH + 0.992
+    width_factor = 0.035 * 7 / PAIR_WIDTH + 0.965
+    area_factor = 0.001 * 56 / (PAIR_WIDTH * PAIR_LENGTH) + 0.999
+    device = PELGROM_NFET / math.sqrt(PAIR_WIDTH * PAIR_LENGTH) * length_factor * width_factor * area_factor
+    capacitance = mim(corner)
+    to_pins = (2 * capacitance + top_parasitic(corner, gate_bias=0.0)) / (2 * capacitance)
+    return math.sqrt(2) * device * to_pins * 1e3
 
 
 def main():
@@ -178,7 +213,8 @@ def main():
         print(f"{corner:8} C = {mim(corner) * 1e15:4.1f} fF  top parasitic = {top_parasitic(corner) * 1e15:4.1f} fF  "
               f"gain = {gain(corner):.3f}  pair inputs at the trip = {top_a:.3f} V, {top_b:.3f} V  "
               f"firing delay = {firing_delay(corner) * 1e9:.2f} ns  "
-              f"trip error = {trip_error(corner):+.4f} mV (mean +30 mV), {trip_error(corner, offset=-MEAN_OFFSET):+.4f} mV (-30 mV)")
+              f"trip error = {trip_error(corner):+.4f} mV (mean +30 mV), {trip_error(corner, offset=-MEAN_OFFSET):+.4f} mV (-30 mV)  "
+              f"pair spread = {pair_spread(corner):.2f} mV sigma")
 
 
 if __name__ == "__main__":

@@ -2,7 +2,8 @@
 
 * CLOCK PHASES
 * a is high in reset. The top plates float one gate after a falls, the threshold switches open at the
-* fourth gate, the input switches close at the eighth, and the tails fire after the slow pair.
+* fourth gate, and the input switches close and the latch resets release at the eighth. The high side's
+* tail fires after the slow pair, the low side's once the high side has decided.
 XCKP clkb clk vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum inverter
 XCKN clkb clk vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum inverter
 XENP1 a clkb vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ NAND with en, minimum
@@ -41,81 +42,99 @@ XFIP1 nor_f a vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 mult=1 ad=0.1
 XFIP2 phi_e s2 nor_f vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ NOR, minimum
 XFIN1 phi_e a vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ NOR, minimum
 XFIN2 phi_e s2 vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ NOR, minimum
+* The latch resets release two slow stages before the tails fire, so their release charge has settled.
+XRSP1 nor_reset a vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ NOR, minimum
+XRSP2 phi_reset b6 nor_reset vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ NOR, minimum
+XRSN1 phi_reset a vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ NOR, minimum
+XRSN2 phi_reset b6 vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ NOR, minimum
+* The low side's tail waits until the high side has decided, so that neither comparator's kickback lands on
+* the shared threshold pins while the other is still integrating.
+XDNP1 nor_done hsa vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ NOR of the high side's outputs, minimum
+XDNP2 high_done_b hsb nor_done vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ NOR of the high side's outputs, minimum
+XDNN1 high_done_b hsa vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ NOR of the high side's outputs, minimum
+XDNN2 high_done_b hsb vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ NOR of the high side's outputs, minimum
+XFLP1 nor_low a vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ NOR, minimum
+XFLP2 phi_low high_done_b nor_low vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ NOR, minimum
+XFLN1 phi_low a vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ NOR, minimum
+XFLN2 phi_low high_done_b vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ NOR, minimum
 Cwb1 b1 vssa 2f $ wire estimate, four reset gates 40 um apart
 Cwi phi_i vssa 3f $ wire estimate, route past four switches
 Cwib phi_ib vssa 3f $ wire estimate, route past four switches
 Cwt phi_t vssa 3f $ wire estimate, route past four switches
 Cwtb phi_tb vssa 3f $ wire estimate, route past four switches
 Cwe phi_e vssa 3f $ wire estimate, two tails and eight reset gates
+Cwr phi_reset vssa 3f $ wire estimate, eight reset gates on both sides
+Cwl phi_low vssa 2f $ wire estimate, to the low side's tail
 
 
 * BAND CAPACITORS, HIGH SIDE
-* The bottoms of A1 and A2 swap a threshold for an input, so the top of A moves by the input beyond the
-* band. B1 and B2 switch the same way between equal sources, so switch injection and the pair's kickback
-* meet the same network on both sides and cancel, however far apart inp and inn sit.
-XHCA1 hta hba1 sky130_fd_pr__cap_mim_m3_1 w=3 l=3 mult=1 $ about 20 fF, two a top plate against 7 fF of parasitic
+* A1 and A2 move from th_hi and inn to inp and th_lo, and B1 and B2 from inp and th_lo to th_hi and inn,
+* so the tops of A and B move apart by twice the input beyond the band. At the trip neither top moves, and
+* the pair's kickback returns through switches whose levels differ only by the thresholds' mean offset.
+XHCA1 hta hba1 sky130_fd_pr__cap_mim_m3_1 w=6 l=6 mult=1 $ about 75 fF, two a top plate against the 8 x 2 um pair's gate
 XHSA1TN hba1 phi_t th_hi vssa sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ lvt, reset-phase switch
 XHSA1TP hba1 phi_tb th_hi vdda sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ lvt, reset-phase switch
-XHSA1IN hba1 phi_i inp vssa sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ lvt, decision-phase switch
-XHSA1IP hba1 phi_ib inp vdda sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ lvt, decision-phase switch
-XHCA2 hta hba2 sky130_fd_pr__cap_mim_m3_1 w=3 l=3 mult=1 $ about 20 fF, two a top plate against 7 fF of parasitic
+XHSA1IN hba1 phi_i inp vssa sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ lvt, decision-phase switch, wide so the kickback meets low resistance on A and B
+XHSA1IP hba1 phi_ib inp vdda sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ lvt, decision-phase switch, wide for the upper levels at ss_cold
+XHCA2 hta hba2 sky130_fd_pr__cap_mim_m3_1 w=6 l=6 mult=1 $ about 75 fF, two a top plate against the 8 x 2 um pair's gate
 XHSA2TN hba2 phi_t inn vssa sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ lvt, reset-phase switch
 XHSA2TP hba2 phi_tb inn vdda sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ lvt, reset-phase switch
-XHSA2IN hba2 phi_i th_lo vssa sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ lvt, decision-phase switch
-XHSA2IP hba2 phi_ib th_lo vdda sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ lvt, decision-phase switch
-XHCB1 htb hbb1 sky130_fd_pr__cap_mim_m3_1 w=3 l=3 mult=1 $ about 20 fF, two a top plate against 7 fF of parasitic
+XHSA2IN hba2 phi_i th_lo vssa sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ lvt, decision-phase switch, wide so the kickback meets low resistance on A and B
+XHSA2IP hba2 phi_ib th_lo vdda sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ lvt, decision-phase switch, wide for the upper levels at ss_cold
+XHCB1 htb hbb1 sky130_fd_pr__cap_mim_m3_1 w=6 l=6 mult=1 $ about 75 fF, two a top plate against the 8 x 2 um pair's gate
 XHSB1TN hbb1 phi_t inp vssa sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ lvt, reset-phase switch
 XHSB1TP hbb1 phi_tb inp vdda sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ lvt, reset-phase switch
-XHSB1IN hbb1 phi_i inp vssa sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ lvt, decision-phase switch
-XHSB1IP hbb1 phi_ib inp vdda sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ lvt, decision-phase switch
-XHCB2 htb hbb2 sky130_fd_pr__cap_mim_m3_1 w=3 l=3 mult=1 $ about 20 fF, two a top plate against 7 fF of parasitic
+XHSB1IN hbb1 phi_i th_hi vssa sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ lvt, decision-phase switch, wide so the kickback meets low resistance on A and B
+XHSB1IP hbb1 phi_ib th_hi vdda sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ lvt, decision-phase switch, wide for the upper levels at ss_cold
+XHCB2 htb hbb2 sky130_fd_pr__cap_mim_m3_1 w=6 l=6 mult=1 $ about 75 fF, two a top plate against the 8 x 2 um pair's gate
 XHSB2TN hbb2 phi_t th_lo vssa sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ lvt, reset-phase switch
 XHSB2TP hbb2 phi_tb th_lo vdda sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ lvt, reset-phase switch
-XHSB2IN hbb2 phi_i th_lo vssa sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ lvt, decision-phase switch
-XHSB2IP hbb2 phi_ib th_lo vdda sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ lvt, decision-phase switch
+XHSB2IN hbb2 phi_i inn vssa sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ lvt, decision-phase switch, wide so the kickback meets low resistance on A and B
+XHSB2IP hbb2 phi_ib inn vdda sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ lvt, decision-phase switch, wide for the upper levels at ss_cold
 XHVA hta b1 vref vdda sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ lvt, resets a top plate to vref, off before the bottoms move
-Cwhta hta vssa 2f $ wire estimate, top plate to the pair
+Cwhta hta vssa 3f $ wire estimate, top plate across 6 um plates to the pair
 XHVB htb b1 vref vdda sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ lvt, resets a top plate to vref, off before the bottoms move
-Cwhtb htb vssa 2f $ wire estimate, top plate to the pair
+Cwhtb htb vssa 3f $ wire estimate, top plate across 6 um plates to the pair
 
 * BAND CAPACITORS, LOW SIDE
-XLCA1 lta lba1 sky130_fd_pr__cap_mim_m3_1 w=3 l=3 mult=1 $ about 20 fF, two a top plate against 7 fF of parasitic
+* As on the high side with inp and inn exchanged.
+XLCA1 lta lba1 sky130_fd_pr__cap_mim_m3_1 w=6 l=6 mult=1 $ about 75 fF, two a top plate against the 8 x 2 um pair's gate
 XLSA1TN lba1 phi_t th_hi vssa sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ lvt, reset-phase switch
 XLSA1TP lba1 phi_tb th_hi vdda sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ lvt, reset-phase switch
-XLSA1IN lba1 phi_i inn vssa sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ lvt, decision-phase switch
-XLSA1IP lba1 phi_ib inn vdda sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ lvt, decision-phase switch
-XLCA2 lta lba2 sky130_fd_pr__cap_mim_m3_1 w=3 l=3 mult=1 $ about 20 fF, two a top plate against 7 fF of parasitic
+XLSA1IN lba1 phi_i inn vssa sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ lvt, decision-phase switch, wide so the kickback meets low resistance on A and B
+XLSA1IP lba1 phi_ib inn vdda sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ lvt, decision-phase switch, wide for the upper levels at ss_cold
+XLCA2 lta lba2 sky130_fd_pr__cap_mim_m3_1 w=6 l=6 mult=1 $ about 75 fF, two a top plate against the 8 x 2 um pair's gate
 XLSA2TN lba2 phi_t inp vssa sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ lvt, reset-phase switch
 XLSA2TP lba2 phi_tb inp vdda sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ lvt, reset-phase switch
-XLSA2IN lba2 phi_i th_lo vssa sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ lvt, decision-phase switch
-XLSA2IP lba2 phi_ib th_lo vdda sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ lvt, decision-phase switch
-XLCB1 ltb lbb1 sky130_fd_pr__cap_mim_m3_1 w=3 l=3 mult=1 $ about 20 fF, two a top plate against 7 fF of parasitic
+XLSA2IN lba2 phi_i th_lo vssa sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ lvt, decision-phase switch, wide so the kickback meets low resistance on A and B
+XLSA2IP lba2 phi_ib th_lo vdda sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ lvt, decision-phase switch, wide for the upper levels at ss_cold
+XLCB1 ltb lbb1 sky130_fd_pr__cap_mim_m3_1 w=6 l=6 mult=1 $ about 75 fF, two a top plate against the 8 x 2 um pair's gate
 XLSB1TN lbb1 phi_t inn vssa sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ lvt, reset-phase switch
 XLSB1TP lbb1 phi_tb inn vdda sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ lvt, reset-phase switch
-XLSB1IN lbb1 phi_i inn vssa sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ lvt, decision-phase switch
-XLSB1IP lbb1 phi_ib inn vdda sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ lvt, decision-phase switch
-XLCB2 ltb lbb2 sky130_fd_pr__cap_mim_m3_1 w=3 l=3 mult=1 $ about 20 fF, two a top plate against 7 fF of parasitic
+XLSB1IN lbb1 phi_i th_hi vssa sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ lvt, decision-phase switch, wide so the kickback meets low resistance on A and B
+XLSB1IP lbb1 phi_ib th_hi vdda sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ lvt, decision-phase switch, wide for the upper levels at ss_cold
+XLCB2 ltb lbb2 sky130_fd_pr__cap_mim_m3_1 w=6 l=6 mult=1 $ about 75 fF, two a top plate against the 8 x 2 um pair's gate
 XLSB2TN lbb2 phi_t th_lo vssa sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ lvt, reset-phase switch
 XLSB2TP lbb2 phi_tb th_lo vdda sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ lvt, reset-phase switch
-XLSB2IN lbb2 phi_i th_lo vssa sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ lvt, decision-phase switch
-XLSB2IP lbb2 phi_ib th_lo vdda sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ lvt, decision-phase switch
+XLSB2IN lbb2 phi_i inp vssa sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ lvt, decision-phase switch, wide so the kickback meets low resistance on A and B
+XLSB2IP lbb2 phi_ib inp vdda sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ lvt, decision-phase switch, wide for the upper levels at ss_cold
 XLVA lta b1 vref vdda sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ lvt, resets a top plate to vref, off before the bottoms move
-Cwlta lta vssa 2f $ wire estimate, top plate to the pair
+Cwlta lta vssa 3f $ wire estimate, top plate across 6 um plates to the pair
 XLVB ltb b1 vref vdda sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ lvt, resets a top plate to vref, off before the bottoms move
-Cwltb ltb vssa 2f $ wire estimate, top plate to the pair
+Cwltb ltb vssa 3f $ wire estimate, top plate across 6 um plates to the pair
 
 * STRONGARM AND SR LATCH, HIGH SIDE
-XHTAIL htail phi_e vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ clocked tail
-XHINA hp1 hta htail vssa sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ input pair, 1 um2 for a few mV of spread
-XHINB hp2 htb htail vssa sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ input pair, 1 um2 for a few mV of spread
-XHNA hon hop hp1 vssa sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 mult=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ cross-coupled NMOS
-XHNB hop hon hp2 vssa sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 mult=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ cross-coupled NMOS
-XHPA hon hop vdda vdda sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 nf=1 mult=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ cross-coupled PMOS
-XHPB hop hon vdda vdda sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 nf=1 mult=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ cross-coupled PMOS
-XHRA hon phi_e vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ reset, minimum
-XHRB hop phi_e vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ reset, minimum
-XHRC hp1 phi_e vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ reset, minimum
-XHRD hp2 phi_e vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ reset, minimum
+XHTAIL htail phi_e vssa vssa sky130_fd_pr__nfet_01v8 w=0.5 l=4 nf=1 mult=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ clocked tail, weak so the kickback is slow
+XHINA hp1 hta htail vssa sky130_fd_pr__nfet_01v8 w=8 l=2 nf=1 mult=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ input pair, 16 um2 for about 1 mV of spread at the pins
+XHINB hp2 htb htail vssa sky130_fd_pr__nfet_01v8 w=8 l=2 nf=1 mult=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ input pair, 16 um2 for about 1 mV of spread at the pins
+XHNA hon hop hp1 vssa sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ cross-coupled NMOS, 2 um2 against their share of the spread
+XHNB hop hon hp2 vssa sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ cross-coupled NMOS, 2 um2 against their share of the spread
+XHPA hon hop vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ cross-coupled PMOS, 1 um2
+XHPB hop hon vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ cross-coupled PMOS, 1 um2
+XHRA hon phi_reset vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ reset, minimum, released early
+XHRB hop phi_reset vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ reset, minimum, released early
+XHRC hp1 phi_reset vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=1 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ resets a drain of the pair, long so both drains are left equal
+XHRD hp2 phi_reset vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=1 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ resets a drain of the pair, long so both drains are left equal
 XHOAP hsa hon vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ output inverter, equal loads on both latch nodes
 XHOAN hsa hon vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ output inverter, equal loads on both latch nodes
 XHOBP hsb hop vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ output inverter, equal loads on both latch nodes
@@ -132,17 +151,17 @@ Cwhon hon vssa 1f $ wire estimate, latch node
 Cwhop hop vssa 1f $ wire estimate, latch node
 
 * STRONGARM AND SR LATCH, LOW SIDE
-XLTAIL ltail phi_e vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ clocked tail
-XLINA lp1 lta ltail vssa sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ input pair, 1 um2 for a few mV of spread
-XLINB lp2 ltb ltail vssa sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ input pair, 1 um2 for a few mV of spread
-XLNA lon lop lp1 vssa sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 mult=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ cross-coupled NMOS
-XLNB lop lon lp2 vssa sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 mult=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ cross-coupled NMOS
-XLPA lon lop vdda vdda sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 nf=1 mult=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ cross-coupled PMOS
-XLPB lop lon vdda vdda sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 nf=1 mult=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ cross-coupled PMOS
-XLRA lon phi_e vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ reset, minimum
-XLRB lop phi_e vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ reset, minimum
-XLRC lp1 phi_e vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ reset, minimum
-XLRD lp2 phi_e vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ reset, minimum
+XLTAIL ltail phi_low vssa vssa sky130_fd_pr__nfet_01v8 w=0.5 l=4 nf=1 mult=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ clocked tail, weak so the kickback is slow
+XLINA lp1 lta ltail vssa sky130_fd_pr__nfet_01v8 w=8 l=2 nf=1 mult=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ input pair, 16 um2 for about 1 mV of spread at the pins
+XLINB lp2 ltb ltail vssa sky130_fd_pr__nfet_01v8 w=8 l=2 nf=1 mult=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ input pair, 16 um2 for about 1 mV of spread at the pins
+XLNA lon lop lp1 vssa sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ cross-coupled NMOS, 2 um2 against their share of the spread
+XLNB lop lon lp2 vssa sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ cross-coupled NMOS, 2 um2 against their share of the spread
+XLPA lon lop vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ cross-coupled PMOS, 1 um2
+XLPB lop lon vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ cross-coupled PMOS, 1 um2
+XLRA lon phi_reset vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ reset, minimum, released early
+XLRB lop phi_reset vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ reset, minimum, released early
+XLRC lp1 phi_reset vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=1 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ resets a drain of the pair, long so both drains are left equal
+XLRD lp2 phi_reset vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=1 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ resets a drain of the pair, long so both drains are left equal
 XLOAP lsa lon vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ output inverter, equal loads on both latch nodes
 XLOAN lsa lon vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ output inverter, equal loads on both latch nodes
 XLOBP lsb lop vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ output inverter, equal loads on both latch nodes

@@ -4,4 +4,4 @@ Two blocks decided differently with the simulator's step. The SAR comparator mov
 
 Fix: every simulation runs with trapezoidal integration, reltol=1e-4 and trtol=1, set once in the sign-off configuration. In whole-macro runs on the schematic at tt, made outside the project benches while this was traced, the asleep macro then stays asleep over 23 us at a 5 ns step limit, the same result as a 0.2 ns step limit with default tolerances, in a fifth of the time. The detector's own bench keeps a 0.1 ns step limit for its short cases.
 
-The kickback itself is large against a 10 mV margin: about 90 mV common and several mV differential on 20 fF plates. Larger band capacitors would cut it, at the cost of sleep current, and are left for the corner work.
+The kickback itself is large against a 10 mV margin: about 90 mV common and several mV differential on 20 fF plates. The band capacitors later grew from 20 to about 75 fF to bring the detector's mismatch spread down, which also cuts the kickback (design notes: detector mismatch).
