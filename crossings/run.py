@@ -75,8 +75,14 @@ def run_one(bench, corner, build):
     except OSError as error:
         status, tail = 127, [str(error)]
     out.mkdir(parents=True, exist_ok=True)
-    (out / "status.json").write_text(json.dumps({"command": " ".join(words), "status": status, "tail": tail}))
+    (out / "status.json").write_text(json.dumps({"command": " ".join(words), "status": status, "tail": tail,
+                                                 "commit": tree_commit()}))
     return collect(bench, corner, build)
+
+
+def tree_commit():
+    described = subprocess.run(["git", "describe", "--always", "--dirty"], cwd=ROOT, capture_output=True, text=True)
+    return described.stdout.strip() or "unknown"
 
 
 def collect(bench, corner, build):
@@ -120,7 +126,7 @@ def write_report(results, path):
                          f"{row.get('Worst', '')} {row.get('Unit', '')} | {row['Status']} |")
     lines += ["", "## Commands", ""]
     for result in results:
-        lines.append(f"- `{result['command']}`: exit {result['status']}")
+        lines.append(f"- `{result['command']}` on commit {result.get('commit', 'unknown')}: exit {result['status']}")
         if result["status"] != 0 or not result["rows"]:
             lines += [f"  - {line}" for line in result["tail"]]
     path.write_text("\n".join(lines) + "\n")
