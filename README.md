@@ -72,7 +72,7 @@ Every figure below is from the transistor schematic in ngspice (no block is draw
 
 The last line of that run was SIGNOFF OPEN: everything that failed is listed in signoff/pending.
 
-The detector's mismatch spread is far larger than a 20 mV band can bear: with mismatch, a single detector can wake inside the band or stay asleep well beyond it. The specification only reports this spread, but we treat it as the first thing to mend in the mismatch work (design notes: detector mismatch).
+The detector's mismatch spread came down from 54 to 2.3 mV sigma at tt once both top plates of each comparator were driven and its pair and regeneration devices grew (design notes: detector mismatch). The price is sleep current: 2.6 uA at ff_hot against 1.3 uA before, which leaves 2.4 uA of the 5 uA goal to the logic.
 
 ## Using it
 
