@@ -2,6 +2,7 @@
 
 import argparse
 import json
+import os
 import re
 import subprocess
 import sys
@@ -37,7 +38,7 @@ MINUTES = 60
 
 def command(bench, corner, out):
     config = f"crossings/{BENCHES[bench][0]}.toml"
-    words = ["signoff", "sim", "-j", "2", config, bench, "--corner", corner, "--out", str(out)]
+    words = ["signoff", "sim", "-j", "2", config, bench, "--corner", corner, "--out", os.path.relpath(out, ROOT)]
     if bench in SAMPLES:
         words += ["--samples", str(SAMPLES[bench])]
     return words
@@ -105,7 +106,7 @@ def write_report(results, path):
         "# Crossings",
         "",
         "We run each block's shortest bench once at the crossings that the specification's ranges allow,",
-        "outside CI, on the schematics, with `make crossings`. This file is written by crossings/run.py from",
+        "outside CI, with `make crossings`. This file is written by crossings/run.py from",
         "the tables that `signoff sim` leaves, and each result names the command that made it. The drawn preamp,",
         "trim and latch are simulated extracted, every other block as its schematic. A row marked not measured has",
         "no figure there: model_agreement is one, because the real-number model is not built yet.",
@@ -126,7 +127,7 @@ def write_report(results, path):
                          f"{row.get('Worst', '')} {row.get('Unit', '')} | {row['Status']} |")
     lines += ["", "## Commands", ""]
     for result in results:
-        lines.append(f"- `{result['command']}` on commit {result.get('commit', 'unknown')}: exit {result['status']}")
+        lines.append(f"- `{result['command'].replace(str(ROOT) + '/', '')}` on commit {result.get('commit', 'unknown')}: exit {result['status']}")
         if result["status"] != 0 or not result["rows"]:
             lines += [f"  - {line}" for line in result["tail"]]
     path.write_text("\n".join(lines) + "\n")

@@ -1,7 +1,7 @@
 # Crossings
 
 We run each block's shortest bench once at the crossings that the specification's ranges allow,
-outside CI, on the schematics, with `make crossings`. This file is written by crossings/run.py from
+outside CI, with `make crossings`. This file is written by crossings/run.py from
 the tables that `signoff sim` leaves, and each result names the command that made it. The drawn preamp,
 trim and latch are simulated extracted, every other block as its schematic. A row marked not measured has
 no figure there: model_agreement is one, because the real-number model is not built yet.
@@ -82,55 +82,55 @@ no figure there: model_agreement is one, because the real-number model is not bu
 
 ## Commands
 
-- `signoff sim -j 2 crossings/preamp.toml preamp_gain --corner ss_cold_high_supply --out /work/main/build/crossings/preamp_gain.ss_cold_high_supply` on commit ad84f99 with the detector's new sizing uncommitted (this bench holds no detector): exit 0
-- `signoff sim -j 2 crossings/preamp.toml preamp_gain --corner ff_hot_low_supply --out /work/main/build/crossings/preamp_gain.ff_hot_low_supply` on commit ad84f99 with the detector's new sizing uncommitted (this bench holds no detector): exit 0
-- `signoff sim -j 2 crossings/preamp.toml preamp_gain --corner ss_cold_low_passives --out /work/main/build/crossings/preamp_gain.ss_cold_low_passives` on commit ad84f99 with the detector's new sizing uncommitted (this bench holds no detector): exit 0
-- `signoff sim -j 2 crossings/preamp.toml preamp_gain --corner ff_hot_high_passives --out /work/main/build/crossings/preamp_gain.ff_hot_high_passives` on commit ad84f99 with the detector's new sizing uncommitted (this bench holds no detector): exit 0
-- `signoff sim -j 2 crossings/trim.toml trim_step --corner ss_cold_high_supply --out /work/main/build/crossings/trim_step.ss_cold_high_supply` on commit ad84f99 with the detector's new sizing uncommitted (this bench holds no detector): exit 0
-- `signoff sim -j 2 crossings/trim.toml trim_step --corner ff_hot_low_supply --out /work/main/build/crossings/trim_step.ff_hot_low_supply` on commit ad84f99 with the detector's new sizing uncommitted (this bench holds no detector): exit 0
-- `signoff sim -j 2 crossings/trim.toml trim_step --corner ss_cold_low_passives --out /work/main/build/crossings/trim_step.ss_cold_low_passives` on commit ad84f99 with the detector's new sizing uncommitted (this bench holds no detector): exit 0
-- `signoff sim -j 2 crossings/trim.toml trim_step --corner ff_hot_high_passives --out /work/main/build/crossings/trim_step.ff_hot_high_passives` on commit ad84f99 with the detector's new sizing uncommitted (this bench holds no detector): exit 0
-- `signoff sim -j 2 crossings/latch.toml latch_decision --corner ss_cold_high_supply --out /work/main/build/crossings/latch_decision.ss_cold_high_supply` on commit ad84f99 with the detector's new sizing uncommitted (this bench holds no detector): exit 0
-- `signoff sim -j 2 crossings/latch.toml latch_decision --corner ff_hot_low_supply --out /work/main/build/crossings/latch_decision.ff_hot_low_supply` on commit ad84f99 with the detector's new sizing uncommitted (this bench holds no detector): exit 0
-- `signoff sim -j 2 crossings/latch.toml latch_decision --corner ss_cold_low_passives --out /work/main/build/crossings/latch_decision.ss_cold_low_passives` on commit ad84f99 with the detector's new sizing uncommitted (this bench holds no detector): exit 0
-- `signoff sim -j 2 crossings/latch.toml latch_decision --corner ff_hot_high_passives --out /work/main/build/crossings/latch_decision.ff_hot_high_passives` on commit ad84f99 with the detector's new sizing uncommitted (this bench holds no detector): exit 0
-- `signoff sim -j 2 crossings/nemwakesar.toml bias_startup --corner ss_cold_high_supply --out /work/main/build/crossings/bias_startup.ss_cold_high_supply` on commit ad84f99 with the detector's new sizing uncommitted (this bench holds no detector): exit 0
-- `signoff sim -j 2 crossings/nemwakesar.toml bias_startup --corner ff_hot_low_supply --out /work/main/build/crossings/bias_startup.ff_hot_low_supply` on commit ad84f99 with the detector's new sizing uncommitted (this bench holds no detector): exit 0
-- `signoff sim -j 2 crossings/nemwakesar.toml bias_startup --corner ss_cold_low_passives --out /work/main/build/crossings/bias_startup.ss_cold_low_passives` on commit ad84f99 with the detector's new sizing uncommitted (this bench holds no detector): exit 0
-- `signoff sim -j 2 crossings/nemwakesar.toml bias_startup --corner ff_hot_high_passives --out /work/main/build/crossings/bias_startup.ff_hot_high_passives` on commit ad84f99 with the detector's new sizing uncommitted (this bench holds no detector): exit 0
-- `signoff sim -j 2 crossings/nemwakesar.toml dac_step --corner ss_cold_high_supply --out /work/main/build/crossings/dac_step.ss_cold_high_supply` on commit ad84f99 with the detector's new sizing uncommitted (this bench holds no detector): exit 0
-- `signoff sim -j 2 crossings/nemwakesar.toml dac_step --corner ff_hot_low_supply --out /work/main/build/crossings/dac_step.ff_hot_low_supply` on commit ad84f99 with the detector's new sizing uncommitted (this bench holds no detector): exit 0
-- `signoff sim -j 2 crossings/nemwakesar.toml dac_step --corner ss_cold_low_passives --out /work/main/build/crossings/dac_step.ss_cold_low_passives` on commit ad84f99 with the detector's new sizing uncommitted (this bench holds no detector): exit 0
-- `signoff sim -j 2 crossings/nemwakesar.toml dac_step --corner ff_hot_high_passives --out /work/main/build/crossings/dac_step.ff_hot_high_passives` on commit ad84f99 with the detector's new sizing uncommitted (this bench holds no detector): exit 0
-- `signoff sim -j 2 crossings/nemwakesar.toml comparator_trim --corner ss_cold_high_supply --out /work/main/build/crossings/comparator_trim.ss_cold_high_supply --samples 3` on commit ad84f99 with the detector's new sizing uncommitted (this bench holds no detector): exit 0
-- `signoff sim -j 2 crossings/nemwakesar.toml comparator_trim --corner ff_hot_low_supply --out /work/main/build/crossings/comparator_trim.ff_hot_low_supply --samples 3` on commit ad84f99 with the detector's new sizing uncommitted (this bench holds no detector): exit 0
-- `signoff sim -j 2 crossings/nemwakesar.toml comparator_trim --corner ss_cold_low_passives --out /work/main/build/crossings/comparator_trim.ss_cold_low_passives --samples 3` on commit ad84f99 with the detector's new sizing uncommitted (this bench holds no detector): exit 0
-- `signoff sim -j 2 crossings/nemwakesar.toml comparator_trim --corner ff_hot_high_passives --out /work/main/build/crossings/comparator_trim.ff_hot_high_passives --samples 3` on commit ad84f99 with the detector's new sizing uncommitted (this bench holds no detector): exit 0
-- `signoff sim -j 2 crossings/nemwakesar.toml detector --corner ss_cold_high_supply --out /work/main/build/crossings/detector.ss_cold_high_supply --samples 0` on commit 4a214da (a README change uncommitted): exit 0
-- `signoff sim -j 2 crossings/nemwakesar.toml detector --corner ff_hot_low_supply --out /work/main/build/crossings/detector.ff_hot_low_supply --samples 0` on commit 4a214da (a README change uncommitted): exit 0
-- `signoff sim -j 2 crossings/nemwakesar.toml detector --corner ss_cold_low_passives --out /work/main/build/crossings/detector.ss_cold_low_passives --samples 0` on commit 4a214da (a README change uncommitted): exit 0
-- `signoff sim -j 2 crossings/nemwakesar.toml detector --corner ff_hot_high_passives --out /work/main/build/crossings/detector.ff_hot_high_passives --samples 0` on commit 4a214da (a README change uncommitted): exit 0
-- `signoff sim -j 2 crossings/nemwakesar.toml sleep --corner ss_cold_high_supply --out /work/main/build/crossings/sleep.ss_cold_high_supply` on commit 4a214da (a README change uncommitted): exit 0
-- `signoff sim -j 2 crossings/nemwakesar.toml sleep --corner ff_hot_low_supply --out /work/main/build/crossings/sleep.ff_hot_low_supply` on commit 4a214da (a README change uncommitted): exit 0
-- `signoff sim -j 2 crossings/nemwakesar.toml sleep --corner ss_cold_low_passives --out /work/main/build/crossings/sleep.ss_cold_low_passives` on commit 4a214da (a README change uncommitted): exit 0
-- `signoff sim -j 2 crossings/nemwakesar.toml sleep --corner ff_hot_high_passives --out /work/main/build/crossings/sleep.ff_hot_high_passives` on commit 4a214da (a README change uncommitted): exit 0
-- `signoff sim -j 2 crossings/nemwakesar.toml wake --corner ss_cold_high_supply --out /work/main/build/crossings/wake.ss_cold_high_supply` on commit 4a214da (a README change uncommitted): exit 0
-- `signoff sim -j 2 crossings/nemwakesar.toml wake --corner ff_hot_low_supply --out /work/main/build/crossings/wake.ff_hot_low_supply` on commit 4a214da (a README change uncommitted): exit 0
-- `signoff sim -j 2 crossings/nemwakesar.toml wake --corner ss_cold_low_passives --out /work/main/build/crossings/wake.ss_cold_low_passives` on commit 4a214da (a README change uncommitted): exit 0
-- `signoff sim -j 2 crossings/nemwakesar.toml wake --corner ff_hot_high_passives --out /work/main/build/crossings/wake.ff_hot_high_passives` on commit 4a214da (a README change uncommitted): exit 0
-- `signoff sim -j 2 crossings/nemwakesar.toml converter_dc --corner ss_cold_high_supply --out /work/main/build/crossings/converter_dc.ss_cold_high_supply` on commit 4a214da (a README change uncommitted): exit 1
+- `signoff sim -j 2 crossings/preamp.toml preamp_gain --corner ss_cold_high_supply --out build/crossings/preamp_gain.ss_cold_high_supply` on commit ad84f99 with the detector's new sizing uncommitted (this bench holds no detector): exit 0
+- `signoff sim -j 2 crossings/preamp.toml preamp_gain --corner ff_hot_low_supply --out build/crossings/preamp_gain.ff_hot_low_supply` on commit ad84f99 with the detector's new sizing uncommitted (this bench holds no detector): exit 0
+- `signoff sim -j 2 crossings/preamp.toml preamp_gain --corner ss_cold_low_passives --out build/crossings/preamp_gain.ss_cold_low_passives` on commit ad84f99 with the detector's new sizing uncommitted (this bench holds no detector): exit 0
+- `signoff sim -j 2 crossings/preamp.toml preamp_gain --corner ff_hot_high_passives --out build/crossings/preamp_gain.ff_hot_high_passives` on commit ad84f99 with the detector's new sizing uncommitted (this bench holds no detector): exit 0
+- `signoff sim -j 2 crossings/trim.toml trim_step --corner ss_cold_high_supply --out build/crossings/trim_step.ss_cold_high_supply` on commit ad84f99 with the detector's new sizing uncommitted (this bench holds no detector): exit 0
+- `signoff sim -j 2 crossings/trim.toml trim_step --corner ff_hot_low_supply --out build/crossings/trim_step.ff_hot_low_supply` on commit ad84f99 with the detector's new sizing uncommitted (this bench holds no detector): exit 0
+- `signoff sim -j 2 crossings/trim.toml trim_step --corner ss_cold_low_passives --out build/crossings/trim_step.ss_cold_low_passives` on commit ad84f99 with the detector's new sizing uncommitted (this bench holds no detector): exit 0
+- `signoff sim -j 2 crossings/trim.toml trim_step --corner ff_hot_high_passives --out build/crossings/trim_step.ff_hot_high_passives` on commit ad84f99 with the detector's new sizing uncommitted (this bench holds no detector): exit 0
+- `signoff sim -j 2 crossings/latch.toml latch_decision --corner ss_cold_high_supply --out build/crossings/latch_decision.ss_cold_high_supply` on commit ad84f99 with the detector's new sizing uncommitted (this bench holds no detector): exit 0
+- `signoff sim -j 2 crossings/latch.toml latch_decision --corner ff_hot_low_supply --out build/crossings/latch_decision.ff_hot_low_supply` on commit ad84f99 with the detector's new sizing uncommitted (this bench holds no detector): exit 0
+- `signoff sim -j 2 crossings/latch.toml latch_decision --corner ss_cold_low_passives --out build/crossings/latch_decision.ss_cold_low_passives` on commit ad84f99 with the detector's new sizing uncommitted (this bench holds no detector): exit 0
+- `signoff sim -j 2 crossings/latch.toml latch_decision --corner ff_hot_high_passives --out build/crossings/latch_decision.ff_hot_high_passives` on commit ad84f99 with the detector's new sizing uncommitted (this bench holds no detector): exit 0
+- `signoff sim -j 2 crossings/nemwakesar.toml bias_startup --corner ss_cold_high_supply --out build/crossings/bias_startup.ss_cold_high_supply` on commit ad84f99 with the detector's new sizing uncommitted (this bench holds no detector): exit 0
+- `signoff sim -j 2 crossings/nemwakesar.toml bias_startup --corner ff_hot_low_supply --out build/crossings/bias_startup.ff_hot_low_supply` on commit ad84f99 with the detector's new sizing uncommitted (this bench holds no detector): exit 0
+- `signoff sim -j 2 crossings/nemwakesar.toml bias_startup --corner ss_cold_low_passives --out build/crossings/bias_startup.ss_cold_low_passives` on commit ad84f99 with the detector's new sizing uncommitted (this bench holds no detector): exit 0
+- `signoff sim -j 2 crossings/nemwakesar.toml bias_startup --corner ff_hot_high_passives --out build/crossings/bias_startup.ff_hot_high_passives` on commit ad84f99 with the detector's new sizing uncommitted (this bench holds no detector): exit 0
+- `signoff sim -j 2 crossings/nemwakesar.toml dac_step --corner ss_cold_high_supply --out build/crossings/dac_step.ss_cold_high_supply` on commit ad84f99 with the detector's new sizing uncommitted (this bench holds no detector): exit 0
+- `signoff sim -j 2 crossings/nemwakesar.toml dac_step --corner ff_hot_low_supply --out build/crossings/dac_step.ff_hot_low_supply` on commit ad84f99 with the detector's new sizing uncommitted (this bench holds no detector): exit 0
+- `signoff sim -j 2 crossings/nemwakesar.toml dac_step --corner ss_cold_low_passives --out build/crossings/dac_step.ss_cold_low_passives` on commit ad84f99 with the detector's new sizing uncommitted (this bench holds no detector): exit 0
+- `signoff sim -j 2 crossings/nemwakesar.toml dac_step --corner ff_hot_high_passives --out build/crossings/dac_step.ff_hot_high_passives` on commit ad84f99 with the detector's new sizing uncommitted (this bench holds no detector): exit 0
+- `signoff sim -j 2 crossings/nemwakesar.toml comparator_trim --corner ss_cold_high_supply --out build/crossings/comparator_trim.ss_cold_high_supply --samples 3` on commit ad84f99 with the detector's new sizing uncommitted (this bench holds no detector): exit 0
+- `signoff sim -j 2 crossings/nemwakesar.toml comparator_trim --corner ff_hot_low_supply --out build/crossings/comparator_trim.ff_hot_low_supply --samples 3` on commit ad84f99 with the detector's new sizing uncommitted (this bench holds no detector): exit 0
+- `signoff sim -j 2 crossings/nemwakesar.toml comparator_trim --corner ss_cold_low_passives --out build/crossings/comparator_trim.ss_cold_low_passives --samples 3` on commit ad84f99 with the detector's new sizing uncommitted (this bench holds no detector): exit 0
+- `signoff sim -j 2 crossings/nemwakesar.toml comparator_trim --corner ff_hot_high_passives --out build/crossings/comparator_trim.ff_hot_high_passives --samples 3` on commit ad84f99 with the detector's new sizing uncommitted (this bench holds no detector): exit 0
+- `signoff sim -j 2 crossings/nemwakesar.toml detector --corner ss_cold_high_supply --out build/crossings/detector.ss_cold_high_supply --samples 0` on commit 4a214da (a README change uncommitted): exit 0
+- `signoff sim -j 2 crossings/nemwakesar.toml detector --corner ff_hot_low_supply --out build/crossings/detector.ff_hot_low_supply --samples 0` on commit 4a214da (a README change uncommitted): exit 0
+- `signoff sim -j 2 crossings/nemwakesar.toml detector --corner ss_cold_low_passives --out build/crossings/detector.ss_cold_low_passives --samples 0` on commit 4a214da (a README change uncommitted): exit 0
+- `signoff sim -j 2 crossings/nemwakesar.toml detector --corner ff_hot_high_passives --out build/crossings/detector.ff_hot_high_passives --samples 0` on commit 4a214da (a README change uncommitted): exit 0
+- `signoff sim -j 2 crossings/nemwakesar.toml sleep --corner ss_cold_high_supply --out build/crossings/sleep.ss_cold_high_supply` on commit 4a214da (a README change uncommitted): exit 0
+- `signoff sim -j 2 crossings/nemwakesar.toml sleep --corner ff_hot_low_supply --out build/crossings/sleep.ff_hot_low_supply` on commit 4a214da (a README change uncommitted): exit 0
+- `signoff sim -j 2 crossings/nemwakesar.toml sleep --corner ss_cold_low_passives --out build/crossings/sleep.ss_cold_low_passives` on commit 4a214da (a README change uncommitted): exit 0
+- `signoff sim -j 2 crossings/nemwakesar.toml sleep --corner ff_hot_high_passives --out build/crossings/sleep.ff_hot_high_passives` on commit 4a214da (a README change uncommitted): exit 0
+- `signoff sim -j 2 crossings/nemwakesar.toml wake --corner ss_cold_high_supply --out build/crossings/wake.ss_cold_high_supply` on commit 4a214da (a README change uncommitted): exit 0
+- `signoff sim -j 2 crossings/nemwakesar.toml wake --corner ff_hot_low_supply --out build/crossings/wake.ff_hot_low_supply` on commit 4a214da (a README change uncommitted): exit 0
+- `signoff sim -j 2 crossings/nemwakesar.toml wake --corner ss_cold_low_passives --out build/crossings/wake.ss_cold_low_passives` on commit 4a214da (a README change uncommitted): exit 0
+- `signoff sim -j 2 crossings/nemwakesar.toml wake --corner ff_hot_high_passives --out build/crossings/wake.ff_hot_high_passives` on commit 4a214da (a README change uncommitted): exit 0
+- `signoff sim -j 2 crossings/nemwakesar.toml converter_dc --corner ss_cold_high_supply --out build/crossings/converter_dc.ss_cold_high_supply` on commit 4a214da (a README change uncommitted): exit 1
   - row code_error, met on the schematic: 1 LSB (at most 1.5) at ss_cold_high_supply
   - row model_agreement, not measured: 1 of 1 runs gave no value: at ss_cold_high_supply, no line 'model_error_lsb = number' was printed (only: code_error_lsb); see build/crossings/converter_dc.ss_cold_high_supply/spec/converter_dc/ss_cold_high_supply/command.log
   - Not a sign-off. Schematic of sampler, cdac, dac_driver, bias, detector; runs in build/crossings/converter_dc.ss_cold_high_supply/spec
-- `signoff sim -j 2 crossings/nemwakesar.toml converter_dc --corner ff_hot_low_supply --out /work/main/build/crossings/converter_dc.ff_hot_low_supply` on commit 4a214da (a README change uncommitted): exit 1
+- `signoff sim -j 2 crossings/nemwakesar.toml converter_dc --corner ff_hot_low_supply --out build/crossings/converter_dc.ff_hot_low_supply` on commit 4a214da (a README change uncommitted): exit 1
   - row code_error, met on the schematic: 1 LSB (at most 1.5) at ff_hot_low_supply
   - row model_agreement, not measured: 1 of 1 runs gave no value: at ff_hot_low_supply, no line 'model_error_lsb = number' was printed (only: code_error_lsb); see build/crossings/converter_dc.ff_hot_low_supply/spec/converter_dc/ff_hot_low_supply/command.log
   - Not a sign-off. Schematic of sampler, cdac, dac_driver, bias, detector; runs in build/crossings/converter_dc.ff_hot_low_supply/spec
-- `signoff sim -j 2 crossings/nemwakesar.toml converter_dc --corner ss_cold_low_passives --out /work/main/build/crossings/converter_dc.ss_cold_low_passives` on commit 4a214da (a README change uncommitted): exit 1
+- `signoff sim -j 2 crossings/nemwakesar.toml converter_dc --corner ss_cold_low_passives --out build/crossings/converter_dc.ss_cold_low_passives` on commit 4a214da (a README change uncommitted): exit 1
   - row code_error, met on the schematic: 0 LSB (at most 1.5) at ss_cold_low_passives
   - row model_agreement, not measured: 1 of 1 runs gave no value: at ss_cold_low_passives, no line 'model_error_lsb = number' was printed (only: code_error_lsb); see build/crossings/converter_dc.ss_cold_low_passives/spec/converter_dc/ss_cold_low_passives/command.log
   - Not a sign-off. Schematic of sampler, cdac, dac_driver, bias, detector; runs in build/crossings/converter_dc.ss_cold_low_passives/spec
-- `signoff sim -j 2 crossings/nemwakesar.toml converter_dc --corner ff_hot_high_passives --out /work/main/build/crossings/converter_dc.ff_hot_high_passives` on commit 4a214da (a README change uncommitted): exit 1
+- `signoff sim -j 2 crossings/nemwakesar.toml converter_dc --corner ff_hot_high_passives --out build/crossings/converter_dc.ff_hot_high_passives` on commit 4a214da (a README change uncommitted): exit 1
   - row code_error, met on the schematic: 1 LSB (at most 1.5) at ff_hot_high_passives
   - row model_agreement, not measured: 1 of 1 runs gave no value: at ff_hot_high_passives, no line 'model_error_lsb = number' was printed (only: code_error_lsb); see build/crossings/converter_dc.ff_hot_high_passives/spec/converter_dc/ff_hot_high_passives/command.log
   - Not a sign-off. Schematic of sampler, cdac, dac_driver, bias, detector; runs in build/crossings/converter_dc.ff_hot_high_passives/spec
