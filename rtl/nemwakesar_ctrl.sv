@@ -136,6 +136,8 @@ module nemwakesar_ctrl (
     assign sample  = enabled && (!awake || phase < 4'd6);
     assign bias_pd = !awake;
     assign comp_en = awake;
-    assign det_en  = enabled;
+    // The detector rests in its reset phase from r0 until the sampler has opened at r6. Its band capacitors swap
+    // onto the input pins at every rising edge while it runs, and at r6 that charge would land in the sample.
+    assign det_en  = enabled && !(awake && phase <= 4'd6);
 
 endmodule
