@@ -36,7 +36,7 @@ The architecture was reviewed before any circuit existed, by readers who had no 
      - A wake step to exactly half scale lands on a code transition.
      - breaks event_to_code
      - Step to the centre of code 768 (+601.2 mV), 1 ns after a falling edge.
-     - tests/test_converter.py checks the centre of code 768. wake at every corner: 8.750 us at tt, ss_cold and ff_hot (full sign-off run on a clean clone of commit 4f6d42f).
+     - tests/test_converter.py checks the centre of code 768. wake at every corner: 8.250 us at tt, ss_cold and ff_hot (`signoff sim signoff/nemwakesar.toml wake` on commit 8c5fcfb). The resized detector follows its input until its tails fire, 10 to 17 ns after the edge, so a step 1 ns after the edge is caught in the same cycle; a step after the tails have fired would wait one period more, which the 10 us row still covers (design notes: detector mismatch).
    * - R6
      - The open lvt sampler NMOS leaks the held top plate by up to 2.4 LSB at ff_hot.
      - risk to code_error
@@ -56,22 +56,22 @@ The architecture was reviewed before any circuit existed, by readers who had no 
      - Searches that restart ngspice for every step would take hours.
      - risk to CI
      - One ngspice session per sample (benches/session.py); the converter runs one transient with breakpoints, changing trim and inputs between frames.
-     - .ci/run prints its wall time: 20 to 21 minutes on 8 cores for the whole of .ci/run (clean clones of commits 3f477fd, 6d40911 and 4f6d42f).
+     - .ci/run prints its wall time: 20 to 21 minutes on 8 cores for the whole of .ci/run (clean clones of commits 3f477fd, 6d40911 and 4f6d42f), and 36 minutes once the drawn core was extracted, the detector resized and the drawn cells got configurations of their own (clean clone of commit 919a6ab).
    * - R10
      - A 4-input StrongARM moves its trip point when the thresholds' mean leaves the input common mode (th_lo 0.60 V, th_hi 0.64 V wakes near 65 mV, not 40 mV).
      - breaks detector_window
      - The band is subtracted by charge and a 2-input StrongARM decides at the reference's common mode. Four capacitors per comparator give both sides identical switch networks (design notes). The pins' mean must lie within 30 mV of the input common mode.
-     - detector bench, both bands with the mean at vcm and 30 mV above and below, th_lo 0.60 V with th_hi 0.64 V among them: 0 wrong decisions at tt, ss_cold and ff_hot, worst trip error without mismatch -0.04, -0.12 and -0.04 mV (full sign-off run on a clean clone of commit 4f6d42f).
+     - detector bench, both bands with the mean at vcm and 30 mV above and below, th_lo 0.60 V with th_hi 0.64 V among them: 0 wrong decisions at tt, ss_cold and ff_hot, worst trip error without mismatch 0.12, -0.82 and -0.20 mV with the resized detector (`signoff sim signoff/nemwakesar.toml detector --corner CORNER --samples 0` on commit 8c5fcfb, extracted core).
    * - R11
      - On entering sleep the arrays drain through the source and the pins show about 24 mV 250 ns later, which wakes the macro for nothing.
      - false wake
      - The controller ignores the first detector decision after the sampler closes. sizing/sampler.py prints 0.10 mV of pin residue 750 ns after closing at ss_cold (limit 2 mV).
-     - detector bench frame case on the whole macro (+0.9 of full scale, input back in a 20 mV band before f15; the macro must wake once): the macro wakes once and sleeps again at tt, ss_cold and ff_hot (full sign-off run on a clean clone of commit 4f6d42f).
+     - detector bench frame case on the whole macro (+0.9 of full scale, input back in a 20 mV band before f15; the macro must wake once): the macro wakes once and sleeps again at tt, ss_cold and ff_hot (the same runs on commit 8c5fcfb).
    * - R12
      - The frame counter rests at phase 1 while asleep, so later frames track for five cycles.
      - risk to event_to_code
      - The counter loads phase 0 on any gated edge while asleep.
-     - wake bench, second step after the macro has slept again, worse of the two: both steps 8.750 us at every corner (full sign-off run on a clean clone of commit 4f6d42f).
+     - wake bench, second step after the macro has slept again, worse of the two: 8.250 us at every corner, the same for both steps (`signoff sim signoff/nemwakesar.toml wake` on commit 8c5fcfb; 8.750 us before the detector was resized, full sign-off run on a clean clone of commit 4f6d42f).
    * - R13
      - The detector bench had only the detector, so the frame case of R11 could not run.
      - test missing for R11

@@ -44,33 +44,41 @@ The comparator core (preamp, trim array and latch) is drawn by one gdstk script,
 
 ## Results
 
-Every figure below is from the transistor schematic in ngspice (no block is drawn yet), made by `signoff run signoff/nemwakesar.toml` in `.ci/run` on a clean clone of commit 4f6d42f (20 minutes on 8 cores), unless the run column says otherwise. The model, the controller's benches and the flow are not built yet, so their rows stand in signoff/pending.
+The preamp, trim array and latch are simulated from their extracted layouts in every bench that holds them (source "extracted core"), every other block from its schematic. The full figures come from `signoff run signoff/nemwakesar.toml` in `.ci/run` on a clean clone of commit 919a6ab (36 minutes on 8 cores). Commit 8c5fcfb then kept the detector in reset while the sampler opens, which moved the rows marked 8c5fcfb. Those come from `signoff sim signoff/nemwakesar.toml BENCH --corner CORNER` on that commit. The model, the controller's benches and the flow are not built yet, so their rows stand in signoff/pending.
 
 | Row | Figure | Limit | Corner | Source | Run |
 |---|---|---|---|---|---|
-| code_error_typical | 0 LSB | at most 1.5 | tt | schematic | converter_dc, after the production trim search (code 15) |
-| code_error | 0 LSB at each corner | at most 1.5 | tt, ss_cold, ff_hot | schematic | converter_dc |
-| event_to_code | 8.750 us (worse of two steps) | at most 10 | tt, ss_cold, ff_hot | schematic | wake |
-| detector_window | 0 wrong of 29 cases | 0 | tt, ss_cold, ff_hot | schematic | detector, 28 window cases and the frame case on the whole macro |
-| detector_spread (reported) | 54 mV sigma of each sample's worst trip error (-93 to +96 mV) | none | tt, 20 samples | schematic | detector, 20 mismatch samples |
-| active_current | 6.03 uA | at most 150 | tt | schematic | active |
-| reference_current (reported) | 5.46 uA | none | tt | schematic | active |
-| sleep_current | 1.32 uA | at most 5 | ff_hot | schematic | sleep |
-| bias_startup | 0.996 to 1.000 | 0.98 to 1.02 | tt, ss_cold, ff_hot | schematic | bias_startup, release and supply ramp |
-| offset_trimmed | 0.99 mV worst of 60 samples | at most 2 | tt, ss_cold, ff_hot | schematic; the drawn core is not built yet | comparator_trim |
-| offset_trimmed_stretch | 0.99 mV | at most 1 | tt, ss_cold, ff_hot | schematic | comparator_trim |
-| offset_untrimmed (reported) | 12.0 mV worst of 60 samples | none | tt, ss_cold, ff_hot | schematic | comparator_trim |
-| offset_drift (reported) | 1.44 mV worst of 40 samples | none | ss_cold, ff_hot | schematic | comparator_trim |
+| code_error_typical | 0 LSB | at most 1.5 | tt | schematic, extracted core | converter_dc on 8c5fcfb, after the production trim search (code 13) |
+| code_error | 0 LSB at each corner | at most 1.5 | tt, ss_cold, ff_hot | schematic, extracted core | converter_dc on 8c5fcfb |
+| event_to_code | 8.250 us (worse of two steps) | at most 10 | tt, ss_cold, ff_hot | schematic, extracted core | wake on 8c5fcfb |
+| detector_window | 0 wrong of 29 cases; worst trip error without mismatch 0.12, -0.82 and -0.20 mV | 0 | tt, ss_cold, ff_hot | schematic, extracted core | detector on 8c5fcfb, 28 window cases and the frame case on the whole macro |
+| detector_spread (reported) | 2.32 mV sigma of each sample's worst trip error (-4.3 to +4.0 mV) | none | tt, 20 samples | schematic, extracted core | detector, full run of 919a6ab |
+| active_current | 6.76 uA | at most 150 | tt | schematic, extracted core | active on 8c5fcfb |
+| reference_current (reported) | 5.46 uA | none | tt | schematic, extracted core | active on 8c5fcfb |
+| sleep_current | 2.57 uA | at most 5 | ff_hot | schematic, extracted core | sleep, full run of 919a6ab |
+| bias_startup | 0.996 to 1.000 | 0.98 to 1.02 | tt, ss_cold, ff_hot | schematic | bias_startup, release and supply ramp, full run of 919a6ab |
+| offset_trimmed | 1.54 mV worst of 60 samples (0.66, 0.57 and 1.54 mV at tt, ss_cold and ff_hot) | at most 2 | tt, ss_cold, ff_hot | extracted core | comparator_trim, full run of 919a6ab |
+| offset_trimmed_stretch | 1.54 mV, missed at ff_hot (design notes: trim carry step) | at most 1 | tt, ss_cold, ff_hot | extracted core | comparator_trim, full run of 919a6ab |
+| offset_untrimmed (reported) | 9.26 mV worst of 60 samples | none | tt, ss_cold, ff_hot | extracted core | comparator_trim, full run of 919a6ab |
+| offset_drift (reported) | 1.42 mV worst of 40 samples | none | ss_cold, ff_hot | extracted core | comparator_trim, full run of 919a6ab |
 | model_agreement | not built yet | at most 1 LSB | every corner | model | pending |
 | sndr | not built yet | at least 56 dB | ss_cold | model | pending |
 | dnl_stretch | not built yet | at most 0.5 LSB | ss_cold | model | pending |
 | fsm_bench, fsm_reset | not built yet | 0 | none | logic | pending |
 | route_violations, setup_slack, hold_slack | not built yet | 0, at least 0 ns | slow and fast Liberty | flow | pending |
 | goals active_total_ua, sleep_total_ua | not computed, the logic's share comes from the flow | 150 uA, 5 uA | tt, ff_hot | flow | pending |
-| dac_step (own row) | 0.19 LSB worst | at most 0.4 | tt, ss_cold, ff_hot | schematic | dac_step |
-| hold_droop (own row) | 0.026 mV | at most 0.23 | ff_hot | schematic | dac_step |
+| dac_step (own row) | 0.20 LSB worst | at most 0.4 | tt, ss_cold, ff_hot | schematic, extracted preamp as load | dac_step, full run of 919a6ab |
+| hold_droop (own row) | 0.026 mV | at most 0.23 | ff_hot | schematic, extracted preamp as load | dac_step, full run of 919a6ab |
 
-The last line of that run was SIGNOFF OPEN: everything that failed is listed in signoff/pending.
+Each drawn cell also passes its own configuration, with zero DRC errors in the kit's KLayout deck and in Magic, and an LVS match (full run of 919a6ab):
+
+| Cell | Row | Figure | Limit | Corners | Area | Extracted wiring |
+|---|---|---|---|---|---|---|
+| preamp | preamp_gain | 4.08, 4.91 and 3.24 at tt, ss_cold and ff_hot | at least 3 | tt, ss_cold, ff_hot | 7162 um2 | 77 fF |
+| trim | trim_step, smallest of the 31 steps | 0.977 mean steps at worst | at least 0.5 | tt, ss_cold, ff_hot | 3773 um2 | 322 fF |
+| latch | decision_time at 4.68 mV | 10.25 ns at ss_cold (4.07 at tt, 2.66 at ff_hot) | at most 25 ns | tt, ss_cold, ff_hot | 1751 um2 | 243 fF |
+
+The last line of the full run was SIGNOFF OPEN for nemwakesar (everything that failed is listed in signoff/pending) and SIGNOFF PASS for preamp, trim and latch. Two planted faults are caught there: the bias start-up device left unconnected fails bias_startup, and one trim unit's drain left open fails the trim cell's LVS. The crossings of the specification's ranges are recorded in doc/crossings.md.
 
 The detector's mismatch spread came down from 54 to 2.3 mV sigma at tt once both top plates of each comparator were driven and its pair and regeneration devices grew (design notes: detector mismatch). The price is sleep current: 2.6 uA at ff_hot against 1.3 uA before, which leaves 2.4 uA of the 5 uA goal to the logic.
 
