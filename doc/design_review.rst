@@ -36,7 +36,7 @@ The architecture was reviewed before any circuit existed, by readers who had no 
      - A wake step to exactly half scale lands on a code transition.
      - breaks event_to_code
      - Step to the centre of code 768 (+601.2 mV), 1 ns after a falling edge.
-     - tests/test_converter.py checks the centre of code 768. wake at every corner: 8.250 us at tt, ss_cold and ff_hot (`signoff sim signoff/nemwakesar.toml wake` on commit 8c5fcfb). The resized detector follows its input until its tails fire, 10 to 17 ns after the edge, so a step 1 ns after the edge is caught in the same cycle; a step after the tails have fired would wait one period more, which the 10 us row still covers (design notes: detector mismatch).
+     - tests/test_converter.py checks the centre of code 768. wake at every corner: 8.250 us at tt, ss_cold and ff_hot (`signoff sim signoff/nemwakesar.toml wake` on commit 8c5fcfb). The resized detector follows its input until its tails fire, 10 to 17 ns after the edge, so a step 1 ns after the edge is caught in the same cycle; a step after the tails have fired would wait one period more, about 8.75 us by the same count, which is not run (design notes: detector mismatch).
    * - R6
      - The open lvt sampler NMOS leaks the held top plate by up to 2.4 LSB at ff_hot.
      - risk to code_error
