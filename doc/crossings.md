@@ -67,17 +67,17 @@ no figure there: model_agreement is one, because the real-number model is not bu
 | wake | whole macro | ff_hot_low_supply | from an input step out of the band, with the macro asleep, to the first code that is within the code-error row | at most 10 | 8.2501 us | met on the schematic |
 | wake | whole macro | ss_cold_low_passives | from an input step out of the band, with the macro asleep, to the first code that is within the code-error row | at most 10 | 8.2501 us | met on the schematic |
 | wake | whole macro | ff_hot_high_passives | from an input step out of the band, with the macro asleep, to the first code that is within the code-error row | at most 10 | 8.2501 us | met on the schematic |
-| converter_dc | whole macro | ss_cold_high_supply | worst \|code - ideal code\| over eight DC differential inputs within 90% of full scale, after trim, gain uncorrected | at most 1.5 | 1 LSB | met on the schematic |
-| converter_dc | whole macro | ss_cold_high_supply | worst \|code - ideal code\| over eight DC differential inputs within 90% of full scale, after trim, gain uncorrected | at most 1.5 | 1 LSB | met on the schematic |
+| converter_dc | whole macro | ss_cold_high_supply | worst \|code - ideal code\| over eight DC differential inputs within 90% of full scale, after trim, gain uncorrected | at most 1.5 | 0 LSB | met on the schematic |
+| converter_dc | whole macro | ss_cold_high_supply | worst \|code - ideal code\| over eight DC differential inputs within 90% of full scale, after trim, gain uncorrected | at most 1.5 | 0 LSB | met on the schematic |
 | converter_dc | whole macro | ss_cold_high_supply | worst \|model code - transistor code\| on the eight DC inputs of the code-error row | at most 1 |  LSB | not measured |
-| converter_dc | whole macro | ff_hot_low_supply | worst \|code - ideal code\| over eight DC differential inputs within 90% of full scale, after trim, gain uncorrected | at most 1.5 | 1 LSB | met on the schematic |
-| converter_dc | whole macro | ff_hot_low_supply | worst \|code - ideal code\| over eight DC differential inputs within 90% of full scale, after trim, gain uncorrected | at most 1.5 | 1 LSB | met on the schematic |
+| converter_dc | whole macro | ff_hot_low_supply | worst \|code - ideal code\| over eight DC differential inputs within 90% of full scale, after trim, gain uncorrected | at most 1.5 | 0 LSB | met on the schematic |
+| converter_dc | whole macro | ff_hot_low_supply | worst \|code - ideal code\| over eight DC differential inputs within 90% of full scale, after trim, gain uncorrected | at most 1.5 | 0 LSB | met on the schematic |
 | converter_dc | whole macro | ff_hot_low_supply | worst \|model code - transistor code\| on the eight DC inputs of the code-error row | at most 1 |  LSB | not measured |
 | converter_dc | whole macro | ss_cold_low_passives | worst \|code - ideal code\| over eight DC differential inputs within 90% of full scale, after trim, gain uncorrected | at most 1.5 | 0 LSB | met on the schematic |
 | converter_dc | whole macro | ss_cold_low_passives | worst \|code - ideal code\| over eight DC differential inputs within 90% of full scale, after trim, gain uncorrected | at most 1.5 | 0 LSB | met on the schematic |
 | converter_dc | whole macro | ss_cold_low_passives | worst \|model code - transistor code\| on the eight DC inputs of the code-error row | at most 1 |  LSB | not measured |
-| converter_dc | whole macro | ff_hot_high_passives | worst \|code - ideal code\| over eight DC differential inputs within 90% of full scale, after trim, gain uncorrected | at most 1.5 | 1 LSB | met on the schematic |
-| converter_dc | whole macro | ff_hot_high_passives | worst \|code - ideal code\| over eight DC differential inputs within 90% of full scale, after trim, gain uncorrected | at most 1.5 | 1 LSB | met on the schematic |
+| converter_dc | whole macro | ff_hot_high_passives | worst \|code - ideal code\| over eight DC differential inputs within 90% of full scale, after trim, gain uncorrected | at most 1.5 | 0 LSB | met on the schematic |
+| converter_dc | whole macro | ff_hot_high_passives | worst \|code - ideal code\| over eight DC differential inputs within 90% of full scale, after trim, gain uncorrected | at most 1.5 | 0 LSB | met on the schematic |
 | converter_dc | whole macro | ff_hot_high_passives | worst \|model code - transistor code\| on the eight DC inputs of the code-error row | at most 1 |  LSB | not measured |
 
 ## Commands
@@ -118,19 +118,19 @@ no figure there: model_agreement is one, because the real-number model is not bu
 - `signoff sim -j 2 crossings/nemwakesar.toml wake --corner ff_hot_low_supply --out build/crossings/wake.ff_hot_low_supply` on commit 4a214da (a README change uncommitted): exit 0
 - `signoff sim -j 2 crossings/nemwakesar.toml wake --corner ss_cold_low_passives --out build/crossings/wake.ss_cold_low_passives` on commit 4a214da (a README change uncommitted): exit 0
 - `signoff sim -j 2 crossings/nemwakesar.toml wake --corner ff_hot_high_passives --out build/crossings/wake.ff_hot_high_passives` on commit 4a214da (a README change uncommitted): exit 0
-- `signoff sim -j 2 crossings/nemwakesar.toml converter_dc --corner ss_cold_high_supply --out build/crossings/converter_dc.ss_cold_high_supply` on commit 4a214da (a README change uncommitted): exit 1
-  - row code_error, met on the schematic: 1 LSB (at most 1.5) at ss_cold_high_supply
+- `signoff sim -j 2 crossings/nemwakesar.toml converter_dc --corner ss_cold_high_supply --out build/crossings/converter_dc.ss_cold_high_supply` on commit 8c5fcfb (only README and the design review changed while it ran): exit 1
+  - row code_error, met on the schematic: 0 LSB (at most 1.5) at ss_cold_high_supply
   - row model_agreement, not measured: 1 of 1 runs gave no value: at ss_cold_high_supply, no line 'model_error_lsb = number' was printed (only: code_error_lsb); see build/crossings/converter_dc.ss_cold_high_supply/spec/converter_dc/ss_cold_high_supply/command.log
   - Not a sign-off. Schematic of sampler, cdac, dac_driver, bias, detector; runs in build/crossings/converter_dc.ss_cold_high_supply/spec
-- `signoff sim -j 2 crossings/nemwakesar.toml converter_dc --corner ff_hot_low_supply --out build/crossings/converter_dc.ff_hot_low_supply` on commit 4a214da (a README change uncommitted): exit 1
-  - row code_error, met on the schematic: 1 LSB (at most 1.5) at ff_hot_low_supply
+- `signoff sim -j 2 crossings/nemwakesar.toml converter_dc --corner ff_hot_low_supply --out build/crossings/converter_dc.ff_hot_low_supply` on commit 8c5fcfb (only README and the design review changed while it ran): exit 1
+  - row code_error, met on the schematic: 0 LSB (at most 1.5) at ff_hot_low_supply
   - row model_agreement, not measured: 1 of 1 runs gave no value: at ff_hot_low_supply, no line 'model_error_lsb = number' was printed (only: code_error_lsb); see build/crossings/converter_dc.ff_hot_low_supply/spec/converter_dc/ff_hot_low_supply/command.log
   - Not a sign-off. Schematic of sampler, cdac, dac_driver, bias, detector; runs in build/crossings/converter_dc.ff_hot_low_supply/spec
-- `signoff sim -j 2 crossings/nemwakesar.toml converter_dc --corner ss_cold_low_passives --out build/crossings/converter_dc.ss_cold_low_passives` on commit 4a214da (a README change uncommitted): exit 1
+- `signoff sim -j 2 crossings/nemwakesar.toml converter_dc --corner ss_cold_low_passives --out build/crossings/converter_dc.ss_cold_low_passives` on commit 8c5fcfb (only README and the design review changed while it ran): exit 1
   - row code_error, met on the schematic: 0 LSB (at most 1.5) at ss_cold_low_passives
   - row model_agreement, not measured: 1 of 1 runs gave no value: at ss_cold_low_passives, no line 'model_error_lsb = number' was printed (only: code_error_lsb); see build/crossings/converter_dc.ss_cold_low_passives/spec/converter_dc/ss_cold_low_passives/command.log
   - Not a sign-off. Schematic of sampler, cdac, dac_driver, bias, detector; runs in build/crossings/converter_dc.ss_cold_low_passives/spec
-- `signoff sim -j 2 crossings/nemwakesar.toml converter_dc --corner ff_hot_high_passives --out build/crossings/converter_dc.ff_hot_high_passives` on commit 4a214da (a README change uncommitted): exit 1
-  - row code_error, met on the schematic: 1 LSB (at most 1.5) at ff_hot_high_passives
+- `signoff sim -j 2 crossings/nemwakesar.toml converter_dc --corner ff_hot_high_passives --out build/crossings/converter_dc.ff_hot_high_passives` on commit 8c5fcfb (only README and the design review changed while it ran): exit 1
+  - row code_error, met on the schematic: 0 LSB (at most 1.5) at ff_hot_high_passives
   - row model_agreement, not measured: 1 of 1 runs gave no value: at ff_hot_high_passives, no line 'model_error_lsb = number' was printed (only: code_error_lsb); see build/crossings/converter_dc.ff_hot_high_passives/spec/converter_dc/ff_hot_high_passives/command.log
   - Not a sign-off. Schematic of sampler, cdac, dac_driver, bias, detector; runs in build/crossings/converter_dc.ff_hot_high_passives/spec
