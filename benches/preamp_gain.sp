@@ -6,8 +6,10 @@ Vsupply vdda 0 {vdd}
 Ibias ib 0 1u
 
 * INPUTS AT VCM
-Vinput_p inp 0 dc {vcm} ac 0.5
-Vinput_n inn 0 dc {vcm} ac 0.5 180
+Vinput_p source_p 0 dc {vcm} ac 0.5
+Vinput_n source_n 0 dc {vcm} ac 0.5 180
+Rinput_p source_p inp 1k
+Rinput_n source_n inn 1k
 
 Xpreamp inp inn outp outn ib vdda 0 preamp
 
