@@ -18,8 +18,8 @@ CORNERS = {
 }
 
 # BENCHES
-# Each bench with its configuration under crossings/ and the blocks it bears on. Mismatch rows run on three
-# samples here, the others on the nominal devices.
+# Each bench with its configuration under crossings/ and the blocks it bears on. comparator_trim runs three
+# mismatch samples here. The detector runs without mismatch, which leaves its spread row out.
 BENCHES = {
     "preamp_gain": ("preamp", "preamp"),
     "trim_step": ("trim", "trim"),
