@@ -56,7 +56,7 @@ The architecture was reviewed before any circuit existed, by readers who had no 
      - Searches that restart ngspice for every step would take hours.
      - risk to CI
      - One ngspice session per sample (benches/session.py); the converter runs one transient with breakpoints, changing trim and inputs between frames.
-     - .ci/run prints its wall time: 20 to 21 minutes on 8 cores for the whole of .ci/run (clean clones of commits 3f477fd, 6d40911 and 4f6d42f), and 36 minutes once the drawn core was extracted, the detector resized and the drawn cells got configurations of their own (clean clone of commit 919a6ab).
+     - .ci/run prints its wall time: 20 to 21 minutes on 8 cores for the whole of .ci/run (clean clones of commits 3f477fd, 6d40911 and 4f6d42f), and 28 to 36 minutes once the drawn core was extracted, the detector resized and the drawn cells got configurations of their own (clean clones of commits 919a6ab and 80514e0).
    * - R10
      - A 4-input StrongARM moves its trip point when the thresholds' mean leaves the input common mode (th_lo 0.60 V, th_hi 0.64 V wakes near 65 mV, not 40 mV).
      - breaks detector_window

@@ -44,7 +44,7 @@ The comparator core (preamp, trim array and latch) is drawn by one gdstk script,
 
 ## Results
 
-The preamp, trim array and latch are simulated from their extracted layouts in every bench that holds them (source "extracted core"), every other block from its schematic. The full figures come from `signoff run signoff/nemwakesar.toml` in `.ci/run` on a clean clone of commit 919a6ab (36 minutes on 8 cores). Commit 8c5fcfb then kept the detector in reset while the sampler opens, which moved the rows marked 8c5fcfb. Those come from `signoff sim signoff/nemwakesar.toml BENCH --corner CORNER` on that commit. The model, the controller's benches and the flow are not built yet, so their rows stand in signoff/pending.
+The preamp, trim array and latch are simulated from their extracted layouts in every bench that holds them (source "extracted core"), every other block from its schematic. The full figures come from `signoff run signoff/nemwakesar.toml` in `.ci/run` on a clean clone of commit 919a6ab (36 minutes on 8 cores). Commit 8c5fcfb then kept the detector in reset while the sampler opens, which moved the rows marked 8c5fcfb. Those come from `signoff sim signoff/nemwakesar.toml BENCH --corner CORNER` on that commit. The full run in `.ci/run` on a clean clone of commit 80514e0 (28 minutes on 8 cores) gave the same figure for every row below. The model, the controller's benches and the flow are not built yet, so their rows stand in signoff/pending.
 
 | Row | Figure | Limit | Corner | Source | Run |
 |---|---|---|---|---|---|
