@@ -14,4 +14,4 @@ Fix, in layout/core.py:
 - The two nets of a pair get tracks from the same spine position to the same end and stubs of the same length, and a supply net listed twice in a channel runs the whole channel on both of its tracks.
 - The inp and inn spines are the ones nearest the ring, so no track crosses them.
 
-After the fix Magic gives x 26.30 fF and y 26.32 fF, dp 19.1 fF and dn 18.7 fF, and 8 fF from x to y. With the latch_decision bench (`signoff sim signoff/latch.toml latch_decision --corner CORNER`) the decision time at +-4.68 mV is 4.1 ns at tt, 10.2 ns at ss_cold and 2.7 ns at ff_hot. Runs of the same deck with other inputs put the drawn latch's offset between +0.6 and +2 mV at its own input at tt and ff_hot, a quarter of that at the comparator input, which the trim removes.
+After the fix Magic gives x 26.30 fF and y 26.32 fF, dp 19.1 fF and dn 18.7 fF, and 8 fF from x to y. With the latch_decision bench on the extracted layout (`signoff sim signoff/latch.toml latch_decision --corner CORNER`) the decision time at +-4.68 mV is 4.1 ns at tt, 10.2 ns at ss_cold and 2.7 ns at ff_hot. Runs of the same deck with other inputs put the drawn latch's offset between +0.6 and +2 mV at its own input at tt and ff_hot, a quarter of that at the comparator input, which the trim removes.
