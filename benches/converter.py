@@ -37,6 +37,18 @@ def code_error(results):
     return max(errors)
 
 
+def model_error(results, model_codes):
+    """Worst |model code - transistor code| over the same inputs; a missing or extra code raises."""
+    if not results or len(results) != len(model_codes):
+        raise ValueError(f"{len(model_codes)} model codes against {len(results)} conversions")
+    errors = []
+    for (code, _), model_code in zip(results, model_codes):
+        if code is None or model_code is None:
+            raise ValueError(f"conversion without a code: {code!r} against {model_code!r}")
+        errors.append(abs(int(model_code) - int(code)))
+    return max(errors)
+
+
 def code_from_levels(levels, vdd):
     """dout9..dout0 voltages to a code; a level between the rails raises rather than guessing."""
     if len(levels) != 10:
@@ -139,7 +151,8 @@ class Macro:
 
 def signoff_environment():
     """Header, netlist, folder and corner values that signoff hands a command bench; a missing one raises."""
-    names = ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_VCM", "SIGNOFF_VREF"]
+    names = ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_CORNER", "SIGNOFF_VDD", "SIGNOFF_VCM",
+             "SIGNOFF_VREF"]
     return {name: environment(name) for name in names}
 
 

@@ -53,3 +53,20 @@ def test_levels_between_rails_fail():
         converter.code_from_levels([0.9] + [0.0] * 9, 1.8)
     with pytest.raises(ValueError):
         converter.code_from_levels([0.0] * 9, 1.8)
+
+
+def test_model_error_picks_worst_in_both_orders():
+    results = [(100, 100), (700, 701)]
+    assert converter.model_error(results, [101, 703]) == 3
+    assert converter.model_error(results, [103, 701]) == 3
+    assert converter.model_error(results, [100, 700]) == 0
+    assert converter.model_error(results, [99, 700]) == 1
+
+
+def test_model_error_without_all_codes_fails():
+    with pytest.raises(ValueError):
+        converter.model_error([(100, 100), (700, 701)], [100])
+    with pytest.raises(ValueError):
+        converter.model_error([], [])
+    with pytest.raises(ValueError):
+        converter.model_error([(100, 100)], [None])
