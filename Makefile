@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 LOCKED := signoff/nemwakesar.limits.toml
 
-.PHONY: all tables rtl layout extract plots test pytest signoff pending run crossings clean
+.PHONY: all tables rtl layout extract plots figures test pytest signoff pending run crossings clean
 
 all: tables rtl
 
@@ -24,6 +24,10 @@ layout:
 # The picture of the core in doc/, committed with this target as its generator.
 plots: layout
 	$(PYTHON) layout/render.py build/gds doc/core_layout.png
+
+# The datasheet's curves, from the run folders of the last `signoff run signoff/nemwakesar.toml`.
+figures:
+	$(PYTHON) doc/figures.py build/signoff/nemwakesar/spec doc
 
 # The extracted preamp, whose input wiring goes into the DAC's Cp.
 extract: layout
