@@ -4,8 +4,11 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "model"))
 
-from converter import DC_FRACTIONS, Macro, code_centre, code_error, deck, signoff_environment  # noqa: E402
+import characterise  # noqa: E402
+import model  # noqa: E402
+from converter import DC_FRACTIONS, Macro, code_centre, code_error, deck, model_error, signoff_environment  # noqa: E402
 from session import SpiceError  # noqa: E402
 import trim_search  # noqa: E402
 
@@ -51,7 +54,23 @@ def main():
     finally:
         macro.close()
 
+    # MODEL ON THE SAME INPUTS
+    # The blocks are characterised here at this corner with the code the search found, never read from another run.
+    try:
+        bench = characterise.Characterisation(folder, environment["SIGNOFF_HEADER"], environment["SIGNOFF_NETLIST"],
+                                              environment["SIGNOFF_CORNER"], vdd, float(environment["SIGNOFF_VREF"]),
+                                              vcm)
+        parameters = bench.run(chosen)
+        volts = [code_centre(fraction)[0] for fraction in DC_FRACTIONS]
+        model_codes = model.convert(parameters, volts, 1, Path(folder) / "model")
+    except (SpiceError, ValueError, RuntimeError) as error:
+        print(f"converter_dc: model: {error}", file=sys.stderr)
+        return 1
+    for fraction, (code, _), model_code in zip(DC_FRACTIONS, results, model_codes):
+        print(f"input {fraction:+.2f} FS: transistors {code:4d}, model {model_code:4d}")
+
     print(f"code_error_lsb = {code_error(results)}")
+    print(f"model_error_lsb = {model_error(results, model_codes)}")
     return 0
 
 
