@@ -165,6 +165,21 @@ def settle_time(time, signal, start, tolerance, final_from):
     return float(time[last + 1] - start)
 
 
+def summary(parameters):
+    """Lines that say what the model was given, for the bench's log."""
+    lines = []
+    for side in "pn":
+        array = parameters["cdac"][side]
+        total = sum(array["dn_f"]) + sum(array["up_f"]) + array["termination_f"]
+        unit = array["dn_f"][0]
+        lines.append(f"side {side}: unit {unit * 1e15:.2f} fF, array {total * 1e12:.3f} pF, Cp "
+                     f"{array['parasitic_f'] * 1e15:.2f} fF, parasitic gain {total / (total + array['parasitic_f']):.6f}")
+    lines.append(f"comparator offset after trim {parameters['offset_v'] * 1e3:.3f} mV")
+    lines.append(f"comparator noise {parameters['noise_v_rms'] * 1e3:.3f} mV rms (estimate from .noise)")
+    lines.append(f"bias ready {parameters['bias_ready_us']:.3f} us after release")
+    return lines
+
+
 class Characterisation:
     """Block simulations at one corner; each writes its deck and log into the folder."""
 

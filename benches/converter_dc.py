@@ -61,6 +61,7 @@ def main():
                                               environment["SIGNOFF_CORNER"], vdd, float(environment["SIGNOFF_VREF"]),
                                               vcm)
         parameters = bench.run(chosen)
+        print("\n".join(characterise.summary(parameters)))
         volts = [code_centre(fraction)[0] for fraction in DC_FRACTIONS]
         model_codes = model.convert(parameters, volts, 1, Path(folder) / "model")
     except (SpiceError, ValueError, RuntimeError) as error:

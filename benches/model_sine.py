@@ -41,6 +41,7 @@ def main():
                                           corner, float(environment("SIGNOFF_VDD")),
                                           float(environment("SIGNOFF_VREF")), float(environment("SIGNOFF_VCM")))
     parameters = bench.run()
+    print("\n".join(characterise.summary(parameters)))
 
     cycles, sine = sine_record()
     codes = model.convert(parameters, sine, SEED, folder / "sine")

@@ -1,0 +1,236 @@
+import math
+import os
+import re
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+FLOW = ROOT / "flow"
+DESIGN = "nemwakesar_ctrl"
+PLATFORM = "sky130hd"
+
+MAKE_SECONDS = 1200
+TOOL_SECONDS = 300
+
+TIMING_CORNERS = {"slow": "ss_n40C_1v60", "fast": "ff_100C_1v95"}
+# mode: Liberty corner, its supply in volts, cont
+POWER_MODES = {"active": ("tt_025C_1v80", 1.80, 1), "sleep": ("ff_100C_1v95", 1.95, 0)}
+
+TIMING_TCL = """read_liberty {liberty}
+read_db {odb}
+read_sdc {sdc}
+read_spef {spef}
+set_propagated_clock [all_clocks]
+set_timing_derate -early 0.95
+set_timing_derate -late 1.05
+check_setup -verbose
+report_checks -path_delay max -fields {{slew cap}} -digits 3
+report_checks -path_delay min -fields {{slew cap}} -digits 3
+report_worst_slack -max -digits 4
+report_worst_slack -min -digits 4
+"""
+
+POWER_TCL = """read_liberty {liberty}
+read_db {odb}
+read_sdc {sdc}
+read_spef {spef}
+set_propagated_clock [all_clocks]
+read_vcd -scope activity/dut {vcd}
+report_activity_annotation
+report_power -digits 4
+"""
+
+
+class FlowError(Exception):
+    pass
+
+
+# REPORT PARSERS
+
+def route_violations(path):
+    """Violations in the detailed router's DRC report; an absent or unreadable report raises."""
+    path = Path(path)
+    if not path.is_file():
+        raise FlowError(f"no detailed-route DRC report at {path}")
+    text = path.read_text()
+    count = len(re.findall(r"^\s*violation type:", text, re.MULTILINE))
+    if count == 0 and text.strip():
+        raise FlowError(f"{path}: text but no violation entries")
+    return count
+
+
+def worst_slack(text, kind):
+    """The number of OpenSTA's 'worst slack max|min' line; missing, repeated or infinite raises."""
+    values = re.findall(rf"^worst slack {kind} (\S+)\s*$", text, re.MULTILINE)
+    if len(values) != 1:
+        raise FlowError(f"expected one 'worst slack {kind}' line, found {len(values)}")
+    try:
+        value = float(values[0])
+    except ValueError:
+        raise FlowError(f"unreadable worst slack {kind}: {values[0]!r}") from None
+    if not math.isfinite(value):
+        raise FlowError(f"worst slack {kind} is {values[0]}: nothing was timed")
+    return value
+
+
+def setup_warnings(text):
+    """check_setup's complaints (unconstrained endpoints, missing delays, unclocked registers, loops)."""
+    return re.findall(r"^Warning: There (?:is|are) \d+ .*$", text, re.MULTILINE)
+
+
+def worst_of(slacks):
+    """Smallest slack of several corners, with the corner it came from."""
+    if not slacks:
+        raise FlowError("no corner was timed")
+    corner = min(slacks, key=slacks.get)
+    return slacks[corner], corner
+
+
+def unannotated_pins(text):
+    """Pins that report_activity_annotation left without activity from the VCD."""
+    found = re.findall(r"^unannotated\s+(\d+)\s*$", text, re.MULTILINE)
+    annotated = re.findall(r"^vcd\s+(\d+)\s*$", text, re.MULTILINE)
+    if len(found) != 1 or len(annotated) != 1 or int(annotated[0]) == 0:
+        raise FlowError("no readable activity annotation report")
+    return int(found[0])
+
+
+def power_groups(text):
+    """report_power's rows as {group: (internal, switching, leakage, total)} in watts, Total included."""
+    rows = {}
+    for name in ("Sequential", "Combinational", "Clock", "Macro", "Pad", "Total"):
+        lines = re.findall(rf"^{name}\s+(.*)$", text, re.MULTILINE)
+        if len(lines) != 1:
+            raise FlowError(f"expected one {name} row in the power report, found {len(lines)}")
+        fields = lines[0].split()
+        try:
+            values = tuple(float(field) for field in fields[:4])
+        except ValueError:
+            raise FlowError(f"unreadable {name} row: {lines[0]!r}") from None
+        if len(values) != 4 or not all(math.isfinite(value) and value >= 0 for value in values):
+            raise FlowError(f"unreadable {name} row: {lines[0]!r}")
+        rows[name] = values
+    return rows
+
+
+def current_ua(power_w, volts):
+    if not power_w > 0:
+        raise FlowError(f"total power of {power_w} W")
+    return power_w / volts * 1e6
+
+
+# TOOLS
+
+def run(command, log, seconds, cwd, environment=None):
+    """Runs a tool with its output in log; a failure or a time-out raises."""
+    with open(log, "w") as output:
+        try:
+            result = subprocess.run(command, stdout=output, stderr=subprocess.STDOUT, cwd=cwd, env=environment,
+                                    timeout=seconds, start_new_session=True)
+        except subprocess.TimeoutExpired:
+            raise FlowError(f"{command[0]} ran past {seconds} s, see {log}") from None
+    text = Path(log).read_text()
+    if result.returncode != 0:
+        raise FlowError(f"{command[0]} exited with {result.returncode}, see {log}")
+    return text
+
+
+def openroad(script_text, name, folder, environment):
+    script = folder / f"{name}.tcl"
+    script.write_text(script_text)
+    return run(["openroad", "-no_init", "-exit", "-threads", "2", str(script)], folder / f"{name}.log",
+               TOOL_SECONDS, folder, environment)
+
+
+def environment_value(name):
+    value = os.environ.get(name)
+    if not value:
+        raise FlowError(f"{name} is not set")
+    return Path(value)
+
+
+def main():
+    given = sys.argv[1] if len(sys.argv) > 1 else os.environ.get("SIGNOFF_DIR", "")
+    try:
+        if not given:
+            raise FlowError("give a run folder or set SIGNOFF_DIR")
+        folder = Path(given).resolve()
+        flow_home = environment_value("FLOW_HOME")
+        cells = environment_value("PDK_ROOT") / "sky130A" / "libs.ref" / "sky130_fd_sc_hd"
+        for tool in ("make", "openroad", "yosys", "iverilog", "vvp"):
+            if shutil.which(tool) is None:
+                raise FlowError(f"{tool} is not installed")
+        folder.mkdir(parents=True, exist_ok=True)
+        (folder / "tmp").mkdir(exist_ok=True)
+        # Yosys keeps a history file under XDG_STATE_HOME and KLayout its settings under KLAYOUT_HOME, both in
+        # the home folder unless they are moved into the run folder.
+        scratch = str(folder / "tmp")
+        environment = dict(os.environ, TMPDIR=scratch, XDG_STATE_HOME=scratch, KLAYOUT_HOME=scratch)
+
+        # ORFS
+        run(["make", "-f", str(flow_home / "Makefile"), f"DESIGN_CONFIG={FLOW / 'config.mk'}", f"WORK_HOME={folder}",
+             "NUM_CORES=2", "finish"], folder / "make.log", MAKE_SECONDS, folder, environment)
+        results = folder / "results" / PLATFORM / DESIGN / "base"
+        design = {"odb": results / "6_final.odb", "spef": results / "6_final.spef", "sdc": FLOW / "constraint.sdc"}
+        netlist = results / "6_final.v"
+        for path in (design["odb"], design["spef"], netlist):
+            if not path.is_file():
+                raise FlowError(f"the flow wrote no {path.name}")
+        violations = route_violations(folder / "reports" / PLATFORM / DESIGN / "base" / "5_route_drc.rpt")
+
+        def liberty(corner):
+            return cells / "lib" / f"sky130_fd_sc_hd__{corner}.lib"
+
+        # SLACK AT EACH CORNER
+        setup, hold = {}, {}
+        for name, corner in TIMING_CORNERS.items():
+            text = openroad(TIMING_TCL.format(liberty=liberty(corner), **design), f"timing_{name}", folder, environment)
+            warnings = setup_warnings(text)
+            if warnings:
+                raise FlowError(f"{name}: check_setup found " + "; ".join(warnings))
+            setup[name], hold[name] = worst_slack(text, "max"), worst_slack(text, "min")
+            print(f"{name} ({corner}, derated 0.95/1.05): setup slack {setup[name]:.3f} ns, "
+                  f"hold slack {hold[name]:.3f} ns")
+
+        # ACTIVITY OF THE ROUTED NETLIST
+        image = folder / "activity.vvp"
+        models = cells / "verilog"
+        run(["iverilog", "-g2012", "-DFUNCTIONAL", "-DUNIT_DELAY=#1", "-o", str(image), str(models / "primitives.v"),
+             str(models / "sky130_fd_sc_hd.v"), str(netlist), str(FLOW / "activity.sv")],
+            folder / "activity_compile.log", TOOL_SECONDS, folder, environment)
+        currents = {}
+        for mode, (corner, volts, continuous) in POWER_MODES.items():
+            vcd = folder / f"{mode}.vcd"
+            text = run(["vvp", "-n", str(image), f"+vcd={vcd}", f"+cont={continuous}"], folder / f"{mode}_sim.log",
+                       TOOL_SECONDS, folder, environment)
+            print(f"{mode}: " + " ".join(line for line in text.splitlines() if line.startswith("recorded")))
+
+            # POWER
+            text = openroad(POWER_TCL.format(liberty=liberty(corner), vcd=vcd, **design), f"power_{mode}", folder,
+                            environment)
+            missing = unannotated_pins(text)
+            if missing:
+                raise FlowError(f"{mode}: {missing} pins have no activity from the VCD")
+            rows = power_groups(text)
+            currents[mode] = current_ua(rows["Total"][3], volts)
+            groups = ", ".join(f"{name.lower()} {rows[name][3] / volts * 1e6:.3f}"
+                               for name in ("Sequential", "Combinational", "Clock"))
+            kinds = ", ".join(f"{kind} {rows['Total'][index] / volts * 1e6:.3f}"
+                              for index, kind in enumerate(("internal", "switching", "leakage")))
+            print(f"{mode} ({corner}) in uA: {groups}; {kinds}")
+    except FlowError as error:
+        print(f"flow: {error}", file=sys.stderr)
+        return 1
+
+    print(f"route_violations = {violations}")
+    print(f"setup_slack_ns = {worst_of(setup)[0]:.4f}")
+    print(f"hold_slack_ns = {worst_of(hold)[0]:.4f}")
+    print(f"active_ua = {currents['active']:.4f}")
+    print(f"sleep_ua = {currents['sleep']:.4f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
