@@ -86,21 +86,19 @@ module nemwakesar_ctrl (
     assign frame_reset_n = reset_n & enabled;
 
     // FRAME AND SAR REGISTERS
-    logic [9:0] result;
-    logic [3:0] bit_index;
+    // The dn controls are the SAR register: a decision of 1 sets cdn_p of its group, so bits 9 to 1 of the result
+    // are cdn_p itself. Each up control is the inverse of the other side's dn control, so it needs no register.
     logic [3:0] group;
 
-    assign bit_index = 4'd15 - phase;   // phase 6 decides bit 9
-    assign group     = 4'd14 - phase;   // and moves the weight-256 groups
+    assign group = 4'd14 - phase;       // phase 6 decides bit 9 and moves the weight-256 groups
+    assign cup_p = ~cdn_n[8:1];
+    assign cup_n = ~cdn_p[8:1];
 
     always_ff @(posedge gated_clk or negedge frame_reset_n)
         if (!frame_reset_n) begin
             phase      <= 4'd0;
-            result     <= 10'd0;
             cdn_p      <= 9'd0;
             cdn_n      <= 9'd0;
-            cup_p      <= 8'hff;
-            cup_n      <= 8'hff;
             dout       <= 10'd0;
             valid      <= 1'b0;
             evt_hi_out <= 1'b0;
@@ -111,24 +109,15 @@ module nemwakesar_ctrl (
             // there; every frame, the first after sleep included, then tracks for six cycles.
             phase <= awake ? phase + 4'd1 : 4'd0;
             if (phase >= 4'd6 && phase <= 4'd14) begin
-                result[bit_index] <= cmp;
-                if (cmp) begin
-                    cdn_p[group] <= 1'b1;
-                    if (group != 4'd0) cup_n[group] <= 1'b0;
-                end else begin
-                    cdn_n[group] <= 1'b1;
-                    if (group != 4'd0) cup_p[group] <= 1'b0;
-                end
+                if (cmp) cdn_p[group] <= 1'b1;
+                else     cdn_n[group] <= 1'b1;
             end else if (phase == 4'd15) begin
-                dout       <= {result[9:1], cmp};
+                dout       <= {cdn_p, cmp};
                 valid      <= 1'b1;
                 evt_hi_out <= cause[1];
                 evt_lo_out <= cause[0];
-                result     <= 10'd0;
                 cdn_p      <= 9'd0;
                 cdn_n      <= 9'd0;
-                cup_p      <= 8'hff;
-                cup_n      <= 8'hff;
             end
         end
 
