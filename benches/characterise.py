@@ -60,6 +60,15 @@ XLspare ib_spare ib_spare vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=1 nf=1 ad=0.58
 .end
 """
 
+# OFFSET
+# comparator_trim's deck with the bias block in place of its 1 uA bench sink. The trim step follows the bias
+# current, and a code several steps from zero moves with it by up to a millivolt.
+BENCH_SINK = "Iib ib 0 1u\n"
+BIAS_BLOCK = """Vpd pd 0 0
+Xbias pd ib ib_spare vdda 0 bias
+XLspare ib_spare ib_spare vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+"""
+
 # NOISE
 # The preamp and trim at the conversion's operating point, latch in reset. ngspice has no periodic noise
 # analysis, so the comparator's noise is the preamp's integrated output noise over its gain.
@@ -202,15 +211,17 @@ class Characterisation:
             return {side: side_parameters(charge, side) for side in "pn"}
 
     def offset(self, trim_code=None):
-        """The comparator alone, as in comparator_trim: the production search when no code is given, then the
-        input offset at the code."""
+        """The comparator on its bias block: the production search when no code is given, then the input offset
+        at the code."""
         supply = self.values["vdd"]
         sources = "\n".join(f"Vt{bit} t{bit}_source 0 0\nRt{bit} t{bit}_source t{bit} 1k"
                             for bit in range(4, -1, -1))
+        text = comparator_trim.DECK.format(header=self.values["header"], netlist=self.values["netlist"],
+                                           comparator=ROOT / "spice" / "comparator.spice", trim_sources=sources)
+        if BENCH_SINK not in text:
+            raise ValueError("the comparator_trim deck no longer holds its bench bias sink")
         deck = self.folder / "characterise_offset.sp"
-        deck.write_text(comparator_trim.DECK.format(header=self.values["header"], netlist=self.values["netlist"],
-                                                    comparator=ROOT / "spice" / "comparator.spice",
-                                                    trim_sources=sources))
+        deck.write_text(text.replace(BENCH_SINK, BIAS_BLOCK))
         with Session(deck.name, self.folder, "characterise_offset.log") as session:
             bench = comparator_trim.Bench(session, supply, self.values["vcm"])
             if trim_code is None:

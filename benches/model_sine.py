@@ -10,6 +10,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "model"))
 
 import characterise  # noqa: E402
+from converter import code_centre  # noqa: E402
 import linearity  # noqa: E402
 import model  # noqa: E402
 from session import SpiceError, environment  # noqa: E402
@@ -51,10 +52,17 @@ def main():
     ramp_codes = model.convert(parameters, ramp, SEED + 1, folder / "ramp")
     dnl = linearity.dnl(np.asarray(ramp_codes))
 
+    # WAKE
+    # The wake bench's step, from inside a 20 mV band to the centre of code 768, 1 ns after a falling edge.
+    step, _ = code_centre(0.5)
+    wake = model.wake(parameters, step, 0.02, folder / "wake", waveform=folder / "model_wake.csv")
+
     (folder / "model_sine.json").write_text(json.dumps({
         "corner": corner, "cycles": cycles, "level_dbfs": LEVEL_DBFS, "sine_codes": list(map(int, codes)),
         "dnl_lsb": [round(float(value), 4) for value in dnl]}) + "\n")
     print(f"sine: {cycles} cycles in {SAMPLES} samples at {LEVEL_DBFS} dBFS; ramp: {len(ramp)} samples")
+    print(f"model wake: code {wake['code']}, evt_hi {wake['evt_hi']}, evt_lo {wake['evt_lo']}")
+    print(f"model_event_to_code_us = {wake['event_to_code_us']:.4f}")
     print(f"enob_bits = {(sndr - 1.76) / 6.02:.3f}")
     print(f"sndr_db = {sndr:.3f}")
     print(f"dnl_lsb = {linearity.worst(dnl):.4f}")
