@@ -1,18 +1,15 @@
 import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
-SOURCES = [ROOT / "model" / "fsm_bench.sv", ROOT / "model" / "nemwakesar_model.sv", ROOT / "rtl" / "nemwakesar_ctrl.sv"]
-COMPILE_TIMEOUT_S = 60
+sys.path.insert(0, str(ROOT / "model"))
+
+import model  # noqa: E402
+
 RUN_TIMEOUT_S = 120           # the bench runs about 380 us of simulated time in under a second
 FAILURES = re.compile(r"failures = (\d+)")
-
-
-class BenchError(RuntimeError):
-    pass
 
 
 def parse_failures(text):
@@ -35,29 +32,10 @@ def parse_failures(text):
     return counts[0]
 
 
-def run(command, folder, timeout, what):
-    try:
-        result = subprocess.run(command, cwd=folder, capture_output=True, text=True, timeout=timeout)
-    except subprocess.TimeoutExpired as error:
-        raise BenchError(f"{what} timed out after {timeout} s") from error
-    except OSError as error:
-        raise BenchError(f"{what} could not start: {error}") from error
-    (Path(folder) / f"{what}.log").write_text(result.stdout + result.stderr)
-    if result.returncode != 0:
-        raise BenchError(f"{what} failed with exit {result.returncode}: {(result.stdout + result.stderr).strip()[-2000:]}")
-    return result.stdout
-
-
-def simulate(folder, sources=SOURCES):
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    compiled = folder / "fsm_bench.vvp"
-    compiled.unlink(missing_ok=True)
-    run(["iverilog", "-g2012", "-o", str(compiled)] + [str(path) for path in sources], folder, COMPILE_TIMEOUT_S,
-        "fsm_bench_compile")
-    if not compiled.exists():
-        raise BenchError(f"iverilog wrote no {compiled}")
-    return run(["vvp", "-n", str(compiled)], folder, RUN_TIMEOUT_S, "fsm_bench_run")
+def simulate(folder, bench="fsm_bench"):
+    """Compile and run the bench with the model and the controller; its output, or ModelError."""
+    compiled = model.compile_bench(bench, folder)
+    return model.run_icarus(["vvp", "-n", str(compiled)], folder, RUN_TIMEOUT_S, f"{bench}_run")
 
 
 def main(arguments):
@@ -71,7 +49,7 @@ def main(arguments):
     try:
         output = simulate(folder)
         failures = parse_failures(output)
-    except (BenchError, ValueError) as error:
+    except (model.ModelError, ValueError) as error:
         print(f"fsm_bench failed: {error}", file=sys.stderr)
         return 1
     for line in output.splitlines():

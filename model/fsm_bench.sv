@@ -9,28 +9,15 @@ module fsm_bench;
     localparam real LSB = 2.4 / 1024;
     localparam int CYCLES_MAX = 2000;
 
-    real vref = 1.2;
-    real inp = VCM;
-    real inn = VCM;
-    real th_hi = VCM + BAND / 2.0;
-    real th_lo = VCM - BAND / 2.0;
-    logic clk = 1'b0;
-    logic rst_n = 1'b0;
-    logic en = 1'b1;
-    logic cont = 1'b0;
-    logic [9:0] dout;
-    logic valid;
-    logic awake;
-    logic evt_hi;
-    logic evt_lo;
+    `include "harness.svh"
 
-    nemwakesar_model dut (
-        .vref(vref), .inp(inp), .inn(inn), .th_hi(th_hi), .th_lo(th_lo),
-        .clk(clk), .rst_n(rst_n), .en(en), .cont(cont), .trim(5'd16),
-        .dout(dout), .valid(valid), .awake(awake), .evt_hi(evt_hi), .evt_lo(evt_lo)
-    );
-
-    always #(PERIOD / 2) clk = ~clk;
+    initial begin
+        inp = VCM;
+        inn = VCM;
+        th_hi = VCM + BAND / 2.0;
+        th_lo = VCM - BAND / 2.0;
+        cont = 1'b0;
+    end
 
     // FAILURES
     integer failures = 0;

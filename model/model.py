@@ -113,7 +113,8 @@ def parameter_lines(parameters):
 
 # ICARUS
 
-def _run(command, folder, timeout, what):
+def run_icarus(command, folder, timeout, what):
+    """One iverilog or vvp call under a time-out; a failure, or an error in its log, raises ModelError."""
     try:
         result = subprocess.run(command, cwd=folder, capture_output=True, text=True, timeout=timeout)
     except subprocess.TimeoutExpired as error:
@@ -136,7 +137,8 @@ def compile_bench(bench, folder):
     output = folder / bench
     output.unlink(missing_ok=True)
     sources = [str(ROOT / "model" / f"{bench}.sv")] + [str(path) for path in SOURCES]
-    _run(["iverilog", "-g2012", "-o", str(output)] + sources, folder, COMPILE_TIMEOUT_S, f"{bench}_compile")
+    command = ["iverilog", "-g2012", "-I", str(ROOT / "model"), "-o", str(output)] + sources
+    run_icarus(command, folder, COMPILE_TIMEOUT_S, f"{bench}_compile")
     if not output.exists():
         raise ModelError(f"iverilog wrote no {output}")
     return output
@@ -173,7 +175,7 @@ def convert(parameters, differential_volts, seed, folder):
     bench = compile_bench("convert_bench", folder)
     command = ["vvp", "-n", str(bench)] + _plusargs(checked, folder / "parameters.txt", seed)
     command += [f"+inputs={folder / 'inputs.txt'}", f"+codes={codes_file}"]
-    _run(command, folder, RUN_TIMEOUT_S + len(volts) // 200, "convert_bench")
+    run_icarus(command, folder, RUN_TIMEOUT_S + len(volts) // 200, "convert_bench")
 
     if not codes_file.exists():
         raise ModelError("the model wrote no codes")
@@ -207,7 +209,7 @@ def wake(parameters, step_volts, band_v, folder, seed=1, waveform=None):
     command += [f"+step={step!r}", f"+band={band!r}", f"+step_ns={WAKE_STEP_NS!r}", f"+result={result_file}"]
     if waveform is not None:
         command.append(f"+waveform={Path(waveform).resolve()}")
-    _run(command, folder, RUN_TIMEOUT_S, "wake_bench")
+    run_icarus(command, folder, RUN_TIMEOUT_S, "wake_bench")
 
     if not result_file.exists():
         raise ModelError("the wake bench wrote no result")

@@ -6,32 +6,14 @@ module wake_bench;
     localparam real PERIOD = 500.0;
     localparam int WAKE_CYCLES_MAX = 40;
 
-    real vref = 1.2;
     real vcm = 0.6;
     real step = 0.0;
     real band = 0.02;          // th_hi - th_lo
     real step_ns = 20001.0;
-    real inp;
-    real inn;
-    real th_hi;
-    real th_lo;
-    logic clk = 1'b0;
-    logic rst_n = 1'b0;
-    logic en = 1'b1;
-    logic cont = 1'b0;
-    logic [9:0] dout;
-    logic valid;
-    logic awake;
-    logic evt_hi;
-    logic evt_lo;
 
-    nemwakesar_model dut (
-        .vref(vref), .inp(inp), .inn(inn), .th_hi(th_hi), .th_lo(th_lo),
-        .clk(clk), .rst_n(rst_n), .en(en), .cont(cont), .trim(5'd16),
-        .dout(dout), .valid(valid), .awake(awake), .evt_hi(evt_hi), .evt_lo(evt_lo)
-    );
+    `include "harness.svh"
 
-    always #(PERIOD / 2) clk = ~clk;
+    initial cont = 1'b0;
 
     // WAVEFORM
     integer waveform = 0;

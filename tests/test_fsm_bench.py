@@ -52,8 +52,8 @@ def test_clean_controller_passes(tmp_path, capsys):
 
 
 def test_missing_source_fails(tmp_path):
-    with pytest.raises(fsm_bench.BenchError):
-        fsm_bench.simulate(tmp_path, [tmp_path / "missing.sv"])
+    with pytest.raises(fsm_bench.model.ModelError):
+        fsm_bench.simulate(tmp_path, "missing_bench")
 
 
 def test_no_folder_fails(monkeypatch):
