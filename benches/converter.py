@@ -13,6 +13,12 @@ LSB = 2 * FULL_SCALE / 1024
 DC_FRACTIONS = (-0.9, -0.6, -0.3, -0.05, 0.05, 0.3, 0.6, 0.9)
 BITS = [f"dout{bit}" for bit in range(9, -1, -1)]
 
+# ngspice lowercases the d_cosim model card, path included, so the compiled controller is reached through a
+# lowercase link in the run folder, as signoff does for its own decks.
+CONTROLLER = ROOT / "build" / "rtl" / "nemwakesar_ctrl"
+CONTROLLER_ARGUMENT = '"$ROOT/build/rtl/nemwakesar_ctrl"'
+CONTROLLER_LINK = "controller.vvp"
+
 
 def ideal_code(volts):
     """Offset binary: code 512 starts at zero differential input."""
@@ -61,7 +67,10 @@ def code_from_levels(levels, vdd):
 
 def deck(header, netlist, vdd, vcm, trim_code=16, cont=True, th_hi=None, th_lo=None, saves=()):
     """Bench around the macro; inputs, trim and mode come from sources that a session can alter."""
-    fixture = (ROOT / "benches" / "fixture.spice").read_text().replace("$ROOT", str(ROOT))
+    fixture = (ROOT / "benches" / "fixture.spice").read_text()
+    if CONTROLLER_ARGUMENT not in fixture:
+        raise ValueError("the fixture no longer names the compiled controller as expected")
+    fixture = fixture.replace(CONTROLLER_ARGUMENT, f'"./{CONTROLLER_LINK}"').replace("$ROOT", str(ROOT))
     th_hi = vcm + 0.02 if th_hi is None else th_hi
     th_lo = vcm - 0.02 if th_lo is None else th_lo
     trim = "\n".join(f"vtrim{bit} trim{bit} 0 dc {vdd if trim_code >> bit & 1 else 0}" for bit in range(5))
@@ -94,6 +103,11 @@ class Macro:
         self.vdd = vdd
         self.stop_us = stop_us
         self.step = step
+        if not CONTROLLER.exists():
+            raise SpiceError(f"no compiled controller at {CONTROLLER}: run make rtl")
+        link = self.folder / CONTROLLER_LINK
+        link.unlink(missing_ok=True)
+        link.symlink_to(CONTROLLER)
         path = self.folder / "macro.sp"
         path.write_text(text)
         self.session = Session(path.name, self.folder, "macro.log")

@@ -2,6 +2,7 @@ import math
 import os
 import re
 import shutil
+import signal
 import subprocess
 import sys
 from pathlib import Path
@@ -12,6 +13,8 @@ DESIGN = "nemwakesar_ctrl"
 PLATFORM = "sky130hd"
 
 MAKE_SECONDS = 1200
+SYNTH_SECONDS = 300          # synthesis takes about 10 s
+SYNTH_ATTEMPTS = 3
 TOOL_SECONDS = 300
 
 TIMING_CORNERS = {"slow": "ss_n40C_1v60", "fast": "ff_100C_1v95"}
@@ -44,6 +47,10 @@ report_power -digits 4
 
 
 class FlowError(Exception):
+    pass
+
+
+class FlowTimeout(FlowError):
     pass
 
 
@@ -124,16 +131,19 @@ def current_ua(power_w, volts):
 # TOOLS
 
 def run(command, log, seconds, cwd, environment=None):
-    """Runs a tool with its output in log; a failure or a time-out raises."""
+    """Runs a tool with its output in log; a failure or a time-out raises, and a time-out kills its whole group."""
     with open(log, "w") as output:
+        process = subprocess.Popen(command, stdout=output, stderr=subprocess.STDOUT, cwd=cwd, env=environment,
+                                   start_new_session=True)
         try:
-            result = subprocess.run(command, stdout=output, stderr=subprocess.STDOUT, cwd=cwd, env=environment,
-                                    timeout=seconds, start_new_session=True)
+            returncode = process.wait(timeout=seconds)
         except subprocess.TimeoutExpired:
-            raise FlowError(f"{command[0]} ran past {seconds} s, see {log}") from None
+            os.killpg(process.pid, signal.SIGKILL)
+            process.wait()
+            raise FlowTimeout(f"{command[0]} ran past {seconds} s, see {log}") from None
     text = Path(log).read_text()
-    if result.returncode != 0:
-        raise FlowError(f"{command[0]} exited with {result.returncode}, see {log}")
+    if returncode != 0:
+        raise FlowError(f"{command[0]} exited with {returncode}, see {log}")
     return text
 
 
@@ -170,8 +180,20 @@ def main():
         environment = dict(os.environ, TMPDIR=scratch, XDG_STATE_HOME=scratch, KLAYOUT_HOME=scratch)
 
         # ORFS
-        run(["make", "-f", str(flow_home / "Makefile"), f"DESIGN_CONFIG={FLOW / 'config.mk'}", f"WORK_HOME={folder}",
-             "NUM_CORES=2", "finish"], folder / "make.log", MAKE_SECONDS, folder, environment)
+        # Yosys can stall with its ABC child, both waiting on the pipe between them. A stalled synthesis is
+        # killed and started again from a clean state, three times at most, and only then fails.
+        make = ["make", "-f", str(flow_home / "Makefile"), f"DESIGN_CONFIG={FLOW / 'config.mk'}", f"WORK_HOME={folder}",
+                "NUM_CORES=2"]
+        for attempt in range(1, SYNTH_ATTEMPTS + 1):
+            try:
+                run(make + ["synth"], folder / f"synth_{attempt}.log", SYNTH_SECONDS, folder, environment)
+                break
+            except FlowTimeout:
+                print(f"synthesis attempt {attempt} stalled past {SYNTH_SECONDS} s")
+                if attempt == SYNTH_ATTEMPTS:
+                    raise
+                run(make + ["clean_synth"], folder / f"clean_synth_{attempt}.log", TOOL_SECONDS, folder, environment)
+        run(make + ["finish"], folder / "make.log", MAKE_SECONDS, folder, environment)
         results = folder / "results" / PLATFORM / DESIGN / "base"
         design = {"odb": results / "6_final.odb", "spef": results / "6_final.spef", "sdc": FLOW / "constraint.sdc"}
         netlist = results / "6_final.v"

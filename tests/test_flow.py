@@ -1,5 +1,6 @@
 import importlib.util
 import sys
+import time
 from pathlib import Path
 
 import pytest
@@ -165,3 +166,18 @@ def test_missing_flow_home_fails(monkeypatch, tmp_path):
     monkeypatch.delenv("FLOW_HOME", raising=False)
     assert flow.main() == 1
     assert not (tmp_path / "run").exists()
+
+
+def test_time_out_kills_the_whole_group(tmp_path):
+    marker = tmp_path / "child_alive"
+    script = f"(sleep 3; touch {marker}) & sleep 30"
+    with pytest.raises(flow.FlowTimeout):
+        flow.run(["bash", "-c", script], tmp_path / "tool.log", 1, tmp_path)
+    time.sleep(3.5)
+    assert not marker.exists()
+
+
+def test_failing_tool_raises(tmp_path):
+    with pytest.raises(flow.FlowError):
+        flow.run(["bash", "-c", "exit 3"], tmp_path / "tool.log", 10, tmp_path)
+    assert flow.run(["bash", "-c", "echo done"], tmp_path / "tool.log", 10, tmp_path).strip() == "done"
