@@ -13,8 +13,6 @@ DESIGN = "nemwakesar_ctrl"
 PLATFORM = "sky130hd"
 
 MAKE_SECONDS = 1200
-SYNTH_SECONDS = 300          # synthesis takes about 10 s
-SYNTH_ATTEMPTS = 3
 TOOL_SECONDS = 300
 
 TIMING_CORNERS = {"slow": "ss_n40C_1v60", "fast": "ff_100C_1v95"}
@@ -175,24 +173,14 @@ def main():
         folder.mkdir(parents=True, exist_ok=True)
         (folder / "tmp").mkdir(exist_ok=True)
         # Yosys keeps a history file under XDG_STATE_HOME and KLayout its settings under KLAYOUT_HOME, both in
-        # the home folder unless they are moved into the run folder.
+        # the home folder unless they are moved into the run folder. TMPDIR stays short: with a long one, Yosys
+        # and its ABC child wait on each other for good.
         scratch = str(folder / "tmp")
-        environment = dict(os.environ, TMPDIR=scratch, XDG_STATE_HOME=scratch, KLAYOUT_HOME=scratch)
+        environment = dict(os.environ, TMPDIR="/tmp", XDG_STATE_HOME=scratch, KLAYOUT_HOME=scratch)
 
         # ORFS
-        # Yosys can stall with its ABC child, both waiting on the pipe between them. A stalled synthesis is
-        # killed and started again from a clean state, three times at most, and only then fails.
         make = ["make", "-f", str(flow_home / "Makefile"), f"DESIGN_CONFIG={FLOW / 'config.mk'}", f"WORK_HOME={folder}",
                 "NUM_CORES=2"]
-        for attempt in range(1, SYNTH_ATTEMPTS + 1):
-            try:
-                run(make + ["synth"], folder / f"synth_{attempt}.log", SYNTH_SECONDS, folder, environment)
-                break
-            except FlowTimeout:
-                print(f"synthesis attempt {attempt} stalled past {SYNTH_SECONDS} s")
-                if attempt == SYNTH_ATTEMPTS:
-                    raise
-                run(make + ["clean_synth"], folder / f"clean_synth_{attempt}.log", TOOL_SECONDS, folder, environment)
         run(make + ["finish"], folder / "make.log", MAKE_SECONDS, folder, environment)
         results = folder / "results" / PLATFORM / DESIGN / "base"
         design = {"odb": results / "6_final.odb", "spef": results / "6_final.spef", "sdc": FLOW / "constraint.sdc"}
