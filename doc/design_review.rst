@@ -30,8 +30,8 @@ The architecture was reviewed before any circuit existed, by readers who had no 
    * - R4
      - converter_dc had no block characterisation, so model_error_lsb had no value.
      - breaks model_agreement
-     - converter_dc runs the model's characterisation code at its own corner.
-     - Not built yet: the model does not exist. model_agreement is listed in signoff/pending.
+     - converter_dc runs the model's characterisation code (benches/characterise.py, shared with model_sine) at its own corner, with the trim code its search found, then the model on the same eight inputs.
+     - converter_dc prints model_error_lsb at every corner: 0 LSB at tt, ss_cold and ff_hot (full sign-off run on a clean clone of commit 64327da). The design notes (model offset) record why the comparator is characterised on its bias block.
    * - R5
      - A wake step to exactly half scale lands on a code transition.
      - breaks event_to_code
@@ -46,7 +46,7 @@ The architecture was reviewed before any circuit existed, by readers who had no 
      - Ungated logic draws about 3.2 uA asleep, which takes the sleep total over 5 uA.
      - breaks sleep_total_ua
      - Latch-based clock gate for the SAR, output and frame registers (rtl/nemwakesar_ctrl.sv); the flow reports power from the routed netlist's own activity.
-     - Not built yet: the flow. The goal sleep_total_ua is listed in signoff/pending.
+     - flow simulates its routed netlist in Icarus in each mode: the logic draws 1.85 uA asleep at ff_100C_1v95 and 3.48 uA active at tt_025C_1v80, and the goal sleep_total_ua is 4.41 uA against 5 (full sign-off run on a clean clone of commit 64327da). The first routed controller drew 2.75 uA asleep; 25 redundant registers went (design notes: logic sleep current).
    * - R8
      - Fixed detector cases only bracket a trip point, so trip_error_mv had no value.
      - breaks detector_spread
@@ -56,7 +56,7 @@ The architecture was reviewed before any circuit existed, by readers who had no 
      - Searches that restart ngspice for every step would take hours.
      - risk to CI
      - One ngspice session per sample (benches/session.py); the converter runs one transient with breakpoints, changing trim and inputs between frames.
-     - .ci/run prints its wall time: 20 to 21 minutes on 8 cores for the whole of .ci/run (clean clones of commits 3f477fd, 6d40911 and 4f6d42f), and 28 to 36 minutes once the drawn core was extracted, the detector resized and the drawn cells got configurations of their own (clean clones of commits 919a6ab and 80514e0).
+     - .ci/run prints its wall time: 20 to 21 minutes on 8 cores for the whole of .ci/run (clean clones of commits 3f477fd, 6d40911 and 4f6d42f), and 28 to 36 minutes once the drawn core was extracted, the detector resized and the drawn cells got configurations of their own (clean clones of commits 919a6ab and 80514e0). With the model, the controller's benches, the flow and two more planted faults it takes 33 minutes (clean clone of commit 64327da).
    * - R10
      - A 4-input StrongARM moves its trip point when the thresholds' mean leaves the input common mode (th_lo 0.60 V, th_hi 0.64 V wakes near 65 mV, not 40 mV).
      - breaks detector_window

@@ -1,0 +1,182 @@
+# nemwakesar datasheet
+
+nemwakesar is a 10-bit, 125 kS/s differential SAR ADC hard macro in SKY130 that sleeps until its input leaves a band. It is meant for piezoelectric vibration and impact sensors behind a charge amplifier. While asleep, the sampler tracks the input, the bias is off, and a clocked window detector compares the input with the band set by two threshold pins on every falling clock edge. An input outside the band wakes the bias, the converter takes one 16-cycle frame, and the macro returns to sleep unless the input is still outside the band or continuous mode is selected. The first valid code arrives within 10 us of an event.
+
+The converter is a top-plate-sampled, binary-weighted capacitor DAC of 511 cap_mim_m3_1 units a side, switched so that the comparator's common mode stays at the input's. The comparator is a resistively loaded preamplifier in weak inversion with a 5-bit current-steering offset trim, driving a StrongARM latch. A beta multiplier with start-up and power-down biases it. The event detector holds the band on small capacitors and compares it with the input by charge, in two StrongARM comparators that decide 250 ns away from every DAC and sampler edge. One SystemVerilog controller runs the frame, the SAR register and the wake sequence, with its frame and SAR registers behind a latch-based clock gate while asleep.
+
+## Block diagram
+
+```
+             th_hi th_lo                                 clk rst_n en cont
+                 |   |                                          |
+   inp ----+---[ detector ]--- evt_hi, evt_lo -------->+--------+--------+
+   inn --+-|---[ 2 x StrongARM, band by charge ]       |    controller   |--> dout[9:0], valid,
+         | |                                           |  frame, SAR,    |    awake, evt_hi, evt_lo
+         | +--[ sampler ]-- top_p --[ cdac p ]--+      |  wake, clock    |
+         +----[ sampler ]-- top_n --[ cdac n ]--|--+   |  gate           |
+                               ^                |  |   +--+---------+----+
+                               |  dac drivers x 34 |      |         |
+                               +---- vref ------+  |   cdn/cup   bias_pd, sample,
+                                                   |              comp_en, det_en
+                       trim[4:0] -->[ preamp + trim ]--[ latch ]--> cmp
+                                         ^
+                                    [ bias ] (beta multiplier, off while asleep)
+```
+
+## Ports
+
+| Port | Direction | Description |
+|---|---|---|
+| vdda, vssa | supply | analog supply |
+| vddd, vssd | supply | logic supply |
+| vref | input | 1.2 V reference, returned to vssa |
+| inp, inn | input | differential input, plus or minus 1.2 V about a 0.6 V common mode |
+| th_hi, th_lo | input | the band is abs(inp - inn) < V(th_hi) - V(th_lo) |
+| clk | input | 2 MHz conversion clock |
+| rst_n | input | reset, asserted asynchronously, released on the second rising edge |
+| en | input | 0 turns everything off: sampler open, detector stopped, bias off |
+| cont | input | 1 converts every frame, 0 converts only after an event |
+| trim[4:0] | input | comparator trim code from the production trim search, offset binary, 16 is zero |
+| dout[9:0] | output | offset binary, 0 is minus full scale |
+| valid | output | high for one clock cycle when dout is new |
+| awake | output | high while the bias is on |
+| evt_hi, evt_lo | output | the side of the band that started the frame, held with dout |
+
+en and cont are sampled on the rising clock edge and must be synchronous to clk.
+
+## Operating conditions
+
+| Parameter | Range |
+|---|---|
+| supply, vdda and vddd | 1.62 to 1.98 V |
+| temperature | -40 to 105 C |
+| process corners judged | tt at 1.8 V and 27 C; ss, high resistors and capacitors, 1.62 V, -40 C (ss_cold); ff, low resistors and capacitors, 1.98 V, 105 C (ff_hot) |
+| reference | 1.2 V, source impedance up to 50 Ohm |
+| input | plus or minus 1.2 V differential about 0.6 V, source impedance up to 1 kOhm |
+| band, V(th_hi) - V(th_lo) | 20 to 300 mV, the pins' mean within 30 mV of the input common mode |
+| clock | 2 MHz, 1 ns edges |
+
+## Timing
+
+Every frame is 16 clock cycles. DAC switches and the sampler move on rising edges r0 to r15, and the SAR comparator and the detector decide on falling edges f0 to f15.
+
+| Edge | Action |
+|---|---|
+| r0 | bias on, DAC reset, sampler tracking, detector held in reset |
+| r6 | sampler opens |
+| f6 | first decision (bit 9), on the held input |
+| r7 to r15 | DAC groups of weight 256 down to 1 move after each decision |
+| f7 to f15 | decisions of bits 8 to 0 |
+| r0 of the next frame | dout, evt_hi and evt_lo load, valid high for one cycle |
+
+| Event to first code, worst case | Time |
+|---|---|
+| wait for the detector's falling edge | 0.50 us |
+| the wake is registered at the next rising edge | 0.25 us |
+| tracking while the bias starts, 6 cycles | 3.00 us |
+| ten decisions and the output, 10 cycles | 5.00 us |
+| total | 8.75 us |
+| an event at the ignored detector edge just after entering sleep | 9.25 us |
+
+On entering sleep the sampler closes onto the input, and the held arrays drain through the source impedance, so the detector's decision at the first falling edge after that is ignored. The model gives 8.75 us for the wake bench's step, half a cycle more than the transistors' 8.25 us: its detector decides at the falling edge itself, while the transistor detector still follows its input for 10 to 17 ns after the edge and so catches a step made 1 ns after it in the same cycle.
+
+## Production trim
+
+With inp and inn shorted at the common mode and cont high, the trim search sets trim[4:0] one bit at a time from the top, keeping a bit where the first decision of the frame stays 0. It takes five frames and leaves at most one trim step of offset, 0.68 to 1.22 mV. The chosen code is written to trim[4:0].
+
+## Performance
+
+Source says whether a figure comes from the transistors with schematic blocks, from the extracted core (preamp, trim and latch from their layouts, inside the whole converter), from the real-number model, or from the logic. Every figure below comes from the full `signoff run signoff/nemwakesar.toml` in `.ci/run` on a clean clone of commit 64327da, unless its row names another run. The model's parameters are characterised in the same run, at the same corner, by the bench that uses them.
+
+### Binding rows
+
+| Row | Figure | Limit | Corner | Source |
+|---|---|---|---|---|
+| code_error_typical | 0 LSB on all eight inputs, trim code 13 | at most 1.5 LSB | tt | transistors, extracted core |
+| code_error | 0 LSB on all eight inputs at every corner (trim codes 13, 12 and 13) | at most 1.5 LSB | tt, ss_cold, ff_hot | transistors, extracted core |
+| event_to_code | 8.250 us, the worse of two steps, at every corner | at most 10 us | tt, ss_cold, ff_hot | transistors, extracted core |
+| detector_window | 0 wrong decisions of 29 cases at every corner | 0 | tt, ss_cold, ff_hot | transistors, extracted core |
+| active_current | 6.76 uA, analog blocks at 125 kS/s | at most 150 uA | tt | transistors, extracted core |
+| sleep_current | 2.57 uA, analog blocks asleep, clock running | at most 5 uA | ff_hot | transistors, extracted core |
+| bias_startup | 0.996 to 1.000 of the settled current, 3 us after release and after a supply ramp | 0.98 to 1.02 | tt, ss_cold, ff_hot | transistors (schematic) |
+| offset_trimmed | 1.54 mV worst of 60 samples (0.66, 0.57 and 1.54 mV at tt, ss_cold and ff_hot) | at most 2 mV | tt, ss_cold, ff_hot, 20 samples each | extracted core |
+| model_agreement | 0 LSB at every corner | at most 1 LSB | tt, ss_cold, ff_hot | model against transistors |
+| sndr | 60.8 dB (9.80 bits) at -0.5 dBFS | at least 56 dB | ss_cold | model |
+| fsm_bench | 0 failures | 0 | none (logic) | logic around the model |
+| fsm_reset | 0 unknown outputs | 0 | none (logic) | logic, Icarus |
+| route_violations | 0 | 0 | slow and fast Liberty | routed logic |
+| setup_slack | 45.3 ns | at least 0 ns | ss_n40C_1v60 and ff_100C_1v95, 5% derate | routed logic |
+| hold_slack | 0.119 ns | at least 0 ns | ss_n40C_1v60 and ff_100C_1v95, 5% derate | routed logic |
+
+### Stretch and reported rows
+
+| Row | Figure | Limit | Corner | Source |
+|---|---|---|---|---|
+| dnl_stretch | 0.25 LSB | at most 0.5 LSB | ss_cold | model |
+| offset_trimmed_stretch | 1.54 mV, missed at ff_hot (one sample of 60 over 1 mV) | at most 1 mV | tt, ss_cold, ff_hot | extracted core |
+| offset_untrimmed | 9.26 mV worst of 60 samples | reported | tt, ss_cold, ff_hot | extracted core |
+| offset_drift | 1.42 mV worst of 40 samples, code held from 27 C | reported | ss_cold, ff_hot | extracted core |
+| detector_spread | 2.32 mV sigma of each sample's worst trip error | reported | tt, 20 samples | transistors, extracted core |
+| reference_current | 5.46 uA from the bench reference | reported | tt | transistors, extracted core |
+| logic_active_current | 3.48 uA | reported | tt_025C_1v80 | routed logic, Icarus activity |
+| logic_sleep_current | 1.85 uA | reported | ff_100C_1v95 | routed logic, Icarus activity |
+
+### Goals
+
+| Goal | Figure | Limit |
+|---|---|---|
+| active_total_ua, analog plus logic | 10.24 uA | at most 150 uA |
+| sleep_total_ua, analog plus logic | 4.41 uA | at most 5 uA |
+
+### Rows of the project's own
+
+| Row | Figure | Limit | Corner | Source |
+|---|---|---|---|---|
+| dac_step, weight-256 step against vref times 256/512 | 0.20 LSB | at most 0.4 LSB | tt, ss_cold, ff_hot | transistors, extracted preamp as load |
+| hold_droop, held top plate over 4.75 us | 0.026 mV | at most 0.23 mV | ff_hot | transistors, extracted preamp as load |
+
+The model's parameters at each corner, from converter_dc's characterisation with the trim code its search found:
+
+| Corner | Trim code | Offset after trim | Noise, estimate from .noise | Bias ready after release | Unit | Cp, p and n | Parasitic gain |
+|---|---|---|---|---|---|---|---|
+| tt | 13 | 0.211 mV | 0.305 mV | 0.242 us | 78.12 fF | 52.58 and 53.62 fF | 0.998685 |
+| ss_cold | 12 | 0.586 mV | 0.277 mV | 0.378 us | 89.78 fF | 52.10 and 53.01 fF | 0.998866 |
+| ff_hot | 13 | 0.617 mV | 0.335 mV | 0.250 us | 67.43 fF | 53.08 and 54.20 fF | 0.998463 |
+
+The comparator noise is an estimate from .noise of the preamp and trim, integrated over the preamp's output bandwidth and divided by its gain, with the latch in reset. ngspice has no periodic noise analysis, so the latch's own noise is not included.
+
+### Release
+
+`signoff run signoff/nemwakesar.toml --release` on a clean clone of commit f12398a ended SIGNOFF PASS with nothing open (spec, goals, faults and lock passed; 38 minutes on 8 cores). The planted faults caught there are bias_startup_open (bias_startup fails), cdac_group_short (sndr falls to 51.35 dB) and sar_register_bit_off (fsm_bench fails). The fourth, trim_unit_drain_open, is caught by the trim cell's LVS in its own configuration. The one stretch row it leaves missed, offset_trimmed_stretch at ff_hot, gates nothing. Its cause is a step of about 3.5 mV at the trim code's 15 to 16 carry under mismatch, and it is recorded in the design notes (trim carry step). The commits after f12398a change the model's offset characterisation, the model's testbenches, the way the command benches reach the compiled controller, and the flow's temporary folder and time-outs (design notes: model offset, cosim path case, flow synthesis stall). The full run of commit 64327da above covers them.
+
+## Curves
+
+Each plot is drawn by doc/figures.py (`make figures`) from the run folders of the full run of commit 64327da.
+
+![Code error against input at each corner](code_error.png)
+
+Code error on the eight DC inputs at tt, ss_cold and ff_hot, transistors with the extracted core, after the production trim search.
+
+![Event to first code](event_to_code.png)
+
+The wake bench at tt, transistors with the extracted core: the input steps from inside a 20 mV band to the centre of code 768, 1 ns after a falling edge, and valid rises with code 768 8.25 us later.
+
+![Model spectrum](model_spectrum.png)
+
+The model at ss_cold, on a -0.5 dBFS sine of 401 cycles in 4096 samples.
+
+![Model DNL](model_dnl.png)
+
+The model at ss_cold, from a code-density ramp of 20 samples a code.
+
+## Layout
+
+The preamp, trim array and latch are drawn by one gdstk script. Their input pairs, load resistors and trim units are common-centroid with dummies, inside guard rings. The table gives each cell's area and its own configuration's row, from `signoff run` of signoff/preamp.toml, signoff/trim.toml and signoff/latch.toml in the same full run. Each has zero DRC errors in the kit's KLayout deck and in Magic, and an LVS match.
+
+| Cell | Row | Figure | Limit | Corners | Area | Extracted wiring |
+|---|---|---|---|---|---|---|
+| preamp | preamp_gain | 4.08, 4.91 and 3.24 at tt, ss_cold and ff_hot | at least 3 | tt, ss_cold, ff_hot | 7162 um2 | 77 fF |
+| trim | trim_step, smallest of the 31 steps | 0.977 mean steps at worst | at least 0.5 | tt, ss_cold, ff_hot | 3773 um2 | 322 fF |
+| latch | decision_time at 4.68 mV | 10.25 ns at ss_cold (4.07 at tt, 2.66 at ff_hot) | at most 25 ns | tt, ss_cold, ff_hot | 1751 um2 | 243 fF |
+
+![Core layout](core_layout.png)
