@@ -9,7 +9,7 @@ import numpy as np
 import comparator_trim
 import trim_search
 import waveforms
-from session import Session, SpiceError, environment
+from session import Session, SpiceError
 
 ROOT = Path(__file__).resolve().parent.parent
 AC_FREQUENCY = 1e6
@@ -196,13 +196,6 @@ class Characterisation:
         self.folder = Path(folder)
         self.values = dict(header=header, netlist=netlist, corner=corner, vdd=vdd, vref=vref, vcm=vcm,
                            root=ROOT)
-
-    @classmethod
-    def from_signoff(cls):
-        """At the corner that signoff hands a command bench, in its run folder; a missing value raises."""
-        return cls(environment("SIGNOFF_DIR"), environment("SIGNOFF_HEADER"), environment("SIGNOFF_NETLIST"),
-                   environment("SIGNOFF_CORNER"), float(environment("SIGNOFF_VDD")),
-                   float(environment("SIGNOFF_VREF")), float(environment("SIGNOFF_VCM")))
 
     def session(self, name, template, **extra):
         deck = self.folder / f"{name}.sp"

@@ -57,7 +57,10 @@ def main():
     # MODEL ON THE SAME INPUTS
     # The blocks are characterised here at this corner with the code the search found, never read from another run.
     try:
-        parameters = characterise.Characterisation.from_signoff().run(chosen)
+        bench = characterise.Characterisation(folder, environment["SIGNOFF_HEADER"], environment["SIGNOFF_NETLIST"],
+                                              environment["SIGNOFF_CORNER"], vdd, float(environment["SIGNOFF_VREF"]),
+                                              vcm)
+        parameters = bench.run(chosen)
         print("\n".join(characterise.summary(parameters)))
         volts = [code_centre(fraction)[0] for fraction in DC_FRACTIONS]
         model_codes = model.convert(parameters, volts, 1, Path(folder) / "model")

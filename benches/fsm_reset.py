@@ -1,13 +1,10 @@
 import os
 import re
+import subprocess
 import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
-sys.path.insert(0, str(ROOT / "model"))
-
-import model  # noqa: E402
-
 SOURCES = [ROOT / "rtl" / "nemwakesar_ctrl.sv", ROOT / "model" / "fsm_reset.sv"]
 COMPILE_SECONDS = 60
 RUN_SECONDS = 120
@@ -29,16 +26,26 @@ def unknown_outputs(text):
     return counts[0]
 
 
+def run(command, seconds):
+    try:
+        result = subprocess.run(command, capture_output=True, text=True, timeout=seconds)
+    except subprocess.TimeoutExpired:
+        raise RuntimeError(f"{command[0]} ran past {seconds} s") from None
+    if result.returncode != 0:
+        raise RuntimeError(f"{command[0]} exited with {result.returncode}\n{result.stdout}{result.stderr}")
+    return result.stdout
+
+
 def main():
     folder = Path(sys.argv[1] if len(sys.argv) > 1 else os.environ["SIGNOFF_DIR"])
     folder.mkdir(parents=True, exist_ok=True)
     image = folder / "fsm_reset.vvp"
     try:
-        model.run_icarus(["iverilog", "-g2012", "-Wall", "-o", str(image)] + [str(source) for source in SOURCES],
-                         folder, COMPILE_SECONDS, "fsm_reset_compile")
-        output = model.run_icarus(["vvp", "-n", str(image)], folder, RUN_SECONDS, "fsm_reset")
+        run(["iverilog", "-g2012", "-Wall", "-o", str(image)] + [str(source) for source in SOURCES], COMPILE_SECONDS)
+        output = run(["vvp", "-n", str(image)], RUN_SECONDS)
+        (folder / "fsm_reset.log").write_text(output)
         count = unknown_outputs(output)
-    except (model.ModelError, ValueError) as error:
+    except (RuntimeError, ValueError) as error:
         print(f"fsm_reset: {error}", file=sys.stderr)
         return 1
 

@@ -38,7 +38,10 @@ def ramp_record(hits=HITS_PER_CODE):
 def main():
     folder = Path(environment("SIGNOFF_DIR"))
     corner = environment("SIGNOFF_CORNER")
-    parameters = characterise.Characterisation.from_signoff().run()
+    bench = characterise.Characterisation(folder, environment("SIGNOFF_HEADER"), environment("SIGNOFF_NETLIST"),
+                                          corner, float(environment("SIGNOFF_VDD")),
+                                          float(environment("SIGNOFF_VREF")), float(environment("SIGNOFF_VCM")))
+    parameters = bench.run()
     print("\n".join(characterise.summary(parameters)))
 
     cycles, sine = sine_record()

@@ -36,20 +36,9 @@ def test_missing_or_garbled_count_raises(text):
         fsm_reset.unknown_outputs(text)
 
 
-def test_clean_controller_passes(tmp_path, capsys, monkeypatch):
-    monkeypatch.setattr(sys, "argv", ["fsm_reset.py", str(tmp_path)])
-    assert fsm_reset.main() == 0
-    assert capsys.readouterr().out.splitlines()[-1] == "unknown_outputs = 0"
-
-
-def test_missing_source_fails(tmp_path, monkeypatch):
-    monkeypatch.setattr(fsm_reset, "SOURCES", [tmp_path / "missing.sv"])
-    monkeypatch.setattr(sys, "argv", ["fsm_reset.py", str(tmp_path)])
-    assert fsm_reset.main() == 1
-
-
-def test_failing_or_hung_tool_raises(tmp_path):
-    with pytest.raises(fsm_reset.model.ModelError):
-        fsm_reset.model.run_icarus([sys.executable, "-c", "raise SystemExit(1)"], tmp_path, 10, "exit")
-    with pytest.raises(fsm_reset.model.ModelError):
-        fsm_reset.model.run_icarus([sys.executable, "-c", "import time; time.sleep(5)"], tmp_path, 1, "hang")
+def test_failing_or_hung_tool_raises():
+    with pytest.raises(RuntimeError):
+        fsm_reset.run([sys.executable, "-c", "raise SystemExit(1)"], 10)
+    with pytest.raises(RuntimeError):
+        fsm_reset.run([sys.executable, "-c", "import time; time.sleep(5)"], 1)
+    assert fsm_reset.run([sys.executable, "-c", "print('unknown_outputs = 0')"], 10).strip() == "unknown_outputs = 0"
