@@ -88,10 +88,15 @@ class Bench:
     def offset_mv(self, code):
         return offset.bisect(lambda input_mv: self.decide(input_mv, code), *BRACKET_MV, RESOLUTION_MV, STEPS)
 
+    def search(self):
+        """The production trim search, inputs shorted; it sees only the decisions and can leave a full step."""
+        return trim_search.search(lambda trial: self.decide(0.0, trial))
+
     def trim(self):
-        """Trim search with the inputs shorted, then the better of the code found and its neighbour."""
-        code = trim_search.search(lambda trial: self.decide(0.0, trial))
-        return offset.best_code(code, self.offset_mv)
+        """The code production would choose, its offset, and the step to the neighbouring code across zero."""
+        code = self.search()
+        trimmed, step, offsets = offset.step_across_zero(code, self.offset_mv)
+        return code, trimmed, step, offsets
 
 
 def main():
@@ -108,13 +113,15 @@ def main():
         bench = Bench(session, supply, common_mode)
         figures = {"offset_untrimmed_mv": abs(bench.offset_mv(trim_search.ZERO_CODE))}
 
-        code, trimmed, offsets = bench.trim()
+        code, trimmed, step, offsets = bench.trim()
         figures["offset_trimmed_mv"] = abs(trimmed)
+        figures["trim_step_mv"] = step
         report = [f"code {code}, offsets " + ", ".join(f"{key}: {value:.3f} mV" for key, value in sorted(offsets.items()))]
 
         if abs(temperature - ROOM_TEMPERATURE) > 0.01:
             bench.set_temperature(ROOM_TEMPERATURE)
-            room_code, room_offset, _ = bench.trim()
+            room_code = bench.search()
+            room_offset = bench.offset_mv(room_code)
             bench.set_temperature(temperature)
             held = offsets[room_code] if room_code in offsets else bench.offset_mv(room_code)
             figures["offset_drift_mv"] = abs(held - room_offset)

@@ -40,17 +40,18 @@ def neighbour(code, offset_mv):
     return other if 0 <= other < CODES else None
 
 
-def best_code(code, measure):
-    """Offsets at the code found and at its neighbour across zero; the one of smaller magnitude wins.
+def step_across_zero(code, measure):
+    """Offsets at the code and at its neighbour across zero, and the trim step between them in mV.
 
-    measure(code) gives the input offset in mV at that code. Returns (code, offset_mv, {code: offset_mv}).
+    measure(code) gives the input offset in mV at that code. At either end of the range the neighbour is the one
+    inside it. Returns (offset_mv at code, step_mv, {code: offset_mv}).
     """
     offsets = {code: measure(code)}
     other = neighbour(code, offsets[code])
-    if other is not None:
-        offsets[other] = measure(other)
-    chosen = min(offsets, key=lambda key: (abs(offsets[key]), key))
-    return chosen, offsets[chosen], offsets
+    if other is None:
+        other = code - 1 if code == CODES - 1 else code + 1
+    offsets[other] = measure(other)
+    return offsets[code], abs(offsets[code] - offsets[other]), offsets
 
 
 def code_bits(code):

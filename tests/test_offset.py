@@ -46,43 +46,63 @@ def test_decision_that_is_no_bit_fails():
         offset.bisect(lambda input_mv: 1.0 if input_mv > 0 else 0.0, -32.0, 32.0)
 
 
-# TRIM SEARCH AND BEST CODE
-def trimmed(offset_mv, step_mv):
-    decide = comparator(offset_mv, step_mv)
+# PRODUCTION TRIM AND THE STEP ACROSS ZERO
+def comparator_with_steps(offset_mv, steps_mv):
+    """Synthetic comparator whose code k lowers the offset by the sum of the first k steps below code 16 or above it."""
+    def shift(code):
+        return sum(steps_mv[trim_search.ZERO_CODE:code]) - sum(steps_mv[code:trim_search.ZERO_CODE])
+    return lambda input_mv, code=trim_search.ZERO_CODE: input_mv > offset_mv - shift(code)
+
+
+def trimmed(offset_mv, step_mv=1.0, steps_mv=None):
+    decide = comparator_with_steps(offset_mv, steps_mv or [step_mv] * 32)
     code = trim_search.search(lambda trial: decide(0.0, trial))
-    measure = lambda trial: offset.bisect(lambda input_mv: decide(input_mv, trial), -32.0, 32.0, 0.01, 16)
-    return code, offset.best_code(code, measure)
+    measure = lambda trial: offset.bisect(lambda input_mv: decide(input_mv, trial), -40.0, 40.0, 0.01, 16)
+    return (code,) + offset.step_across_zero(code, measure)
 
 
 @pytest.mark.parametrize("offset_mv", [-7.3, -0.4, 0.3, 2.05, 6.8])
-def test_search_and_neighbour_leave_at_most_half_a_step(offset_mv):
-    step = 1.0
-    code, (best, found, offsets) = trimmed(offset_mv, step)
-    assert len(offsets) == 2
-    assert abs(found) <= step / 2 + 0.01
-    assert abs(found - residue(offset_mv, step, best)) <= 0.01
+def test_production_search_leaves_less_than_one_step_above_zero(offset_mv):
+    code, found, step, offsets = trimmed(offset_mv)
+    assert 0.0 <= found < 1.0 + 0.01
+    assert abs(found - residue(offset_mv, 1.0, code)) <= 0.01
+    assert step == pytest.approx(1.0, abs=0.02)
+    assert sorted(offsets) == [code, code + 1]
 
 
-def test_offsets_on_each_side_of_a_step():
-    # +3.3 mV with a 1 mV step: code 19 leaves +0.3 mV, code 20 leaves -0.7 mV, so 19 wins
-    assert trimmed(3.3, 1.0)[1][:2] == (19, pytest.approx(0.3, abs=0.01))
-    # +3.8 mV: code 19 leaves +0.8 mV and its neighbour 20 leaves -0.2 mV, so the neighbour wins
-    assert trimmed(3.8, 1.0)[1][:2] == (20, pytest.approx(-0.2, abs=0.01))
-    # -3.3 mV: the trim pulls down to code 12 or 13
-    assert trimmed(-3.3, 1.0)[1][:2] == (13, pytest.approx(-0.3, abs=0.01))
+def test_production_keeps_its_code_where_the_neighbour_would_be_better():
+    # +3.8 mV with a 1 mV step: code 19 leaves +0.8 mV; code 20 would leave -0.2 mV, but production cannot see that
+    code, found, step, _ = trimmed(3.8)
+    assert (code, found) == (19, pytest.approx(0.8, abs=0.01))
+    # +3.3 mV: code 19 leaves +0.3 mV
+    assert trimmed(3.3)[:2] == (19, pytest.approx(0.3, abs=0.01))
+    # -3.3 mV: code 12 leaves +0.7 mV, code 13 would cross to -0.3 mV
+    assert trimmed(-3.3)[:2] == (12, pytest.approx(0.7, abs=0.01))
 
 
-def test_best_code_picks_the_smaller_magnitude_in_either_order():
-    assert offset.best_code(10, {10: 0.6, 11: -0.2}.__getitem__)[:2] == (11, -0.2)
-    assert offset.best_code(11, {11: -0.6, 10: 0.2}.__getitem__)[:2] == (10, 0.2)
-    assert offset.best_code(10, {10: 0.1, 11: -0.9}.__getitem__)[:2] == (10, 0.1)
+def test_a_carry_step_is_measured_where_the_search_lands():
+    # a 3.5 mV step between codes 15 and 16, as the built array's carry at ff_hot
+    steps = [1.0] * 32
+    steps[15] = 3.5
+    code, found, step, _ = trimmed(-1.5, steps_mv=steps)
+    assert code == 15
+    assert found == pytest.approx(2.0, abs=0.01)
+    assert step == pytest.approx(3.5, abs=0.02)
+    # the same array away from the carry gives the ordinary step
+    assert trimmed(4.4, steps_mv=steps)[2] == pytest.approx(1.0, abs=0.02)
+
+
+def test_step_across_zero_takes_the_neighbour_on_the_other_side_in_either_order():
+    assert offset.step_across_zero(10, {10: 0.6, 11: -0.2, 9: 1.9}.__getitem__)[:2] == (0.6, pytest.approx(0.8))
+    assert offset.step_across_zero(11, {11: -0.6, 10: 0.3, 12: -1.5}.__getitem__)[:2] == (-0.6, pytest.approx(0.9))
 
 
 def test_neighbour_stops_at_the_range_ends():
     assert offset.neighbour(31, 0.5) is None
     assert offset.neighbour(0, -0.5) is None
     assert offset.neighbour(31, -0.5) == 30
-    assert offset.best_code(31, {31: 0.5}.__getitem__)[:2] == (31, 0.5)
+    assert offset.step_across_zero(31, {31: 0.5, 30: 1.6}.__getitem__)[:2] == (0.5, pytest.approx(1.1))
+    assert offset.step_across_zero(0, {0: -0.5, 1: -1.4}.__getitem__)[:2] == (-0.5, pytest.approx(0.9))
 
 
 def test_code_bits():
