@@ -65,8 +65,10 @@ def code_from_levels(levels, vdd):
     return code
 
 
-def deck(header, netlist, vdd, vcm, trim_code=16, cont=True, th_hi=None, th_lo=None, saves=()):
-    """Bench around the macro; inputs, trim and mode come from sources that a session can alter."""
+def deck(header, netlist, vdd, vcm, trim_code=16, cont=True, th_hi=None, th_lo=None, saves=(), inputs=None):
+    """Bench around the macro; inputs, trim and mode come from sources that a session can alter.
+
+    inputs replaces the DC sources vinp and vinn (driving inp_source and inn_source) with lines of its own."""
     fixture = (ROOT / "benches" / "fixture.spice").read_text()
     if CONTROLLER_ARGUMENT not in fixture:
         raise ValueError("the fixture no longer names the compiled controller as expected")
@@ -75,6 +77,7 @@ def deck(header, netlist, vdd, vcm, trim_code=16, cont=True, th_hi=None, th_lo=N
     th_lo = vcm - 0.02 if th_lo is None else th_lo
     trim = "\n".join(f"vtrim{bit} trim{bit} 0 dc {vdd if trim_code >> bit & 1 else 0}" for bit in range(5))
     nodes = " ".join(["v(valid)", "v(awake)"] + [f"v({name})" for name in BITS] + list(saves))
+    inputs = inputs or f"vinp inp_source 0 dc {vcm}\nvinn inn_source 0 dc {vcm}"
     return f"""* nemwakesar whole macro
 .include {header}
 .include {netlist}
@@ -82,8 +85,7 @@ def deck(header, netlist, vdd, vcm, trim_code=16, cont=True, th_hi=None, th_lo=N
 .include {ROOT}/spice/nemwakesar.spice
 {fixture}
 * STIMULUS
-vinp inp_source 0 dc {vcm}
-vinn inn_source 0 dc {vcm}
+{inputs}
 vth_hi th_hi 0 dc {th_hi}
 vth_lo th_lo 0 dc {th_lo}
 vrst_n rst_n 0 pwl(0 0 1.2u 0 1.201u {vdd})

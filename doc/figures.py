@@ -13,6 +13,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
 
 import linearity  # noqa: E402
+import wake as wake_bench  # noqa: E402
 import waveforms  # noqa: E402
 
 try:
@@ -59,7 +60,8 @@ def wake(spec, out):
     bits = [f"v(dout{bit})" for bit in range(9, -1, -1)]
     columns = waveforms.load(spec / "wake" / "tt" / "wake.txt", ["differential", "v(valid)", "v(awake)"] + bits)
     time = columns["time"] * 1e6
-    window = (time > 19) & (time < 30)  # the first step, at 20 us
+    steps, stop = wake_bench.step_times()
+    window = (time > steps[-1][0] - 0.5) & (time < stop)  # the worst step, at the ignored edge
     vdd = max(columns["v(awake)"].max(), 1.0)
     code = np.zeros_like(time)
     for name in bits:

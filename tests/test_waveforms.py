@@ -43,6 +43,15 @@ def test_event_to_code_skips_a_wrong_first_code():
     assert delays == pytest.approx([16.75e-6], abs=20e-9)
 
 
+def test_event_to_code_holds_the_code_error_tolerance():
+    # 2 LSB off is outside 1.5 LSB, so a doubled tolerance would take the first frame
+    time, differential, valid, bits = frame_record([2e-6], [770, 769])
+    delays = waveforms.event_to_code(time, differential, valid, bits, VDD, 0.3, 768, 1.5)
+    assert delays == pytest.approx([16.75e-6], abs=20e-9)
+    time, differential, valid, bits = frame_record([2e-6], [767, 770])
+    assert waveforms.event_to_code(time, differential, valid, bits, VDD, 0.3, 768, 1.5) == pytest.approx([8.75e-6], abs=20e-9)
+
+
 def test_event_to_code_reads_the_most_significant_bit_first():
     # 768 is 1100000000; read backwards it would be 3
     time, differential, valid, bits = frame_record([2e-6], [768])
