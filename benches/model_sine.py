@@ -53,7 +53,7 @@ def main():
     dnl = linearity.dnl(np.asarray(ramp_codes))
 
     # WAKE
-    # The wake bench's step, from inside a 20 mV band to the centre of code 768, 1 ns after a falling edge.
+    # A step from inside a 20 mV band to the centre of code 768, 1 ns after a falling edge.
     step, _ = code_centre(0.5)
     wake = model.wake(parameters, step, 0.02, folder / "wake", waveform=folder / "model_wake.csv")
 
