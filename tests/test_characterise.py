@@ -9,14 +9,14 @@ OMEGA = 2 * math.pi * characterise.AC_FREQUENCY
 SWING = characterise.AC_SWING
 
 
-def currents(unit, termination, parasitic):
+def currents(unit, termination, parasitic, side="p"):
     """AC currents of an ideal array side: dn group g and up group g hold 2^(g-1) units, group 0 one unit."""
     dn = [unit] + [unit * 2 ** (group - 1) for group in range(1, 9)]
     up = [unit * 2 ** (group - 1) for group in range(1, 9)]
     total = sum(dn) + sum(up) + termination + parasitic
-    values = {"vtop_p": -OMEGA * SWING * total, "vrail_p": OMEGA * SWING * termination}
-    values.update({f"vbp{group}d": OMEGA * SWING * value for group, value in enumerate(dn)})
-    values.update({f"vbp{group}u": OMEGA * SWING * value for group, value in zip(range(1, 9), up)})
+    values = {f"vtop_{side}": -OMEGA * SWING * total, f"vrail_{side}": OMEGA * SWING * termination}
+    values.update({f"vb{side}{group}d": OMEGA * SWING * value for group, value in enumerate(dn)})
+    values.update({f"vb{side}{group}u": OMEGA * SWING * value for group, value in zip(range(1, 9), up)})
     return values
 
 
@@ -90,3 +90,150 @@ def test_settle_time_fails_without_settling_or_record():
         characterise.settle_time(time[:2], signal[:2], 1e-6, 0.02, 10e-6)
     with pytest.raises(ValueError):
         characterise.settle_time(time, np.zeros_like(time), 1e-6, 0.02, 10e-6)
+
+
+# STAND-IN SESSIONS
+# Each one answers the commands that a Characterisation method sends, so the arithmetic behind a figure is
+# checked without ngspice.
+
+class StandIn:
+    def __enter__(self):
+        return self
+
+    def __exit__(self, *exception):
+        return False
+
+
+class NoiseSession(StandIn):
+    def __init__(self, gain, output_rms):
+        self.gain = gain
+        self.output_rms = output_rms
+        self.plot = None
+        self.commands = []
+
+    def command(self, text):
+        self.commands.append(text)
+        if text.startswith("ac "):
+            self.plot = "ac1"
+        elif text.startswith("setplot "):
+            self.plot = text.split()[1]
+
+    def value(self, expression):
+        if self.plot == "ac1" and expression == "abs(v(xcomparator.outp) - v(xcomparator.outn))":
+            return self.gain
+        if self.plot == "noise2" and expression == "onoise_total" and self.output_rms is not None:
+            return self.output_rms
+        raise characterise.SpiceError(f"no such vector {expression} in {self.plot}")
+
+
+class ComparatorSession(StandIn):
+    """comparator_trim's deck as an ideal comparator: q is high when V(inp) - V(inn) exceeds an offset that each
+    trim code above 16 lowers by one step."""
+
+    def __init__(self, supply, offset_mv, step_mv, q_high=None):
+        self.supply = supply
+        self.offset_mv = offset_mv
+        self.step_mv = step_mv
+        self.q_high = supply if q_high is None else q_high
+        self.levels = {}
+
+    def command(self, text, check=True):
+        words = text.split()
+        if words[0] == "alter":
+            self.levels[words[1].lower()] = float(words[-1])
+
+    def measure(self, text):
+        assert text.split()[1:4] == ["qlevel", "find", "v(q)"]
+        code = sum(1 << bit for bit in range(5) if self.levels[f"vt{bit}"] > self.supply / 2)
+        input_mv = (self.levels["vinp"] - self.levels["vinn"]) * 1e3
+        return self.q_high if input_mv > self.offset_mv - (code - 16) * self.step_mv else 0.0
+
+
+def stand_in(monkeypatch, session):
+    monkeypatch.setattr(characterise, "Session", lambda *arguments: session)
+
+
+def characterisation(folder):
+    return characterise.Characterisation(folder, "corner.spice", "netlist.spice", "tt", 1.8, 1.2, 0.6)
+
+
+# NOISE
+
+def test_noise_is_the_output_noise_over_the_gain(tmp_path, monkeypatch):
+    # 4 mV rms at the preamp's outputs over a gain of 20 is 0.2 mV at its input.
+    session = NoiseSession(20.0, 4e-3)
+    stand_in(monkeypatch, session)
+    assert characterisation(tmp_path).noise(16) == pytest.approx(0.2e-3, rel=1e-9)
+    assert any(" vinput_p " in command for command in session.commands if command.startswith("noise "))
+
+    stand_in(monkeypatch, NoiseSession(2.5, 4e-3))
+    assert characterisation(tmp_path).noise(16) == pytest.approx(1.6e-3, rel=1e-9)
+
+
+@pytest.mark.parametrize("gain, output_rms", [(0.8, 4e-3), (math.nan, 4e-3), (20.0, None)])
+def test_noise_without_gain_or_result_fails(tmp_path, monkeypatch, gain, output_rms):
+    stand_in(monkeypatch, NoiseSession(gain, output_rms))
+    with pytest.raises(characterise.SpiceError):
+        characterisation(tmp_path).noise(16)
+
+
+# OFFSET
+
+def test_offset_after_the_search_keeps_its_sign(tmp_path, monkeypatch):
+    # +3.3 mV with 1 mV a code: code 19 is the highest that still decides 0, and leaves +0.3 mV.
+    stand_in(monkeypatch, ComparatorSession(1.8, 3.3, 1.0))
+    code, offset_v = characterisation(tmp_path).offset()
+    assert code == 19
+    assert offset_v == pytest.approx(0.3e-3, abs=0.02e-3)
+    deck = (tmp_path / "characterise_offset.sp").read_text()
+    assert characterise.BENCH_SINK not in deck and "Xbias pd ib" in deck
+
+    # -3.3 mV: code 12 leaves +0.7 mV.
+    stand_in(monkeypatch, ComparatorSession(1.8, -3.3, 1.0))
+    assert characterisation(tmp_path).offset() == (12, pytest.approx(0.7e-3, abs=0.02e-3))
+
+
+@pytest.mark.parametrize("code, residue_mv", [(22, -2.7), (17, 2.3)])
+def test_offset_at_a_given_code_keeps_its_sign(tmp_path, monkeypatch, code, residue_mv):
+    stand_in(monkeypatch, ComparatorSession(1.8, 3.3, 1.0))
+    assert characterisation(tmp_path).offset(code) == (code, pytest.approx(residue_mv * 1e-3, abs=0.02e-3))
+
+
+def test_offset_with_an_undecided_latch_fails(tmp_path, monkeypatch):
+    stand_in(monkeypatch, ComparatorSession(1.8, 3.3, 1.0, q_high=0.9))
+    with pytest.raises(ValueError):
+        characterisation(tmp_path).offset()
+
+
+# DAC
+
+class ArraySession(StandIn):
+    def __init__(self, values):
+        self.values = values
+
+    def command(self, text):
+        pass
+
+    def value(self, expression):
+        name = expression.removeprefix("imag(i(").removesuffix("))")
+        if name not in self.values:
+            raise characterise.SpiceError(f"no such vector {expression}")
+        return self.values[name]
+
+
+@pytest.mark.parametrize("parasitic_p, parasitic_n", [(47e-15, 63e-15), (63e-15, 47e-15)])
+def test_dac_keeps_each_side_own_parasitic(tmp_path, monkeypatch, parasitic_p, parasitic_n):
+    values = currents(78e-15, 30e-15, parasitic_p) | currents(78e-15, 30e-15, parasitic_n, "n")
+    stand_in(monkeypatch, ArraySession(values))
+    sides = characterisation(tmp_path).dac(16)
+    assert sides["p"]["parasitic_f"] == pytest.approx(parasitic_p, rel=1e-6)
+    assert sides["n"]["parasitic_f"] == pytest.approx(parasitic_n, rel=1e-6)
+    assert sides["n"]["dn_f"][8] == pytest.approx(128 * 78e-15)
+
+
+def test_dac_without_a_source_fails(tmp_path, monkeypatch):
+    values = currents(78e-15, 30e-15, 47e-15) | currents(78e-15, 30e-15, 63e-15, "n")
+    del values["vrail_n"]
+    stand_in(monkeypatch, ArraySession(values))
+    with pytest.raises(characterise.SpiceError):
+        characterisation(tmp_path).dac(16)

@@ -52,6 +52,36 @@ def test_group_8_one_unit_short_on_side_p(tmp_path):
     assert model.convert(parameters, lsb(inputs), 1, tmp_path) == expected
 
 
+# TOP-PLATE PARASITIC
+
+@pytest.mark.parametrize("side, expected", [("p", [227, 237, 739, 797]), ("n", [226, 236, 738, 796])])
+def test_parasitic_shrinks_only_its_own_side(tmp_path, side, expected):
+    # 128 units more Cp on one side puts 640 units on its plate, so its steps are 0.8 of the other side's and
+    # every differential step of groups 8 to 1 is 0.9 of its ideal 2^g LSB. Each input here leaves +0.9 or
+    # -0.9 LSB for the last step, which is single-sided: 1 LSB from the other side turns bit 0 to 0, and
+    # 0.8 LSB from the loaded side leaves it at 1. The loaded side then decides the last bit, and an ideal
+    # side or two loaded ones would move the codes by tens.
+    parameters = model.ideal_parameters()
+    parameters["cdac"][side]["parasitic_f"] += 128 * UNIT
+    inputs = [-256.5, -247.5, 204.3, 256.5]
+    assert [ideal_code(volts) for volts in lsb(inputs)] == [255, 264, 716, 768]
+    assert model.convert(parameters, lsb(inputs), 1, tmp_path) == expected
+
+
+def test_parameter_file_keeps_each_side():
+    parameters = model.ideal_parameters()
+    parameters["cdac"]["n"]["parasitic_f"] = 53e-15
+    parameters["cdac"]["p"]["termination_f"] = 11e-15
+    parameters["cdac"]["n"]["up_f"][7] = 6.3e-12
+    written = {}
+    for line in model.parameter_lines(parameters)[1].splitlines():
+        name, index, value = line.split()
+        written[name, int(index)] = float(value)
+    assert written["parasitic_n", 0] == 53e-15 and written["parasitic_p", 0] == pytest.approx(0.8 * UNIT)
+    assert written["termination_p", 0] == 11e-15 and written["termination_n", 0] == pytest.approx(0.2 * UNIT)
+    assert written["up_n", 8] == 6.3e-12 and written["up_p", 8] == pytest.approx(128 * UNIT)
+
+
 # OFFSET
 
 @pytest.mark.parametrize("offset_lsb, shifts", [(1.5, (-2, -1)), (-1.5, (1, 2))])
