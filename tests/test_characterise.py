@@ -9,6 +9,11 @@ OMEGA = 2 * math.pi * characterise.AC_FREQUENCY
 SWING = characterise.AC_SWING
 
 
+def farads(value, rel=1e-9):
+    # pytest.approx keeps its 1e-12 absolute tolerance beside a relative one, which passes any femtofarad value.
+    return pytest.approx(value, rel=rel, abs=0)
+
+
 def currents(unit, termination, parasitic, side="p"):
     """AC currents of an ideal array side: dn group g and up group g hold 2^(g-1) units, group 0 one unit."""
     dn = [unit] + [unit * 2 ** (group - 1) for group in range(1, 9)]
@@ -21,9 +26,9 @@ def currents(unit, termination, parasitic, side="p"):
 
 
 def test_capacitance_from_current():
-    assert characterise.capacitance(OMEGA * SWING * 50e-15) == pytest.approx(50e-15, rel=1e-12)
-    assert characterise.capacitance(-OMEGA * SWING * 50e-15) == pytest.approx(50e-15, rel=1e-12)
-    assert characterise.capacitance(OMEGA * 50e-15, swing=1.0) == pytest.approx(50e-15, rel=1e-12)
+    assert characterise.capacitance(OMEGA * SWING * 50e-15) == farads(50e-15, 1e-12)
+    assert characterise.capacitance(-OMEGA * SWING * 50e-15) == farads(50e-15, 1e-12)
+    assert characterise.capacitance(OMEGA * 50e-15, swing=1.0) == farads(50e-15, 1e-12)
     with pytest.raises(ValueError):
         characterise.capacitance(math.nan)
     with pytest.raises(ValueError):
@@ -33,12 +38,12 @@ def test_capacitance_from_current():
 def test_side_parameters_recover_array_and_parasitic():
     values = currents(78e-15, 30e-15, 47e-15)
     side = characterise.side_parameters(values.__getitem__, "p")
-    assert side["dn_f"][0] == pytest.approx(78e-15)
-    assert side["dn_f"][8] == pytest.approx(128 * 78e-15)
-    assert side["up_f"][0] == pytest.approx(78e-15)      # group 1
-    assert side["up_f"][7] == pytest.approx(128 * 78e-15)  # group 8
-    assert side["termination_f"] == pytest.approx(30e-15)
-    assert side["parasitic_f"] == pytest.approx(47e-15, rel=1e-6)
+    assert side["dn_f"][0] == farads(78e-15)
+    assert side["dn_f"][8] == farads(128 * 78e-15)
+    assert side["up_f"][0] == farads(78e-15)      # group 1
+    assert side["up_f"][7] == farads(128 * 78e-15)  # group 8
+    assert side["termination_f"] == farads(30e-15)
+    assert side["parasitic_f"] == farads(47e-15, 1e-6)
 
 
 def test_short_group_shows_in_its_own_element():
@@ -46,9 +51,9 @@ def test_short_group_shows_in_its_own_element():
     values["vbp8d"] -= OMEGA * SWING * 78e-15
     values["vtop_p"] += OMEGA * SWING * 78e-15
     side = characterise.side_parameters(values.__getitem__, "p")
-    assert side["dn_f"][8] == pytest.approx(127 * 78e-15)
-    assert side["up_f"][7] == pytest.approx(128 * 78e-15)
-    assert side["parasitic_f"] == pytest.approx(47e-15, rel=1e-6)
+    assert side["dn_f"][8] == farads(127 * 78e-15)
+    assert side["up_f"][7] == farads(128 * 78e-15)
+    assert side["parasitic_f"] == farads(47e-15, 1e-6)
 
 
 def test_missing_source_or_no_parasitic_fails():
@@ -226,9 +231,9 @@ def test_dac_keeps_each_side_own_parasitic(tmp_path, monkeypatch, parasitic_p, p
     values = currents(78e-15, 30e-15, parasitic_p) | currents(78e-15, 30e-15, parasitic_n, "n")
     stand_in(monkeypatch, ArraySession(values))
     sides = characterisation(tmp_path).dac(16)
-    assert sides["p"]["parasitic_f"] == pytest.approx(parasitic_p, rel=1e-6)
-    assert sides["n"]["parasitic_f"] == pytest.approx(parasitic_n, rel=1e-6)
-    assert sides["n"]["dn_f"][8] == pytest.approx(128 * 78e-15)
+    assert sides["p"]["parasitic_f"] == farads(parasitic_p, 1e-6)
+    assert sides["n"]["parasitic_f"] == farads(parasitic_n, 1e-6)
+    assert sides["n"]["dn_f"][8] == farads(128 * 78e-15)
 
 
 def test_dac_without_a_source_fails(tmp_path, monkeypatch):

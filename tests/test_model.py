@@ -12,6 +12,11 @@ LSB = 2.4 / 1024
 UNIT = model.UNIT_F
 
 
+def farads(value, rel=1e-9):
+    # pytest.approx keeps its 1e-12 absolute tolerance beside a relative one, which passes any femtofarad value.
+    return pytest.approx(value, rel=rel, abs=0)
+
+
 def ideal_code(volts):
     return min(1023, max(0, 512 + math.floor(volts / LSB)))
 
@@ -31,8 +36,8 @@ def test_ideal_codes_at_centres_and_both_ends(tmp_path):
 def test_ideal_parameters_add_up_to_512_units():
     side = model.ideal_parameters()["cdac"]["p"]
     total = sum(side["dn_f"]) + sum(side["up_f"]) + side["termination_f"] + side["parasitic_f"]
-    assert total == pytest.approx(512 * UNIT)
-    assert side["dn_f"][8] == pytest.approx(128 * UNIT) and side["up_f"][0] == pytest.approx(UNIT)
+    assert total == farads(512 * UNIT)
+    assert side["dn_f"][8] == farads(128 * UNIT) and side["up_f"][0] == farads(UNIT)
 
 
 # DAC WEIGHT ERROR
@@ -77,9 +82,9 @@ def test_parameter_file_keeps_each_side():
     for line in model.parameter_lines(parameters)[1].splitlines():
         name, index, value = line.split()
         written[name, int(index)] = float(value)
-    assert written["parasitic_n", 0] == 53e-15 and written["parasitic_p", 0] == pytest.approx(0.8 * UNIT)
-    assert written["termination_p", 0] == 11e-15 and written["termination_n", 0] == pytest.approx(0.2 * UNIT)
-    assert written["up_n", 8] == 6.3e-12 and written["up_p", 8] == pytest.approx(128 * UNIT)
+    assert written["parasitic_n", 0] == 53e-15 and written["parasitic_p", 0] == farads(0.8 * UNIT)
+    assert written["termination_p", 0] == 11e-15 and written["termination_n", 0] == farads(0.2 * UNIT)
+    assert written["up_n", 8] == 6.3e-12 and written["up_p", 8] == farads(128 * UNIT)
 
 
 # OFFSET
