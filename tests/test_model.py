@@ -63,9 +63,9 @@ def test_group_8_one_unit_short_on_side_p(tmp_path):
 def test_parasitic_shrinks_only_its_own_side(tmp_path, side, expected):
     # 128 units more Cp on one side puts 640 units on its plate, so its steps are 0.8 of the other side's and
     # every differential step of groups 8 to 1 is 0.9 of its ideal 2^g LSB. Each input here leaves +0.9 or
-    # -0.9 LSB for the last step, which is single-sided: 1 LSB from the other side turns bit 0 to 0, and
-    # 0.8 LSB from the loaded side leaves it at 1. The loaded side then decides the last bit, and an ideal
-    # side or two loaded ones would move the codes by tens.
+    # -0.9 LSB before the last step, which is single-sided: p's group 0 takes a positive residue down and n's
+    # takes a negative one up. The residue ends at +0.1 LSB with the extra Cp on p and at -0.1 LSB with it on
+    # n, so bit 0 names the loaded side. An ideal side or two loaded ones would move the codes by tens.
     parameters = model.ideal_parameters()
     parameters["cdac"][side]["parasitic_f"] += 128 * UNIT
     inputs = [-256.5, -247.5, 204.3, 256.5]
