@@ -12,6 +12,11 @@ LSB = 2.4 / 1024
 UNIT = model.UNIT_F
 
 
+def farads(value, rel=1e-9):
+    # pytest.approx keeps its 1e-12 absolute tolerance beside a relative one, which passes any femtofarad value.
+    return pytest.approx(value, rel=rel, abs=0)
+
+
 def ideal_code(volts):
     return min(1023, max(0, 512 + math.floor(volts / LSB)))
 
@@ -31,8 +36,8 @@ def test_ideal_codes_at_centres_and_both_ends(tmp_path):
 def test_ideal_parameters_add_up_to_512_units():
     side = model.ideal_parameters()["cdac"]["p"]
     total = sum(side["dn_f"]) + sum(side["up_f"]) + side["termination_f"] + side["parasitic_f"]
-    assert total == pytest.approx(512 * UNIT)
-    assert side["dn_f"][8] == pytest.approx(128 * UNIT) and side["up_f"][0] == pytest.approx(UNIT)
+    assert total == farads(512 * UNIT)
+    assert side["dn_f"][8] == farads(128 * UNIT) and side["up_f"][0] == farads(UNIT)
 
 
 # DAC WEIGHT ERROR
@@ -50,6 +55,36 @@ def test_group_8_one_unit_short_on_side_p(tmp_path):
     expected = [768, 767, 766, 257, 255]
     assert [ideal_code(volts) for volts in lsb(inputs)] == ideal
     assert model.convert(parameters, lsb(inputs), 1, tmp_path) == expected
+
+
+# TOP-PLATE PARASITIC
+
+@pytest.mark.parametrize("side, expected", [("p", [227, 237, 739, 797]), ("n", [226, 236, 738, 796])])
+def test_parasitic_shrinks_only_its_own_side(tmp_path, side, expected):
+    # 128 units more Cp on one side puts 640 units on its plate, so its steps are 0.8 of the other side's and
+    # every differential step of groups 8 to 1 is 0.9 of its ideal 2^g LSB. Each input here leaves +0.9 or
+    # -0.9 LSB before the last step, which is single-sided: p's group 0 takes a positive residue down and n's
+    # takes a negative one up. The residue ends at +0.1 LSB with the extra Cp on p and at -0.1 LSB with it on
+    # n, so bit 0 names the loaded side. An ideal side or two loaded ones would move the codes by tens.
+    parameters = model.ideal_parameters()
+    parameters["cdac"][side]["parasitic_f"] += 128 * UNIT
+    inputs = [-256.5, -247.5, 204.3, 256.5]
+    assert [ideal_code(volts) for volts in lsb(inputs)] == [255, 264, 716, 768]
+    assert model.convert(parameters, lsb(inputs), 1, tmp_path) == expected
+
+
+def test_parameter_file_keeps_each_side():
+    parameters = model.ideal_parameters()
+    parameters["cdac"]["n"]["parasitic_f"] = 53e-15
+    parameters["cdac"]["p"]["termination_f"] = 11e-15
+    parameters["cdac"]["n"]["up_f"][7] = 6.3e-12
+    written = {}
+    for line in model.parameter_lines(parameters)[1].splitlines():
+        name, index, value = line.split()
+        written[name, int(index)] = float(value)
+    assert written["parasitic_n", 0] == 53e-15 and written["parasitic_p", 0] == farads(0.8 * UNIT)
+    assert written["termination_p", 0] == 11e-15 and written["termination_n", 0] == farads(0.2 * UNIT)
+    assert written["up_n", 8] == 6.3e-12 and written["up_p", 8] == farads(128 * UNIT)
 
 
 # OFFSET
