@@ -82,8 +82,9 @@ class Bench:
 
     def fires(self, setting, side, difference):
         self.apply(setting, difference)
-        high, low = self.transient(SEARCH_STOP, (SEARCH_READ,))[0]
-        return waveforms.logic_level(high if side == "hi" else low, self.supply)
+        # Both flags must have decided, although the search reads one of them.
+        high, low = (waveforms.logic_level(level, self.supply) for level in self.transient(SEARCH_STOP, (SEARCH_READ,))[0])
+        return high if side == "hi" else low
 
     def trip_point(self, setting, side):
         """Bisect one threshold, widening the bracket in doubling steps (620 mV at most) where the window cases did not hold it."""

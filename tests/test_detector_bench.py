@@ -111,10 +111,10 @@ def test_second_wake_counts_as_wrong(monkeypatch, tmp_path, capsys):
 
 # BAD READINGS
 
-@pytest.mark.parametrize("reading", [(5, 0.9), (5, math.nan), (149, 0.9), (149, None)])
+@pytest.mark.parametrize("reading", [(5, 0.9), (5, math.nan), (149, 0.9), (149, None), (150, 0.9)])
 def test_undecided_or_missing_reading_fails(monkeypatch, tmp_path, capsys, reading):
     # The 28 window cases take the first 112 readings. Reading 149 is evt_hi in a step of a high-side trip search,
-    # which that step judges, while the evt_lo read beside it is not used.
+    # which that step judges; reading 150 is the evt_lo read beside it, which must have decided too.
     with pytest.raises(ValueError):
         run(monkeypatch, tmp_path, DetectorSession({(20, 0, "hi"): 0.0012}, reading))
     assert "trip_error_mv" not in capsys.readouterr().out
