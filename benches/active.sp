@@ -1,4 +1,4 @@
-* active: supply and reference current converting every frame at 125 kS/s
+* active: current of both supplies and the reference, converting every frame at 125 kS/s
 .include $ROOT/spice/comparator.spice
 .include $ROOT/spice/nemwakesar.spice
 .include $ROOT/benches/fixture.spice
@@ -19,11 +19,11 @@ vtrim1 trim1 0 0
 vtrim0 trim0 0 0
 
 .control
-save v(valid) i(vdda_supply) i(vref_supply)
+save v(valid) i(vdda_supply) i(vddd_supply) i(vref_supply)
 tran 5n 43u
 set wr_singlescale
 set wr_vecnames
-wrdata active.txt v(valid) i(vdda_supply) i(vref_supply)
+wrdata active.txt v(valid) i(vdda_supply) i(vddd_supply) i(vref_supply)
 .endc
 
 .end

@@ -9,6 +9,22 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 import waveforms  # noqa: E402
 
+# Both supplies that feed transistors; the bench reference is counted apart.
+SUPPLIES = ("i(vdda_supply)", "i(vddd_supply)")
+REFERENCE = "i(vref_supply)"
+
+
+def currents(columns, edges, periods, vdd, asleep=False):
+    """Mean current of each supply and of the reference in A, as drawn from them."""
+    if asleep and columns["v(awake)"].max() > vdd / 2:
+        raise ValueError("the macro woke during a sleep record")
+
+    # a supply that delivers current shows a negative branch current
+    def drawn(name):
+        return -waveforms.mean_over_last_periods(columns["time"], columns[name], columns[edges], vdd / 2, periods)
+
+    return {name: drawn(name) for name in SUPPLIES + (REFERENCE,)}
+
 
 def main():
     parser = argparse.ArgumentParser()
@@ -19,15 +35,15 @@ def main():
     args = parser.parse_args()
     folder = Path(os.environ["SIGNOFF_DIR"])
     vdd = float(os.environ["SIGNOFF_VDD"])
-    columns = waveforms.load(folder / args.record, [args.edges, "i(vdda_supply)", "i(vref_supply)"] + ["v(awake)"] * args.asleep)
-    if args.asleep and columns["v(awake)"].max() > vdd / 2:
-        raise SystemExit("the macro woke during a sleep record")
-
-    # a supply that delivers current shows a negative branch current
-    supply = -waveforms.mean_over_last_periods(columns["time"], columns["i(vdda_supply)"], columns[args.edges], vdd / 2, args.periods)
-    reference = -waveforms.mean_over_last_periods(columns["time"], columns["i(vref_supply)"], columns[args.edges], vdd / 2, args.periods)
-    print(f"idd_ua = {supply * 1e6:.4f}")
-    print(f"iref_ua = {reference * 1e6:.4f}")
+    names = [args.edges, *SUPPLIES, REFERENCE] + ["v(awake)"] * args.asleep
+    try:
+        columns = waveforms.load(folder / args.record, names)
+        drawn = currents(columns, args.edges, args.periods, vdd, args.asleep)
+    except ValueError as error:
+        raise SystemExit(f"current_post: {error}") from None
+    print("in uA: " + ", ".join(f"{name[2:6]} {drawn[name] * 1e6:.4f}" for name in SUPPLIES))
+    print(f"idd_ua = {sum(drawn[name] for name in SUPPLIES) * 1e6:.4f}")
+    print(f"iref_ua = {drawn[REFERENCE] * 1e6:.4f}")
 
 
 if __name__ == "__main__":

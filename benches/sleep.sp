@@ -1,4 +1,4 @@
-* sleep: supply current asleep, clock running, detector deciding every cycle
+* sleep: current of both supplies asleep, clock running, detector deciding every cycle
 .include $ROOT/spice/comparator.spice
 .include $ROOT/spice/nemwakesar.spice
 .include $ROOT/benches/fixture.spice
@@ -18,11 +18,11 @@ vtrim1 trim1 0 0
 vtrim0 trim0 0 0
 
 .control
-save v(clk) v(awake) i(vdda_supply) i(vref_supply)
+save v(clk) v(awake) i(vdda_supply) i(vddd_supply) i(vref_supply)
 tran 5n 30u
 set wr_singlescale
 set wr_vecnames
-wrdata sleep.txt v(clk) v(awake) i(vdda_supply) i(vref_supply)
+wrdata sleep.txt v(clk) v(awake) i(vdda_supply) i(vddd_supply) i(vref_supply)
 .endc
 
 .end

@@ -44,14 +44,18 @@ xdrv_n3u cup_n3 bn3u vref vdda vssa dac_driver
 xdrv_n2u cup_n2 bn2u vref vdda vssa dac_driver
 xdrv_n1u cup_n1 bn1u vref vdda vssa dac_driver
 
+* CLOCK
+* Every clocked block and the controller take the buffered clock, so its route is charged from vddd.
+xclock_buffer clk clk_int vddd vssd clock_buffer
+
 * COMPARATOR, BIAS AND DETECTOR
-xcomparator top_p top_n clk comp_en cmp cmp_b trim4 trim3 trim2 trim1 trim0 ib_comp vdda vssa comparator
+xcomparator top_p top_n clk_int comp_en cmp cmp_b trim4 trim3 trim2 trim1 trim0 ib_comp vdda vssa comparator
 xbias bias_pd ib_comp ib_spare vdda vssa bias
-xdetector inp inn th_hi th_lo clk det_en evt_hi_raw evt_lo_raw vref vdda vssa detector
+xdetector inp inn th_hi th_lo clk_int det_en evt_hi_raw evt_lo_raw vref vdda vssa detector
 
 * The spare bias output waits for the second channel; a diode keeps its node defined.
 xspare_load ib_spare ib_spare vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ like the comparator's ib diode
-cclk_wire clk vssa 60f  $ estimate: 500 um of clock route to comparator, detector and controller
+cclk_wire clk_int vssa 60f  $ estimate: 500 um of clock route to comparator, detector and controller
 cevt_wire evt_hi_raw vssa 10f  $ estimate: 80 um from detector to controller
 cevl_wire evt_lo_raw vssa 10f  $ estimate: 80 um from detector to controller
 ccmp_wire cmp vssa 10f  $ estimate: 80 um from comparator to controller
@@ -59,7 +63,7 @@ ccmp_wire cmp vssa 10f  $ estimate: 80 um from comparator to controller
 * CONTROLLER
 * Icarus runs rtl/nemwakesar_ctrl_cosim.sv through d_cosim; the model card nemwakesar_ctrl comes from the bench,
 * which knows where the compiled controller lies.
-abridge_in [evt_lo_raw evt_hi_raw cmp cont en rst_n clk] [d_evt_lo d_evt_hi d_cmp d_cont d_en d_rst_n d_clk] nemwakesar_logic_in
+abridge_in [evt_lo_raw evt_hi_raw cmp cont en rst_n clk_int] [d_evt_lo d_evt_hi d_cmp d_cont d_en d_rst_n d_clk] nemwakesar_logic_in
 actrl [d_evt_lo d_evt_hi d_cmp d_cont d_en d_rst_n d_clk]
 + [d_cup_n2 d_cup_n1 d_cup_p8 d_cup_p7 d_cup_p6 d_cup_p5 d_cup_p4 d_cup_p3 d_cup_p2 d_cup_p1
 + d_cdn_n8 d_cdn_n7 d_cdn_n6 d_cdn_n5 d_cdn_n4 d_cdn_n3 d_cdn_n2 d_cdn_n1 d_cdn_n0

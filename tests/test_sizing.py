@@ -5,7 +5,7 @@ from pathlib import Path
 import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
-BLOCKS = ["sampler", "cdac", "dac_driver", "preamp", "trim", "latch", "bias", "detector"]
+BLOCKS = ["sampler", "cdac", "dac_driver", "preamp", "trim", "latch", "bias", "detector", "clock_buffer"]
 KIT_DEVICE = re.compile(r"^sky130_fd_pr__\w+$")
 
 
