@@ -19,6 +19,32 @@ TIMING_CORNERS = {"slow": "ss_n40C_1v60", "fast": "ff_100C_1v95"}
 # mode: Liberty corner, its supply in volts, cont
 POWER_MODES = {"active": ("tt_025C_1v80", 1.80, 1), "sleep": ("ff_100C_1v95", 1.95, 0)}
 
+# The sleep row sits at ff, 105 C and 1.98 V, beyond the fast Liberty. Its logic share is the Liberty figure times
+# the off-state leakage ratio of the kit's 1/0.15 devices between the two conditions, the larger of nfet and pfet.
+SLEEP_ROW = {"temp": 105, "vdd": 1.98}
+SLEEP_LIBERTY = {"temp": 100, "vdd": 1.95}
+LEAKAGE_DEVICES = ("nfet", "pfet")
+
+LEAKAGE_DECK = """* off-state leakage of the kit's 1/0.15 devices, full supply across each
+.lib "{kit}" ff
+.temp {row_temp}
+vsupply vdd 0 {row_vdd}
+vnfet nfet_drain vdd 0
+xnfet nfet_drain 0 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+vpfet 0 pfet_drain 0
+xpfet pfet_drain vdd vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+.control
+op
+print i(vnfet) i(vpfet)
+option temp={liberty_temp}
+alter vsupply dc={liberty_vdd}
+op
+print i(vnfet) i(vpfet)
+.endc
+.end
+"""
+SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
+
 TIMING_TCL = """read_liberty {liberty}
 read_db {odb}
 read_sdc {sdc}
@@ -120,6 +146,27 @@ def power_groups(text):
     return rows
 
 
+def leakage_ratios(text):
+    """Off-state current at the row's condition over that at the Liberty's, per device, from the leakage deck's log."""
+    temperatures = [float(value) for value in re.findall(r"Doing analysis at TEMP = (\S+)", text)]
+    if temperatures != [float(SLEEP_ROW["temp"]), float(SLEEP_LIBERTY["temp"])]:
+        raise FlowError(f"leakage runs at {temperatures} C, expected {SLEEP_ROW['temp']} then {SLEEP_LIBERTY['temp']}")
+    ratios = {}
+    for device in LEAKAGE_DEVICES:
+        values = re.findall(rf"^i\(v{device}\)\s*=\s*(\S+)\s*$", text, re.MULTILINE)
+        if len(values) != 2:
+            raise FlowError(f"expected two {device} leakage values, found {len(values)}")
+        try:
+            row, liberty = (-float(value) for value in values)
+        except ValueError:
+            raise FlowError(f"unreadable {device} leakage: {values}") from None
+        # the deck's ammeters see current that the supply delivers as negative
+        if not (math.isfinite(row) and math.isfinite(liberty) and row > 0 and liberty > 0):
+            raise FlowError(f"{device} leakage of {row} and {liberty} A")
+        ratios[device] = row / liberty
+    return ratios
+
+
 def current_ua(power_w, volts):
     if not power_w > 0:
         raise FlowError(f"total power of {power_w} W")
@@ -152,6 +199,19 @@ def openroad(script_text, name, folder, environment):
                TOOL_SECONDS, folder, environment)
 
 
+def leakage_scale(folder, kit, environment):
+    """Leakage ratio of each device, measured by ngspice in its own folder."""
+    folder.mkdir(exist_ok=True)
+    (folder / ".spiceinit").write_text(SPICEINIT)
+    (folder / "leakage.sp").write_text(LEAKAGE_DECK.format(
+        kit=kit, row_temp=SLEEP_ROW["temp"], row_vdd=SLEEP_ROW["vdd"], liberty_temp=SLEEP_LIBERTY["temp"],
+        liberty_vdd=SLEEP_LIBERTY["vdd"]))
+    text = run(["ngspice", "-b", "leakage.sp"], folder / "leakage.log", TOOL_SECONDS, folder, environment)
+    if re.search(r"(?mi)^\s*error", text):
+        raise FlowError(f"ngspice reported an error, see {folder / 'leakage.log'}")
+    return leakage_ratios(text)
+
+
 def environment_value(name):
     value = os.environ.get(name)
     if not value:
@@ -166,8 +226,12 @@ def main():
             raise FlowError("give a run folder or set SIGNOFF_DIR")
         folder = Path(given).resolve()
         flow_home = environment_value("FLOW_HOME")
-        cells = environment_value("PDK_ROOT") / "sky130A" / "libs.ref" / "sky130_fd_sc_hd"
-        for tool in ("make", "openroad", "yosys", "iverilog", "vvp"):
+        kit = environment_value("PDK_ROOT") / "sky130A"
+        cells = kit / "libs.ref" / "sky130_fd_sc_hd"
+        models = kit / "libs.tech" / "combined" / "sky130.lib.spice"
+        if not models.is_file():
+            raise FlowError(f"no kit models at {models}")
+        for tool in ("make", "openroad", "yosys", "iverilog", "vvp", "ngspice"):
             if shutil.which(tool) is None:
                 raise FlowError(f"{tool} is not installed")
         folder.mkdir(parents=True, exist_ok=True)
@@ -177,6 +241,13 @@ def main():
         # and its ABC child wait on each other for good.
         scratch = str(folder / "tmp")
         environment = dict(os.environ, TMPDIR="/tmp", XDG_STATE_HOME=scratch, KLAYOUT_HOME=scratch)
+
+        # LEAKAGE RATIO TO THE SLEEP ROW
+        ratios = leakage_scale(folder / "leakage", models, environment)
+        scale = max(ratios.values())
+        print("off-state leakage of the 1/0.15 devices at ff, {temp} C, {vdd} V over {liberty_temp} C, {liberty_vdd} V: "
+              .format(liberty_temp=SLEEP_LIBERTY["temp"], liberty_vdd=SLEEP_LIBERTY["vdd"], **SLEEP_ROW)
+              + ", ".join(f"{device} {ratio:.4f}" for device, ratio in ratios.items()) + f"; scale {scale:.4f}")
 
         # ORFS
         make = ["make", "-f", str(flow_home / "Makefile"), f"DESIGN_CONFIG={FLOW / 'config.mk'}", f"WORK_HOME={folder}",
@@ -238,7 +309,10 @@ def main():
     print(f"setup_slack_ns = {worst_of(setup)[0]:.4f}")
     print(f"hold_slack_ns = {worst_of(hold)[0]:.4f}")
     print(f"active_ua = {currents['active']:.4f}")
-    print(f"sleep_ua = {currents['sleep']:.4f}")
+    print(f"sleep ({POWER_MODES['sleep'][0]} scaled to the sleep row at ff, {SLEEP_ROW['temp']} C, {SLEEP_ROW['vdd']} V "
+          f"by the kit's leakage ratio {scale:.4f}) is an estimate: {currents['sleep'] * scale:.4f} uA")
+    print(f"sleep_liberty_ua = {currents['sleep']:.4f}")
+    print(f"sleep_ua = {currents['sleep'] * scale:.4f}")
     return 0
 
 

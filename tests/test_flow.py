@@ -1,4 +1,5 @@
 import importlib.util
+import os
 import sys
 import time
 from pathlib import Path
@@ -45,6 +46,18 @@ Pad                  0.0000e+00 0.0000e+00 0.0000e+00 0.0000e+00   0.0%
 ----------------------------------------------------------------
 Total                9.3260e-07 2.9637e-07 3.9961e-06 5.2250e-06 100.0%
                          17.8%       5.7%      76.5%
+"""
+
+LEAKAGE_LOG = """Doing analysis at TEMP = 105.000000 and TNOM = 27.000000
+
+No. of Data Rows : 1
+i(vnfet) = -1.03481e-10
+i(vpfet) = -1.06758e-07
+Doing analysis at TEMP = 100.000000 and TNOM = 27.000000
+
+No. of Data Rows : 1
+i(vnfet) = -8.34116e-11
+i(vpfet) = -8.48143e-08
 """
 
 
@@ -143,6 +156,44 @@ def test_missing_annotation_report_raises():
 def test_zero_power_raises():
     with pytest.raises(flow.FlowError):
         flow.current_ua(0.0, 1.8)
+
+
+# LEAKAGE RATIO
+
+def test_leakage_ratio_of_each_device():
+    ratios = flow.leakage_ratios(LEAKAGE_LOG)
+    assert ratios["nfet"] == pytest.approx(1.2406, abs=1e-4)
+    assert ratios["pfet"] == pytest.approx(1.2587, abs=1e-4)
+
+
+def test_leakage_ratio_is_row_over_liberty():
+    # the hot run comes first; a ratio below one means the two were read the wrong way round
+    swapped = LEAKAGE_LOG.replace("-1.03481e-10", "X").replace("-8.34116e-11", "-1.03481e-10").replace("X", "-8.34116e-11")
+    assert flow.leakage_ratios(swapped)["nfet"] == pytest.approx(1 / 1.2406, abs=1e-4)
+    assert flow.leakage_ratios(swapped)["pfet"] == pytest.approx(1.2587, abs=1e-4)
+
+
+def test_leakage_deck_in_ngspice(tmp_path):
+    kit = Path(os.environ["PDK_ROOT"]) / "sky130A" / "libs.tech" / "combined" / "sky130.lib.spice"
+    ratios = flow.leakage_scale(tmp_path / "leakage", kit, dict(os.environ))
+    assert ratios["nfet"] == pytest.approx(1.24, abs=0.02)
+    assert ratios["pfet"] == pytest.approx(1.26, abs=0.02)
+
+
+@pytest.mark.parametrize("text", [
+    "",
+    LEAKAGE_LOG.replace("i(vpfet) = -8.48143e-08\n", ""),
+    LEAKAGE_LOG.replace("-8.48143e-08", "nan"),
+    LEAKAGE_LOG.replace("-8.48143e-08", "abc"),
+    LEAKAGE_LOG.replace("-1.03481e-10", "1.03481e-10"),
+    LEAKAGE_LOG.replace("-8.34116e-11", "0.00000e+00"),
+    LEAKAGE_LOG.replace("TEMP = 100.000000", "TEMP = 105.000000"),
+    LEAKAGE_LOG.split("Doing analysis at TEMP = 100")[0],
+    LEAKAGE_LOG + LEAKAGE_LOG,
+])
+def test_missing_or_garbled_leakage_log_raises(text):
+    with pytest.raises(flow.FlowError):
+        flow.leakage_ratios(text)
 
 
 # TOOLS
