@@ -39,8 +39,11 @@ RESIDUE_START = 0.54  # V, top plate away from the input on entering sleep
 RESIDUE_LIMIT_MV = 2.0
 
 # DRIVER
-DRIVER_FIRST = (1.0, 2.0)  # NMOS and PMOS width, um
+DRIVER_FIRST = (1.0, 2.0)  # NMOS and PMOS width at L = 0.15, um
 DRIVER_SECOND = (0.5, 1.0)
+# The first PMOS is off for all of sleep with the full supply across it, where a pfet_01v8 at L = 0.15 leaks
+# about 0.1 uA per um at ff_hot. It is drawn at L = 0.25 and widened to the same current at ss_cold.
+SLEEP_OFF_LENGTH = 0.25
 
 
 def switch_width(device, length, gate_drive, target_ohms):
@@ -60,6 +63,17 @@ def mos(width, length):
     return {"w": width, "l": length, "nf": 1, "mult": 1}
 
 
+def sleep_off_width(width):
+    """Width at SLEEP_OFF_LENGTH with the saturation current of the given width at L = 0.15, at ss_cold."""
+    drive = CORNER_SETTINGS["ss_cold"][1]
+
+    def current(length):
+        gate, values = tables.curve("pfet_01v8", "ss_cold", length, "id_per_um")
+        return float(np.interp(drive, gate, values))
+
+    return math.ceil(100 * width * current(0.15) / current(SLEEP_OFF_LENGTH)) / 100
+
+
 def devices():
     supply = CORNER_SETTINGS["ss_cold"][1]
     nmos_width = switch_width(NMOS, NMOS_LENGTH, supply - COMMON_MODE, NMOS_TARGET_OHMS)
@@ -72,7 +86,8 @@ def devices():
         "XSNN": (mos(nmos_width, NMOS_LENGTH), switch_n),
         "XSPN": (mos(pmos_width, PMOS_LENGTH), switch_p),
         "XDN1": (mos(DRIVER_FIRST[0], 0.15), "first inverter, drives both PMOS gates and the second inverter"),
-        "XDP1": (mos(DRIVER_FIRST[1], 0.15), "first inverter, twice the NMOS for equal edges"),
+        "XDP1": (mos(sleep_off_width(DRIVER_FIRST[1]), SLEEP_OFF_LENGTH),
+                 "first inverter, off asleep, L = 0.25 against leakage with the drive of 2 um at L = 0.15"),
         "XDN2": (mos(DRIVER_SECOND[0], 0.15), "second inverter, drives both NMOS gates"),
         "XDP2": (mos(DRIVER_SECOND[1], 0.15), "second inverter, twice the NMOS"),
     }

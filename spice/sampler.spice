@@ -2,7 +2,7 @@
 
 * GATE DRIVER
 XDN1 sample_b sample vssa vssa sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ first inverter, drives both PMOS gates and the second inverter
-XDP1 sample_b sample vdda vdda sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ first inverter, twice the NMOS for equal edges
+XDP1 sample_b sample vdda vdda sky130_fd_pr__pfet_01v8 W=3.63 L=0.25 nf=1 mult=1 ad=1.0527 as=1.0527 pd=7.84 ps=7.84  $ first inverter, off asleep, L = 0.25 against leakage with the drive of 2 um at L = 0.15
 XDN2 sample_on sample_b vssa vssa sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 nf=1 mult=1 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ second inverter, drives both NMOS gates
 XDP2 sample_on sample_b vdda vdda sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ second inverter, twice the NMOS
 Cwire_sample_b sample_b vssa 8f  $ wire estimate, 100 um of met1 across both sides
