@@ -93,7 +93,13 @@ def device_table():
             devices[f"X{half}{name}"] = mos(0.42, 0.15, "reset, minimum, released early")
         for name in ("RC", "RD"):
             devices[f"X{half}{name}"] = mos(0.42, 1.0, "resets a drain of the pair, long so both drains are left equal")
-        for name in ("OAP", "OAN", "OBP", "OBN"):
+        # A pfet_01v8 at L = 0.15 leaks about 0.1 uA per um at ff_hot with the full supply across it, as the
+        # inverter on a latch node still high does, and its low threshold there leaves both devices on while the
+        # weak tail pulls a node down. L = 0.25 removes both, and 0.42 um still drives the two NOR gates of the SR latch.
+        for name in ("OAP", "OBP"):
+            devices[f"X{half}{name}"] = mos(0.42, 0.25, "output inverter, equal loads on both latch nodes, "
+                                                        "L = 0.25 against leakage and crowbar current asleep")
+        for name in ("OAN", "OBN"):
             devices[f"X{half}{name}"] = mos(0.42, 0.15, "output inverter, equal loads on both latch nodes")
         for name in ("QP1", "QP2", "QN1", "QN2", "QBP1", "QBP2", "QBN1", "QBN2"):
             devices[f"X{half}{name}"] = mos(0.42, 0.15, "SR latch NOR, minimum")

@@ -135,9 +135,9 @@ XHRA hon phi_reset vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 mult=1 a
 XHRB hop phi_reset vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ reset, minimum, released early
 XHRC hp1 phi_reset vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=1 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ resets a drain of the pair, long so both drains are left equal
 XHRD hp2 phi_reset vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=1 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ resets a drain of the pair, long so both drains are left equal
-XHOAP hsa hon vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ output inverter, equal loads on both latch nodes
+XHOAP hsa hon vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ output inverter, equal loads on both latch nodes, L = 0.25 against leakage and crowbar current asleep
 XHOAN hsa hon vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ output inverter, equal loads on both latch nodes
-XHOBP hsb hop vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ output inverter, equal loads on both latch nodes
+XHOBP hsb hop vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ output inverter, equal loads on both latch nodes, L = 0.25 against leakage and crowbar current asleep
 XHOBN hsb hop vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ output inverter, equal loads on both latch nodes
 XHQP1 hq1 hsb vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ SR latch NOR, minimum
 XHQP2 evt_hi hqb hq1 vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ SR latch NOR, minimum
@@ -162,9 +162,9 @@ XLRA lon phi_reset vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 mult=1 a
 XLRB lop phi_reset vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ reset, minimum, released early
 XLRC lp1 phi_reset vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=1 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ resets a drain of the pair, long so both drains are left equal
 XLRD lp2 phi_reset vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=1 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ resets a drain of the pair, long so both drains are left equal
-XLOAP lsa lon vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ output inverter, equal loads on both latch nodes
+XLOAP lsa lon vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ output inverter, equal loads on both latch nodes, L = 0.25 against leakage and crowbar current asleep
 XLOAN lsa lon vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ output inverter, equal loads on both latch nodes
-XLOBP lsb lop vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ output inverter, equal loads on both latch nodes
+XLOBP lsb lop vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ output inverter, equal loads on both latch nodes, L = 0.25 against leakage and crowbar current asleep
 XLOBN lsb lop vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ output inverter, equal loads on both latch nodes
 XLQP1 lq1 lsb vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ SR latch NOR, minimum
 XLQP2 evt_lo lqb lq1 vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ SR latch NOR, minimum
