@@ -77,3 +77,83 @@ The architecture was reviewed before any circuit existed, by readers who had no 
      - test missing for R11
      - The detector bench lists every block among its cells.
      - signoff/nemwakesar.toml, bench detector.
+
+Review of the built macro
+-------------------------
+
+A review of the landed macro gave R14 to R21, and a hand check of the changed architecture (sample-and-sum mode, two channels and these repairs) gave R22 to R26. Rows whose part is not built yet stand in signoff/pending under the part's name.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 26 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, and result
+   * - R14
+     - Cp leaves out the top-plate net inside a 512-unit array, about 95 fF, so the termination cannot absorb it once the array is drawn.
+     - breaks code_error on the drawn array
+     - Draw the arrays and size the termination from the extracted Cp.
+     - Not built. signoff/pending, drawn_converter.
+   * - R15
+     - The sleep figure left out the clock route that the bench's ideal source charged and scaled none of the logic's Liberty figure to 105 C and 1.98 V, about 5.1 uA in all.
+     - sleep total past 5 uA
+     - The clock enters through the macro's own buffer on vddd (spice/clock_buffer.spice), and the sleep and active benches count vdda and vddd. flow.sleep_ua is the Liberty figure times the leakage ratio of the kit's 1/0.15 devices between ff_100C_1v95 and 105 C at 1.98 V, which flow/run.py measures in ngspice (1.26) and prints as an estimate. The off PMOS of the sampler's driver and of the detector's output inverters moved to L = 0.25 (design notes: sleep current by block).
+     - sleep.idd_ua 2.59 uA at ff_hot (vdda 2.17, vddd 0.42) and flow.sleep_ua 2.33 uA, scaled from 1.85 uA, make 4.92 uA against 5 (`signoff sim signoff/nemwakesar.toml sleep --corner ff_hot` and `signoff sim signoff/nemwakesar.toml flow` on commit d2404f3, extracted core). The 3.2 uA that the sample-and-sum logic needs is not reached. The detector's 1.9 uA of switched charge is what is left (signoff/pending, sample_and_sum).
+   * - R16
+     - comparator_trim kept the better of the code found and its neighbour, a procedure production does not have.
+     - offset_trimmed measured on the wrong procedure
+     - comparator_trim measures the offset at the code that the production search chose, the one procedure that converter_dc, wake and the model's characterisation use, and prints the step to the neighbouring code across zero (stretch row trim_step_at_zero).
+     - On the array with 1 and 2 single-device upper bits, 20 samples at ff_hot gave offset_trimmed up to 1.96 mV and a step across zero up to 3.50 mV at the 15/16 carry (`signoff sim signoff/nemwakesar.toml comparator_trim --corner ff_hot` on commit 6f64820, extracted core). The same array is kept (R23).
+   * - R17
+     - The wake bench stepped 1 ns after a falling edge, which the transistor detector still catches in the same cycle, and left the trim at code 16.
+     - event_to_code at its best case
+     - The wake bench (benches/wake.py) runs the production trim search first, then steps 40 ns after a falling edge from sleep, again after the macro has slept, and 40 ns after the last awake f15 decision, which lands the event on the ignored edge. The figure is the worst step. A code sooner than 5 us after its step is refused (design notes: wake stale code).
+     - 8.711, 8.711 and 9.211 us at tt and ss_cold, 9.211 us the figure (`signoff sim signoff/nemwakesar.toml wake --corner CORNER` on commit 033694a, extracted core). 9.211 us at ff_hot by the same command.
+   * - R18
+     - The array's mismatch was held to need mf, and no run carried it, so the SNDR and DNL rested on ideal weights.
+     - SNDR and DNL say nothing about matching
+     - On the kit installed here cap_mim_m3_1 scales its mismatch with mult and ignores mf (design notes: MIM groups came out one unit each), so the groups keep m=N mult=N. Rows sndr_mismatch and dnl_mismatch_stretch run model_sine over five fixed-seed samples at ss_cold, each characterised with its own mismatch and production trim code.
+     - Two samples gave 60.67 and 60.78 dB and a DNL of 0.30 LSB (`signoff sim signoff/nemwakesar.toml model_sine --corner ss_cold --samples 2` on commit 6f64820 with the rows added, model).
+   * - R19
+     - Seven mutations of the measurement code survived every test.
+     - a wrong figure could pass
+     - Known-answer tests for each: noise over the gain, the offset's sign, each side's own Cp in the characterisation and the model (unequal p and n), the detector's signed worst trip error, the wake's worst step and its 1.5 LSB tolerance, and the supply current's sign. The capacitance tests also lost pytest.approx's absolute floor, which had let any femtofarad value pass, and the detector's trip search now requires both flags to have decided.
+     - Each mutation was applied to a scratch copy and pytest rerun: noise times the gain, the offset's sign, five ways of swapping the model's or the characterisation's sides, and two ways of printing the trip error's magnitude each failed at least one test. The wake's worst step and tolerance and the supply current's sign are caught by tests/test_wake.py, tests/test_waveforms.py and tests/test_current_post.py, which were checked against the same mutations by hand.
+   * - R20
+     - The crossings predated two controller changes and did not measure model_agreement.
+     - stale records
+     - `make crossings` reruns them on the current design.
+     - Not rerun on the current design yet. Finding R20 stays open (doc/crossings.md is from the earlier design).
+   * - R21
+     - Two Icarus d_cosim instances cannot share one ngspice run.
+     - blocks two controllers in one top level
+     - One wrapper for every controller of a top level.
+     - Not built. signoff/pending, nemwakesar2.
+   * - R22
+     - A unit sized at 1.25 times a Cp that includes the array's net lands near 12 um, which leaves 38 mV on the pins 750 ns into sleep and draws 45 pC from vref.
+     - breaks code_error or the R11 blanking
+     - The sizing script solves the unit against Cp as a function of pitch before the array is drawn.
+     - Not built. signoff/pending, drawn_converter.
+   * - R23
+     - The 15/16 carry of the trim spread to 3.5 mV at ff_hot, because bits 3 and 4 were one and two single devices.
+     - risk to offset_trimmed
+     - Tried: bit k built from 2^k copies of one 8-deep unit stack. It mends the carry but its units turn on 5 to 6 us after a wake, so the first frame would decide on the untrimmed offset (design notes: trim steps at the carries). Not taken, and the built array stays.
+     - Open, in signoff/pending (trim_carry). With the production search alone the built array leaves at most 1.96 mV over 20 samples at ff_hot, under the 2 mV row, with a 3.50 mV step across zero (commit 6f64820, extracted core).
+   * - R24
+     - The sample-and-sum logic adds about 1.0 uA asleep at 105 C.
+     - sleep row past its limit once the mode lands
+     - The sleep total comes down near 3.2 uA before the mode lands.
+     - Not built. signoff/pending, sample_and_sum.
+   * - R25
+     - A burst opened only at a wake, so sum raised under cont never started one.
+     - mode never starts
+     - A burst opens at the first frame start with sum high and no burst open.
+     - Not built. signoff/pending, sample_and_sum.
+   * - R26
+     - The two-channel CI would pass 45 minutes.
+     - risk to CI
+     - One frame offset per corner in CI, the 16 offsets in a make target.
+     - Not built. signoff/pending, nemwakesar2.

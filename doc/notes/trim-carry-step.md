@@ -25,6 +25,14 @@ While the macro sleeps the trim reference nt and every stack's inner nodes sit n
 
 In the first frame after a wake the early decisions would then see the untrimmed offset, up to about 10 mV (4 LSB), and an input within that distance of bit 9's or bit 8's threshold would give a wrong first code. No bench shows it yet: converter_dc and comparator_trim start from an operating point, and the wake bench's code 768 would come out at most 1 LSB low. The built array has the same stacks only at bits 0 to 2 and the fixed unit, 7 of its 32 units.
 
-Larger single units do not escape it. A unit of eight times the segment's area on nt, with the 0.4 uA reference, puts about 5 pF on nt and needs several microseconds to charge it. The ways out that we see are a reference that charges nt and the stacks quickly at wake (a short overdrive, or a buffer), or a reference that stays on while asleep, which costs about 0.46 uA of sleep current. Neither is built.
+Larger single units do not escape it. A unit of eight times the segment's area on nt, with the 0.4 uA reference, puts about 5 pF on nt and needs several microseconds to charge it. Scratch netlists of the stacked array at tt, outside the project benches, gave these fractions at the first decision:
+
+| Change | At f6 |
+|---|---|
+| stacks 4 or 2 deep | no better |
+| reference of 0.8, 1.6 or 3.2 uA | 78 to 96% |
+| an ideal 5 uA pulse into nt for 200 ns at the wake | 99.3%, within 1% 3.1 us after the bias starts |
+
+A short pulse into nt at every wake, made inside the trim from the rising bias current, is the way out that we would follow. A reference that stays on while asleep would cost about 0.46 uA of sleep current. Neither is built.
 
 The built array stays. The binding row offset_trimmed holds at every corner on the extracted core (1.96 mV at worst over 20 samples at ff_hot with the production search alone, commit 6f64820), and finding R23 stays open in signoff/pending.
