@@ -101,22 +101,22 @@ A review of the landed macro gave R14 to R21, and a hand check of the changed ar
      - The sleep figure left out the clock route that the bench's ideal source charged and scaled none of the logic's Liberty figure to 105 C and 1.98 V, about 5.1 uA in all.
      - sleep total past 5 uA
      - The clock enters through the macro's own buffer on vddd (spice/clock_buffer.spice), and the sleep and active benches count vdda and vddd. flow.sleep_ua is the Liberty figure times the leakage ratio of the kit's 1/0.15 devices between ff_100C_1v95 and 105 C at 1.98 V, which flow/run.py measures in ngspice (1.26) and prints as an estimate. The off PMOS of the sampler's driver and of the detector's output inverters moved to L = 0.25 (design notes: sleep current by block).
-     - sleep.idd_ua 2.59 uA at ff_hot (vdda 2.17, vddd 0.42) and flow.sleep_ua 2.33 uA, scaled from 1.85 uA, make 4.92 uA against 5 (`signoff sim signoff/nemwakesar.toml sleep --corner ff_hot` and `signoff sim signoff/nemwakesar.toml flow` on commit d2404f3, extracted core). The 3.2 uA that the sample-and-sum logic needs is not reached. The detector's 1.9 uA of switched charge is what is left (signoff/pending, sample_and_sum).
+     - sleep.idd_ua 2.59 uA at ff_hot (vdda 2.17, vddd 0.42) and flow.sleep_ua 2.33 uA, scaled from 1.85 uA, make 4.92 uA against 5 (`signoff sim signoff/nemwakesar.toml sleep --corner ff_hot` and `signoff sim signoff/nemwakesar.toml flow` on commit d2404f3, and the same in the full run of commit 22b03ed, extracted core). The 3.2 uA that the sample-and-sum logic needs is not reached. The detector's 1.9 uA of switched charge is what is left (signoff/pending, sample_and_sum).
    * - R16
      - comparator_trim kept the better of the code found and its neighbour, a procedure production does not have.
      - offset_trimmed measured on the wrong procedure
      - comparator_trim measures the offset at the code that the production search chose, the one procedure that converter_dc, wake and the model's characterisation use, and prints the step to the neighbouring code across zero (stretch row trim_step_at_zero).
-     - On the array with 1 and 2 single-device upper bits, 20 samples at ff_hot gave offset_trimmed up to 1.96 mV and a step across zero up to 3.50 mV at the 15/16 carry (`signoff sim signoff/nemwakesar.toml comparator_trim --corner ff_hot` on commit 6f64820, extracted core). The same array is kept (R23).
+     - On the built array the full run of commit 22b03ed gave offset_trimmed up to 2.15 mV at tt, a miss of the 2 mV row, and a step across zero up to 3.50 mV at the 15/16 carry (extracted core). The row stands in signoff/pending (R23).
    * - R17
      - The wake bench stepped 1 ns after a falling edge, which the transistor detector still catches in the same cycle, and left the trim at code 16.
      - event_to_code at its best case
      - The wake bench (benches/wake.py) runs the production trim search first, then steps 40 ns after a falling edge from sleep, again after the macro has slept, and 40 ns after the last awake f15 decision, which lands the event on the ignored edge. The figure is the worst step. A code sooner than 5 us after its step is refused (design notes: wake stale code).
-     - 8.711, 8.711 and 9.211 us at tt and ss_cold, 9.211 us the figure (`signoff sim signoff/nemwakesar.toml wake --corner CORNER` on commit 033694a, extracted core). 9.211 us at ff_hot by the same command.
+     - 8.711, 8.711 and 9.211 us at tt, ss_cold and ff_hot, 9.212 us the figure at worst, in the full run of commit 22b03ed (extracted core).
    * - R18
      - The array's mismatch was held to need mf, and no run carried it, so the SNDR and DNL rested on ideal weights.
      - SNDR and DNL say nothing about matching
      - On the kit installed here cap_mim_m3_1 scales its mismatch with mult and ignores mf (design notes: MIM groups came out one unit each), so the groups keep m=N mult=N. Rows sndr_mismatch and dnl_mismatch_stretch run model_sine over five fixed-seed samples at ss_cold, each characterised with its own mismatch and production trim code.
-     - Two samples gave 60.67 and 60.78 dB and a DNL of 0.30 LSB (`signoff sim signoff/nemwakesar.toml model_sine --corner ss_cold --samples 2` on commit 6f64820 with the rows added, model).
+     - Five samples gave 60.67 to 60.94 dB and a DNL of 0.30 LSB at worst in the full run of commit 22b03ed (model).
    * - R19
      - Seven mutations of the measurement code survived every test.
      - a wrong figure could pass
@@ -126,7 +126,7 @@ A review of the landed macro gave R14 to R21, and a hand check of the changed ar
      - The crossings predated two controller changes and did not measure model_agreement.
      - stale records
      - `make crossings` reruns them on the current design.
-     - Not rerun on the current design yet. Finding R20 stays open (doc/crossings.md is from the earlier design).
+     - `make crossings` on commits 8804d20 and 22b03ed, which differ only in signoff/pending (runs marked dirty had only README and datasheet edits uncommitted): every row met at the four crossings, model_agreement 0 LSB and code_error 0 LSB at each, event_to_code 9.212 us at worst, sleep 2.64 uA at ff_hot with high passives, offset_trimmed over three samples within 2 mV (doc/crossings.md).
    * - R21
      - Two Icarus d_cosim instances cannot share one ngspice run.
      - blocks two controllers in one top level
@@ -141,7 +141,7 @@ A review of the landed macro gave R14 to R21, and a hand check of the changed ar
      - The 15/16 carry of the trim spread to 3.5 mV at ff_hot, because bits 3 and 4 were one and two single devices.
      - risk to offset_trimmed
      - Tried: bit k built from 2^k copies of one 8-deep unit stack. It mends the carry but its units turn on 5 to 6 us after a wake, so the first frame would decide on the untrimmed offset (design notes: trim steps at the carries). Not taken, and the built array stays.
-     - Open, in signoff/pending (trim_carry). With the production search alone the built array leaves at most 1.96 mV over 20 samples at ff_hot, under the 2 mV row, with a 3.50 mV step across zero (commit 6f64820, extracted core).
+     - Open. With the production search alone the built array leaves 2.15 mV at tt (sample 19 of 20), 1.96 mV at ss_cold and 1.96 mV at ff_hot, with steps across zero up to 3.50 mV, in the full run of commit 22b03ed (extracted core). offset_trimmed therefore stands in signoff/pending, with two attempts recorded in the design notes.
    * - R24
      - The sample-and-sum logic adds about 1.0 uA asleep at 105 C.
      - sleep row past its limit once the mode lands

@@ -44,7 +44,7 @@ The comparator core (preamp, trim array and latch) is drawn by one gdstk script,
 
 ## Results
 
-doc/datasheet.md holds the full datasheet: ports, operating conditions, timing, every row with its corner and source, and the main curves. Its tables are repeated here. Every figure comes from the full `signoff run signoff/nemwakesar.toml` in `.ci/run` on a clean clone of commit 64327da (33 minutes on 8 cores), which ended SIGNOFF PASS with signoff/pending empty. The preamp, trim array and latch are simulated from their extracted layouts in every bench that holds them (source "extracted core"), every other block from its schematic.
+doc/datasheet.md holds the full datasheet: ports, operating conditions, timing, every row with its corner and source, and the main curves. Its tables are repeated here. Every figure comes from the full `signoff run signoff/nemwakesar.toml` in `.ci/run` on a clean clone of commit 22b03ed. That run ended SIGNOFF OPEN. offset_trimmed, now measured at the code that the production trim search chose, misses at tt and stands in signoff/pending, together with the parts of the plan not built yet (the sample-and-sum mode, the drawn arrays, drivers and sampler, and the two-channel macro). The preamp, trim array and latch are simulated from their extracted layouts in every bench that holds them (source "extracted core"), every other block from its schematic.
 
 ### Binding rows
 
@@ -52,12 +52,12 @@ doc/datasheet.md holds the full datasheet: ports, operating conditions, timing, 
 |---|---|---|---|---|
 | code_error_typical | 0 LSB on all eight inputs, trim code 13 | at most 1.5 LSB | tt | transistors, extracted core |
 | code_error | 0 LSB on all eight inputs at every corner (trim codes 13, 12 and 13) | at most 1.5 LSB | tt, ss_cold, ff_hot | transistors, extracted core |
-| event_to_code | 8.250 us, the worse of two steps, at every corner | at most 10 us | tt, ss_cold, ff_hot | transistors, extracted core |
+| event_to_code | 9.212 us, the worst of three steps at the production trim code (9.211 to 9.212 us over the corners) | at most 10 us | tt, ss_cold, ff_hot | transistors, extracted core |
 | detector_window | 0 wrong decisions of 29 cases at every corner | 0 | tt, ss_cold, ff_hot | transistors, extracted core |
-| active_current | 6.76 uA, analog blocks at 125 kS/s | at most 150 uA | tt | transistors, extracted core |
-| sleep_current | 2.57 uA, analog blocks asleep, clock running | at most 5 uA | ff_hot | transistors, extracted core |
+| active_current | 7.12 uA, analog blocks and clock buffer at 125 kS/s (vdda 6.75, vddd 0.37) | at most 150 uA | tt | transistors, extracted core |
+| sleep_current | 2.59 uA, analog blocks and clock buffer asleep, clock running (vdda 2.17, vddd 0.42) | at most 5 uA | ff_hot | transistors, extracted core |
 | bias_startup | 0.996 to 1.000 of the settled current, 3 us after release and after a supply ramp | 0.98 to 1.02 | tt, ss_cold, ff_hot | transistors (schematic) |
-| offset_trimmed | 1.54 mV worst of 60 samples (0.66, 0.57 and 1.54 mV at tt, ss_cold and ff_hot) | at most 2 mV | tt, ss_cold, ff_hot, 20 samples each | extracted core |
+| offset_trimmed | missed: 2.15 mV worst of 60 samples at the production code (2.15, 1.96 and 1.96 mV at tt, ss_cold and ff_hot), listed in signoff/pending | at most 2 mV | tt, ss_cold, ff_hot, 20 samples each | extracted core |
 | model_agreement | 0 LSB at every corner | at most 1 LSB | tt, ss_cold, ff_hot | model against transistors |
 | sndr | 60.8 dB (9.80 bits) at -0.5 dBFS | at least 56 dB | ss_cold | model |
 | fsm_bench | 0 failures | 0 | none (logic) | logic around the model |
@@ -71,20 +71,20 @@ doc/datasheet.md holds the full datasheet: ports, operating conditions, timing, 
 | Row | Figure | Limit | Corner | Source |
 |---|---|---|---|---|
 | dnl_stretch | 0.25 LSB | at most 0.5 LSB | ss_cold | model |
-| offset_trimmed_stretch | 1.54 mV, missed at ff_hot (one sample of 60 over 1 mV) | at most 1 mV | tt, ss_cold, ff_hot | extracted core |
+| offset_trimmed_stretch | 2.15 mV, missed (9 samples of 60 over 1 mV) | at most 1 mV | tt, ss_cold, ff_hot | extracted core |
 | offset_untrimmed | 9.26 mV worst of 60 samples | reported | tt, ss_cold, ff_hot | extracted core |
-| offset_drift | 1.42 mV worst of 40 samples, code held from 27 C | reported | ss_cold, ff_hot | extracted core |
-| detector_spread | 2.32 mV sigma of each sample's worst trip error | reported | tt, 20 samples | transistors, extracted core |
+| offset_drift | 1.39 mV worst of 40 samples, code held from 27 C | reported | ss_cold, ff_hot | extracted core |
+| detector_spread | 2.33 mV sigma of each sample's worst trip error | reported | tt, 20 samples | transistors, extracted core |
 | reference_current | 5.46 uA from the bench reference | reported | tt | transistors, extracted core |
 | logic_active_current | 3.48 uA | reported | tt_025C_1v80 | routed logic, Icarus activity |
-| logic_sleep_current | 1.85 uA | reported | ff_100C_1v95 | routed logic, Icarus activity |
+| logic_sleep_current | 2.33 uA, estimate: 1.85 uA at ff_100C_1v95 scaled by the kit's measured leakage ratio of 1.26 to 105 C and 1.98 V | reported | ff_100C_1v95, scaled to ff_hot | routed logic, Icarus activity |
 
 ### Goals
 
 | Goal | Figure | Limit |
 |---|---|---|
-| active_total_ua, analog plus logic | 10.24 uA | at most 150 uA |
-| sleep_total_ua, analog plus logic | 4.41 uA | at most 5 uA |
+| active_total_ua, analog plus logic | 10.60 uA | at most 150 uA |
+| sleep_total_ua, analog plus logic | 4.92 uA, with the clock buffer counted and the logic scaled to 105 C | at most 5 uA |
 
 ### Rows of the project's own
 
@@ -92,6 +92,9 @@ doc/datasheet.md holds the full datasheet: ports, operating conditions, timing, 
 |---|---|---|---|---|
 | dac_step, weight-256 step against vref times 256/512 | 0.20 LSB | at most 0.4 LSB | tt, ss_cold, ff_hot | transistors, extracted preamp as load |
 | hold_droop, held top plate over 4.75 us | 0.026 mV | at most 0.23 mV | ff_hot | transistors, extracted preamp as load |
+| sndr_mismatch, the sndr row over five mismatch samples | 60.67 dB at worst (60.67 to 60.94) | at least 56 dB | ss_cold, 5 samples | model |
+| dnl_mismatch_stretch | 0.30 LSB at worst | at most 0.5 LSB | ss_cold, 5 samples | model |
+| trim_step_at_zero, stretch: step from the production code to its neighbour across zero | 3.50 mV at ff_hot (2.81 at tt, 2.50 at ss_cold), missed, 7 samples of 60 over 1.22 mV | at most 1.22 mV | tt, ss_cold, ff_hot, 20 samples each | extracted core |
 
 ### Drawn cells
 
@@ -101,7 +104,7 @@ doc/datasheet.md holds the full datasheet: ports, operating conditions, timing, 
 | trim | trim_step, smallest of the 31 steps | 0.977 mean steps at worst | at least 0.5 | tt, ss_cold, ff_hot | 3773 um2 | 322 fF |
 | latch | decision_time at 4.68 mV | 10.25 ns at ss_cold (4.07 at tt, 2.66 at ff_hot) | at most 25 ns | tt, ss_cold, ff_hot | 1751 um2 | 243 fF |
 
-`signoff run signoff/nemwakesar.toml --release` on a clean clone of commit f12398a also ended SIGNOFF PASS with nothing open. Four planted faults are caught: bias_startup_open (the start-up device's drain left unconnected) fails bias_startup, cdac_group_short (each half of the weight-256 group one unit short) takes the model's SNDR at ss_cold to 51.35 dB, sar_register_bit_off (each decision written one bit low) fails fsm_bench with 39 failures, and trim_unit_drain_open (one trim unit's drain left open in the layout) fails the trim cell's LVS. The crossings of the specification's ranges are recorded in doc/crossings.md.
+`signoff run signoff/nemwakesar.toml --release` on a clean clone of commit f12398a, before offset_trimmed was measured on the production trim procedure alone, ended SIGNOFF PASS with nothing open. The current design has not been run with `--release`, which offset_trimmed would fail. Four planted faults are caught: bias_startup_open (the start-up device's drain left unconnected) fails bias_startup, cdac_group_short (each half of the weight-256 group one unit short) takes the model's SNDR at ss_cold to 51.35 dB, sar_register_bit_off (each decision written one bit low) fails fsm_bench with 39 failures, and trim_unit_drain_open (one trim unit's drain left open in the layout) fails the trim cell's LVS. The crossings of the specification's ranges are recorded in doc/crossings.md.
 
 ## Using it
 

@@ -2,7 +2,7 @@
 
 nemwakesar is a 10-bit, 125 kS/s differential SAR ADC hard macro in SKY130 that sleeps until its input leaves a band. It is meant for piezoelectric vibration and impact sensors behind a charge amplifier. While asleep, the sampler tracks the input, the bias is off, and a clocked window detector compares the input with the band set by two threshold pins on every falling clock edge. An input outside the band wakes the bias, the converter takes one 16-cycle frame, and the macro returns to sleep unless the input is still outside the band or continuous mode is selected. The first valid code arrives within 10 us of an event.
 
-The converter is a top-plate-sampled, binary-weighted capacitor DAC of 511 cap_mim_m3_1 units a side, switched so that the comparator's common mode stays at the input's. The comparator is a resistively loaded preamplifier in weak inversion with a 5-bit current-steering offset trim, driving a StrongARM latch. A beta multiplier with start-up and power-down biases it. The event detector holds the band on small capacitors and compares it with the input by charge, in two StrongARM comparators that decide 250 ns away from every DAC and sampler edge. One SystemVerilog controller runs the frame, the SAR register and the wake sequence, with its frame and SAR registers behind a latch-based clock gate while asleep.
+The converter is a top-plate-sampled, binary-weighted capacitor DAC of 511 cap_mim_m3_1 units a side, switched so that the comparator's common mode stays at the input's. The comparator is a resistively loaded preamplifier in weak inversion with a 5-bit current-steering offset trim, driving a StrongARM latch. A beta multiplier with start-up and power-down biases it. The clock enters through the macro's own buffer on vddd. The event detector holds the band on small capacitors and compares it with the input by charge, in two StrongARM comparators that decide 250 ns away from every DAC and sampler edge. One SystemVerilog controller runs the frame, the SAR register and the wake sequence, with its frame and SAR registers behind a latch-based clock gate while asleep.
 
 ## Block diagram
 
@@ -78,15 +78,15 @@ Every frame is 16 clock cycles. DAC switches and the sampler move on rising edge
 | total | 8.75 us |
 | an event at the ignored detector edge just after entering sleep | 9.25 us |
 
-On entering sleep the sampler closes onto the input, and the held arrays drain through the source impedance, so the detector's decision at the first falling edge after that is ignored. The model gives 8.75 us for the wake bench's step, half a cycle more than the transistors' 8.25 us: its detector decides at the falling edge itself, while the transistor detector still follows its input for 10 to 17 ns after the edge and so catches a step made 1 ns after it in the same cycle.
+On entering sleep the sampler closes onto the input, and the held arrays drain through the source impedance, so the detector's decision at the first falling edge after that is ignored. The transistor detector follows its input for 10 to 17 ns after a falling edge. The wake bench therefore steps 40 ns after a falling edge, from sleep and again after the macro has slept, and 40 ns after the last awake decision, which puts the event on the ignored edge. The transistors give 8.71, 8.71 and 9.21 us for the three steps at every corner, with the trim at the production code. The model gives 8.75 us for a step 1 ns after a falling edge, which its detector waits a full half cycle to see.
 
 ## Production trim
 
-With inp and inn shorted at the common mode and cont high, the trim search sets trim[4:0] one bit at a time from the top, keeping a bit where the first decision of the frame stays 0. It takes five frames and leaves at most one trim step of offset, 0.68 to 1.22 mV. The chosen code is written to trim[4:0].
+With inp and inn shorted at the common mode and cont high, the trim search sets trim[4:0] one bit at a time from the top, keeping a bit where the first decision of the frame stays 0. It takes five frames and leaves at most one trim step of offset. The mean step is 0.75 to 0.99 mV over the corners, but with mismatch the step at the 15/16 carry reaches 3.5 mV, so a part can keep up to about 2.2 mV after trim (design notes: trim steps at the carries). The chosen code is written to trim[4:0].
 
 ## Performance
 
-Source says whether a figure comes from the transistors with schematic blocks, from the extracted core (preamp, trim and latch from their layouts, inside the whole converter), from the real-number model, or from the logic. Every figure below comes from the full `signoff run signoff/nemwakesar.toml` in `.ci/run` on a clean clone of commit 64327da, unless its row names another run. The model's parameters are characterised in the same run, at the same corner, by the bench that uses them.
+Source says whether a figure comes from the transistors with schematic blocks, from the extracted core (preamp, trim and latch from their layouts, inside the whole converter), from the real-number model, or from the logic. Every figure below comes from the full `signoff run signoff/nemwakesar.toml` in `.ci/run` on a clean clone of commit 22b03ed, unless its row names another run. That run ended SIGNOFF OPEN, with offset_trimmed missed at tt and listed in signoff/pending. The model's parameters are characterised in the same run, at the same corner, by the bench that uses them.
 
 ### Binding rows
 
@@ -94,12 +94,12 @@ Source says whether a figure comes from the transistors with schematic blocks, f
 |---|---|---|---|---|
 | code_error_typical | 0 LSB on all eight inputs, trim code 13 | at most 1.5 LSB | tt | transistors, extracted core |
 | code_error | 0 LSB on all eight inputs at every corner (trim codes 13, 12 and 13) | at most 1.5 LSB | tt, ss_cold, ff_hot | transistors, extracted core |
-| event_to_code | 8.250 us, the worse of two steps, at every corner | at most 10 us | tt, ss_cold, ff_hot | transistors, extracted core |
+| event_to_code | 9.212 us, the worst of three steps at the production trim code (9.211 to 9.212 us over the corners) | at most 10 us | tt, ss_cold, ff_hot | transistors, extracted core |
 | detector_window | 0 wrong decisions of 29 cases at every corner | 0 | tt, ss_cold, ff_hot | transistors, extracted core |
-| active_current | 6.76 uA, analog blocks at 125 kS/s | at most 150 uA | tt | transistors, extracted core |
-| sleep_current | 2.57 uA, analog blocks asleep, clock running | at most 5 uA | ff_hot | transistors, extracted core |
+| active_current | 7.12 uA, analog blocks and clock buffer at 125 kS/s (vdda 6.75, vddd 0.37) | at most 150 uA | tt | transistors, extracted core |
+| sleep_current | 2.59 uA, analog blocks and clock buffer asleep, clock running (vdda 2.17, vddd 0.42) | at most 5 uA | ff_hot | transistors, extracted core |
 | bias_startup | 0.996 to 1.000 of the settled current, 3 us after release and after a supply ramp | 0.98 to 1.02 | tt, ss_cold, ff_hot | transistors (schematic) |
-| offset_trimmed | 1.54 mV worst of 60 samples (0.66, 0.57 and 1.54 mV at tt, ss_cold and ff_hot) | at most 2 mV | tt, ss_cold, ff_hot, 20 samples each | extracted core |
+| offset_trimmed | missed: 2.15 mV worst of 60 samples at the production code (2.15, 1.96 and 1.96 mV at tt, ss_cold and ff_hot), listed in signoff/pending | at most 2 mV | tt, ss_cold, ff_hot, 20 samples each | extracted core |
 | model_agreement | 0 LSB at every corner | at most 1 LSB | tt, ss_cold, ff_hot | model against transistors |
 | sndr | 60.8 dB (9.80 bits) at -0.5 dBFS | at least 56 dB | ss_cold | model |
 | fsm_bench | 0 failures | 0 | none (logic) | logic around the model |
@@ -113,20 +113,20 @@ Source says whether a figure comes from the transistors with schematic blocks, f
 | Row | Figure | Limit | Corner | Source |
 |---|---|---|---|---|
 | dnl_stretch | 0.25 LSB | at most 0.5 LSB | ss_cold | model |
-| offset_trimmed_stretch | 1.54 mV, missed at ff_hot (one sample of 60 over 1 mV) | at most 1 mV | tt, ss_cold, ff_hot | extracted core |
+| offset_trimmed_stretch | 2.15 mV, missed (9 samples of 60 over 1 mV) | at most 1 mV | tt, ss_cold, ff_hot | extracted core |
 | offset_untrimmed | 9.26 mV worst of 60 samples | reported | tt, ss_cold, ff_hot | extracted core |
-| offset_drift | 1.42 mV worst of 40 samples, code held from 27 C | reported | ss_cold, ff_hot | extracted core |
-| detector_spread | 2.32 mV sigma of each sample's worst trip error | reported | tt, 20 samples | transistors, extracted core |
+| offset_drift | 1.39 mV worst of 40 samples, code held from 27 C | reported | ss_cold, ff_hot | extracted core |
+| detector_spread | 2.33 mV sigma of each sample's worst trip error | reported | tt, 20 samples | transistors, extracted core |
 | reference_current | 5.46 uA from the bench reference | reported | tt | transistors, extracted core |
 | logic_active_current | 3.48 uA | reported | tt_025C_1v80 | routed logic, Icarus activity |
-| logic_sleep_current | 1.85 uA | reported | ff_100C_1v95 | routed logic, Icarus activity |
+| logic_sleep_current | 2.33 uA, estimate: 1.85 uA at ff_100C_1v95 scaled by the kit's measured leakage ratio of 1.26 to 105 C and 1.98 V | reported | ff_100C_1v95, scaled to ff_hot | routed logic, Icarus activity |
 
 ### Goals
 
 | Goal | Figure | Limit |
 |---|---|---|
-| active_total_ua, analog plus logic | 10.24 uA | at most 150 uA |
-| sleep_total_ua, analog plus logic | 4.41 uA | at most 5 uA |
+| active_total_ua, analog plus logic | 10.60 uA | at most 150 uA |
+| sleep_total_ua, analog plus logic | 4.92 uA, with the clock buffer counted and the logic scaled to 105 C | at most 5 uA |
 
 ### Rows of the project's own
 
@@ -134,6 +134,9 @@ Source says whether a figure comes from the transistors with schematic blocks, f
 |---|---|---|---|---|
 | dac_step, weight-256 step against vref times 256/512 | 0.20 LSB | at most 0.4 LSB | tt, ss_cold, ff_hot | transistors, extracted preamp as load |
 | hold_droop, held top plate over 4.75 us | 0.026 mV | at most 0.23 mV | ff_hot | transistors, extracted preamp as load |
+| sndr_mismatch, the sndr row over five mismatch samples | 60.67 dB at worst (60.67 to 60.94) | at least 56 dB | ss_cold, 5 samples | model |
+| dnl_mismatch_stretch | 0.30 LSB at worst | at most 0.5 LSB | ss_cold, 5 samples | model |
+| trim_step_at_zero, stretch: step from the production code to its neighbour across zero | 3.50 mV at ff_hot (2.81 at tt, 2.50 at ss_cold), missed, 7 samples of 60 over 1.22 mV | at most 1.22 mV | tt, ss_cold, ff_hot, 20 samples each | extracted core |
 
 The model's parameters at each corner, from converter_dc's characterisation with the trim code its search found:
 
@@ -147,11 +150,11 @@ The comparator noise is an estimate from .noise of the preamp and trim, integrat
 
 ### Release
 
-`signoff run signoff/nemwakesar.toml --release` on a clean clone of commit f12398a ended SIGNOFF PASS with nothing open (spec, goals, faults and lock passed; 38 minutes on 8 cores). The planted faults caught there are bias_startup_open (bias_startup fails), cdac_group_short (sndr falls to 51.35 dB) and sar_register_bit_off (fsm_bench fails). The fourth, trim_unit_drain_open, is caught by the trim cell's LVS in its own configuration. The one stretch row it leaves missed, offset_trimmed_stretch at ff_hot, gates nothing. Its cause is a step of about 3.5 mV at the trim code's 15 to 16 carry under mismatch, and it is recorded in the design notes (trim carry step). The commits after f12398a change the model's offset characterisation, the model's testbenches, the way the command benches reach the compiled controller, and the flow's temporary folder and time-outs (design notes: model offset, cosim path case, flow synthesis stall). The full run of commit 64327da above covers them.
+The current design has not been run with `--release`, which offset_trimmed would fail. `signoff run signoff/nemwakesar.toml --release` on a clean clone of commit f12398a, before the trim was measured on the production procedure alone, ended SIGNOFF PASS with nothing open (spec, goals, faults and lock passed; 38 minutes on 8 cores). The planted faults caught there are bias_startup_open (bias_startup fails), cdac_group_short (sndr falls to 51.35 dB) and sar_register_bit_off (fsm_bench fails). The fourth, trim_unit_drain_open, is caught by the trim cell's LVS in its own configuration. The one stretch row it leaves missed, offset_trimmed_stretch at ff_hot, gates nothing. Its cause is a step of about 3.5 mV at the trim code's 15 to 16 carry under mismatch, and it is recorded in the design notes (trim carry step). The commits after f12398a change the model's offset characterisation, the model's testbenches, the way the command benches reach the compiled controller, and the flow's temporary folder and time-outs (design notes: model offset, cosim path case, flow synthesis stall). The full run of commit 64327da above covers them.
 
 ## Curves
 
-Each plot is drawn by doc/figures.py (`make figures`) from the run folders of the full run of commit 64327da.
+Each plot is drawn by doc/figures.py (`make figures`) from the run folders of the full run of commit 22b03ed.
 
 ![Code error against input at each corner](code_error.png)
 
@@ -159,7 +162,7 @@ Code error on the eight DC inputs at tt, ss_cold and ff_hot, transistors with th
 
 ![Event to first code](event_to_code.png)
 
-The wake bench at tt, transistors with the extracted core: the input steps from inside a 20 mV band to the centre of code 768, 1 ns after a falling edge, and valid rises with code 768 8.25 us later.
+The wake bench's third step at tt, transistors with the extracted core: the input leaves a 20 mV band for the centre of code 768 40 ns after the last awake decision, the macro sleeps, ignores its next detector decision, and valid rises with code 768 9.21 us after the step.
 
 ![Model spectrum](model_spectrum.png)
 

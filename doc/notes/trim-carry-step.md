@@ -35,4 +35,4 @@ Larger single units do not escape it. A unit of eight times the segment's area o
 
 A short pulse into nt at every wake, made inside the trim from the rising bias current, is the way out that we would follow. A reference that stays on while asleep would cost about 0.46 uA of sleep current. Neither is built.
 
-The built array stays. The binding row offset_trimmed holds at every corner on the extracted core (1.96 mV at worst over 20 samples at ff_hot with the production search alone, commit 6f64820), and finding R23 stays open in signoff/pending.
+The built array stays. Measured at the code that the production search chose, it misses the binding row offset_trimmed: 2.15 mV at tt (sample 19 of 20), 1.96 mV at ss_cold and at ff_hot, in the full `.ci/run` on a clean clone of commit 22b03ed (extracted core). The row stands in signoff/pending with these two attempts. A third attempt would be the stacked array with a pulse into nt at every wake.
