@@ -3,6 +3,7 @@
 import math
 from pathlib import Path
 
+import trim_search
 import waveforms
 from session import Session, SpiceError, environment
 
@@ -160,6 +161,20 @@ class Macro:
     def set_trim(self, code):
         for bit in range(5):
             self.session.command(f"alter vtrim{bit} dc = {self.vdd if code >> bit & 1 else 0}")
+
+    def search_trim(self):
+        """The production trim search with the inputs shorted, one frame a trial judged on its first decision.
+
+        Returns the chosen code and the (code, decision) trials for trim_search.record."""
+        decisions = []
+
+        def decide(code):
+            self.set_trim(code)
+            first_decision = self.next_frame() >> 9 & 1
+            decisions.append((code, first_decision))
+            return bool(first_decision)
+
+        return trim_search.search(decide), decisions
 
     def close(self):
         self.session.close()

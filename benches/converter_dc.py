@@ -27,15 +27,7 @@ def main():
         macro.start()
 
         # TRIM SEARCH
-        decisions = []
-
-        def decide(code):
-            macro.set_trim(code)
-            first_decision = macro.next_frame() >> 9 & 1
-            decisions.append((code, first_decision))
-            return bool(first_decision)
-
-        chosen = trim_search.search(decide)
+        chosen, decisions = macro.search_trim()
         trim_search.record(folder, chosen, decisions)
         print(f"production trim code: {chosen} ({chosen:05b})")
         macro.set_trim(chosen)

@@ -83,17 +83,9 @@ def production_trim(environment, vdd, vcm):
     text = deck(environment["SIGNOFF_HEADER"], environment["SIGNOFF_NETLIST"], vdd, vcm,
                 th_hi=vcm + BAND_V / 2, th_lo=vcm - BAND_V / 2)
     macro = Macro(folder, text, vdd, stop_us=12 + FRAME_US * TRIM_FRAMES + 2)
-    decisions = []
-
-    def decide(code):
-        macro.set_trim(code)
-        first_decision = macro.next_frame() >> 9 & 1
-        decisions.append((code, first_decision))
-        return bool(first_decision)
-
     try:
         macro.start()
-        chosen = trim_search.search(decide)
+        chosen, decisions = macro.search_trim()
     finally:
         macro.close()
     trim_search.record(folder, chosen, decisions)
