@@ -121,8 +121,11 @@ def main():
         bench = Bench(session, supply, common_mode)
 
         # WINDOW CASES
+        # A mismatch sample feeds only the trip-point spread, so it skips them. Its searches then try both ends
+        # of each bracket first, which gives the same bracket wherever the cases would have held.
+        sample = bool(os.environ.get("SIGNOFF_SEED"))
         wrong = 0
-        for case in trip.cases():
+        for case in [] if sample else trip.cases():
             missed = bench.case(case)
             wrong += missed
             high, low = case.setting.thresholds(common_mode)
@@ -142,8 +145,8 @@ def main():
 
     # FRAME CASE
     # The whole macro converts a +0.9 full-scale event whose input is back inside a 20 mV band before f15; it must
-    # go back to sleep with no second wake. Mismatch samples only feed the trip-point spread, so they leave it out.
-    if os.environ.get("SIGNOFF_SEED"):
+    # go back to sleep with no second wake.
+    if sample:
         print("mismatch sample: frame case and wrong_decisions belong to the runs without mismatch", file=sys.stderr)
         return
     wakes = converter.wakes_after_return(folder, header, netlist, supply, common_mode)

@@ -116,8 +116,31 @@ def test_undecided_or_missing_reading_fails(monkeypatch, tmp_path, capsys, readi
     # The 28 window cases take the first 112 readings. Reading 149 is evt_hi in a step of a high-side trip search,
     # which that step judges; reading 150 is the evt_lo read beside it, which must have decided too.
     with pytest.raises(ValueError):
+        run(monkeypatch, tmp_path, DetectorSession({(20, 0, "hi"): 0.0012}, reading), seed=None)
+    assert "trip_error_mv" not in capsys.readouterr().out
+
+
+@pytest.mark.parametrize("reading", [(1, 0.9), (2, math.nan), (3, None), (5, 0.9), (6, 0.9)])
+def test_undecided_reading_fails_in_a_mismatch_sample(monkeypatch, tmp_path, capsys, reading):
+    # Without window cases, readings 1 to 4 are the two bracket ends of the first search and 5 and 6 its first step.
+    with pytest.raises(ValueError):
         run(monkeypatch, tmp_path, DetectorSession({(20, 0, "hi"): 0.0012}, reading))
     assert "trip_error_mv" not in capsys.readouterr().out
+
+
+# MISMATCH SAMPLES
+
+@pytest.mark.parametrize("errors", [
+    {(20, -30, "lo"): -0.014, (300, 0, "hi"): 0.0125},
+    {(20, 0, "hi"): 0.0012, (300, 30, "lo"): -0.0045},
+])
+def test_a_sample_skips_the_cases_and_finds_the_same_trip_error(monkeypatch, tmp_path, capsys, errors):
+    nominal, sample = DetectorSession(errors), DetectorSession(errors)
+    run(monkeypatch, tmp_path, nominal, seed=None)
+    expected = figures(capsys.readouterr().out)["trip_error_mv"]
+    run(monkeypatch, tmp_path, sample, seed="3", wakes=2)
+    assert figures(capsys.readouterr().out) == {"trip_error_mv": expected}
+    assert sample.measures < nominal.measures - 40  # 112 case readings gone, at most 56 bracket readings added
 
 
 def test_failed_measure_fails(monkeypatch, tmp_path, capsys):
