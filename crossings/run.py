@@ -109,7 +109,7 @@ def write_report(results, path):
         "outside CI, with `make crossings`. This file is written by crossings/run.py from",
         "the tables that `signoff sim` leaves, and each result names the command that made it. The drawn preamp,",
         "trim and latch are simulated extracted, every other block as its schematic. A row marked not measured has",
-        "no figure there. Runs made before the real-number model existed leave model_agreement so.",
+        "no figure there.",
         "",
         "| Corner | Devices, temperature, supply, passives |",
         "|---|---|",
