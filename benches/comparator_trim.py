@@ -9,7 +9,8 @@ import waveforms  # noqa: E402
 from session import Session, SpiceError, environment  # noqa: E402
 
 ROOM_TEMPERATURE = 27.0
-BRACKET_MV = (-32.0, 32.0)
+BRACKET_MV = 32.0
+NEAR_BRACKET_MV = 8.0  # a quarter of the full bracket, so a trimmed code's bisection ends on the same grid
 RESOLUTION_MV = 0.02
 STEPS = 16
 DECISION_TIME = "0.95u"  # after the second falling edge, before the next rising edge
@@ -85,8 +86,13 @@ class Bench:
         self.session.command("destroy all")
         return waveforms.logic_level(volts, self.supply)
 
-    def offset_mv(self, code):
-        return offset.bisect(lambda input_mv: self.decide(input_mv, code), *BRACKET_MV, RESOLUTION_MV, STEPS)
+    def offset_mv(self, code, near=True):
+        def decide(input_mv):
+            return self.decide(input_mv, code)
+
+        if near:
+            return offset.bisect_near(decide, NEAR_BRACKET_MV, BRACKET_MV, RESOLUTION_MV, STEPS)
+        return offset.bisect(decide, -BRACKET_MV, BRACKET_MV, RESOLUTION_MV, STEPS)
 
     def search(self):
         """The production trim search, inputs shorted; it sees only the decisions and can leave a full step."""
@@ -111,7 +117,7 @@ def main():
 
     with Session(deck, folder) as session:
         bench = Bench(session, supply, common_mode)
-        figures = {"offset_untrimmed_mv": abs(bench.offset_mv(trim_search.ZERO_CODE))}
+        figures = {"offset_untrimmed_mv": abs(bench.offset_mv(trim_search.ZERO_CODE, near=False))}
 
         code, trimmed, step, offsets = bench.trim()
         figures["offset_trimmed_mv"] = abs(trimmed)

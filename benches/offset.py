@@ -7,6 +7,10 @@ CODES = 1 << trim_search.BITS
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
 
+class OutsideBracket(ValueError):
+    pass
+
+
 def bit(decision):
     if decision is True or decision is False:
         return decision
@@ -20,7 +24,7 @@ def bisect(decide, low_mv, high_mv, resolution_mv=0.05, steps=16):
     first, and a bracket without a 0 below and a 1 above raises rather than returning an end.
     """
     if bit(decide(low_mv)) or not bit(decide(high_mv)):
-        raise ValueError(f"the offset lies outside {low_mv} to {high_mv} mV")
+        raise OutsideBracket(f"the offset lies outside {low_mv} to {high_mv} mV")
     for _ in range(steps):
         if high_mv - low_mv <= resolution_mv:
             break
@@ -32,6 +36,14 @@ def bisect(decide, low_mv, high_mv, resolution_mv=0.05, steps=16):
     if high_mv - low_mv > resolution_mv:
         raise ValueError(f"no {resolution_mv} mV resolution within {steps} steps")
     return (low_mv + high_mv) / 2
+
+
+def bisect_near(decide, near_mv, far_mv, resolution_mv=0.05, steps=16):
+    """bisect() within plus or minus near_mv first, and within plus or minus far_mv where the offset lies outside."""
+    try:
+        return bisect(decide, -near_mv, near_mv, resolution_mv, steps)
+    except OutsideBracket:
+        return bisect(decide, -far_mv, far_mv, resolution_mv, steps)
 
 
 def neighbour(code, offset_mv):

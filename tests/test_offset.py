@@ -46,6 +46,41 @@ def test_decision_that_is_no_bit_fails():
         offset.bisect(lambda input_mv: 1.0 if input_mv > 0 else 0.0, -32.0, 32.0)
 
 
+class Counted:
+    def __init__(self, decide):
+        self.decide = decide
+        self.calls = 0
+
+    def __call__(self, input_mv):
+        self.calls += 1
+        return self.decide(input_mv)
+
+
+@pytest.mark.parametrize("known_mv", [-7.9, -2.15, 0.031, 1.96, 6.5])
+def test_near_bracket_gives_the_full_bisection_with_fewer_decisions(known_mv):
+    full, near = Counted(comparator(known_mv)), Counted(comparator(known_mv))
+    expected = offset.bisect(full, -32.0, 32.0, 0.02)
+    assert offset.bisect_near(near, 8.0, 32.0, 0.02) == expected
+    assert abs(expected - known_mv) <= 0.01
+    assert near.calls == full.calls - 2
+
+
+@pytest.mark.parametrize("known_mv", [-21.0, -8.5, 9.3, 30.0])
+def test_near_bracket_widens_where_the_offset_lies_outside(known_mv):
+    assert abs(offset.bisect_near(comparator(known_mv), 8.0, 32.0, 0.02) - known_mv) <= 0.01
+
+
+@pytest.mark.parametrize("known_mv", [-40.0, 40.0])
+def test_near_bracket_fails_outside_the_far_one(known_mv):
+    with pytest.raises(ValueError, match="outside -32.0 to 32.0"):
+        offset.bisect_near(comparator(known_mv), 8.0, 32.0, 0.02)
+
+
+def test_a_decision_that_is_no_bit_fails_in_the_near_bracket():
+    with pytest.raises(ValueError, match="not a bit"):
+        offset.bisect_near(lambda input_mv: 1.0 if input_mv > 0 else 0.0, 8.0, 32.0, 0.02)
+
+
 # PRODUCTION TRIM AND THE STEP ACROSS ZERO
 def comparator_with_steps(offset_mv, steps_mv):
     """Synthetic comparator whose code k lowers the offset by the sum of the first k steps below code 16 or above it."""
