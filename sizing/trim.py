@@ -1,4 +1,5 @@
 #!/usr/bin/env python3
+import math
 import sys
 from pathlib import Path
 
@@ -28,6 +29,39 @@ def step_mv(corner):
 
 def range_mv(corner):
     return 16 * step_mv(corner)
+
+
+# MISMATCH
+# The kit draws vth0 and voff apart for every device, and in weak inversion both shift the current alike.
+VTH0_MATCHING_MV_UM = 3.356  # sky130_fd_pr__nfet_01v8__vth0_slope
+VOFF_MATCHING_MV_UM = 7.0  # sky130_fd_pr__nfet_01v8__voff_slope
+SIGMAS = 3
+
+# Each bit as (units, segments in series, stacks in parallel).
+BITS = ((1, 8, 1), (2, 4, 1), (4, 2, 1), (8, 1, 1), (16, 1, 2))
+
+
+def segment_sigma(corner):
+    """Relative current sigma of one segment at the reference's current density."""
+    sigma_mv = math.hypot(VTH0_MATCHING_MV_UM, VOFF_MATCHING_MV_UM) / math.sqrt(SEGMENT[0] * SEGMENT[1])
+    density = reference_current() / REFERENCE_SEGMENTS / SEGMENT[0]
+    return 1e-3 * sigma_mv * tables.at_current_density("nfet_01v8", corner, SEGMENT[1], density, "gm_id")
+
+
+def bit_sigma_units(units, series, parallel, sigma):
+    """Current sigma of one bit in units; its segments' thresholds average over series times parallel."""
+    return units * sigma / math.sqrt(series * parallel)
+
+
+def worst_step(sigma, bits=BITS, sigmas=SIGMAS):
+    """The largest step of codes 0 to 31 in mean steps with sigmas of mismatch, and the carry it sits at.
+
+    From code c to c + 1 bit k turns on and bits 0 to k - 1 turn off, so their sigmas add in power."""
+    found = []
+    for top in range(len(bits)):
+        spread = math.sqrt(sum(bit_sigma_units(*bits[index], sigma) ** 2 for index in range(top + 1)))
+        found.append((1 + sigmas * spread, (1 << top) - 1))
+    return max(found)
 
 
 # DEVICES
@@ -86,6 +120,11 @@ def main():
         step = step_mv(corner)
         verdict = "inside" if low <= step <= high else "OUTSIDE"
         print(f"{corner}: step = {step:.3f} mV ({verdict} {low} to {high}), range = +/-{range_mv(corner):.1f} mV")
+    for corner in tables.CORNERS:
+        sigma = segment_sigma(corner)
+        steps, below = worst_step(sigma)
+        print(f"{corner}: segment current sigma = {100 * sigma:.1f}%, worst step with {SIGMAS}-sigma mismatch = "
+              f"{steps * step_mv(corner):.2f} mV ({steps:.2f} mean steps, at the {below}/{below + 1} carry)")
 
 
 if __name__ == "__main__":

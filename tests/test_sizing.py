@@ -72,3 +72,38 @@ def test_top_plate_parasitic_stays_below_one_unit(corner):
     side = cdac.unit_side()
     assert cdac.parasitic_ff(corner) < cdac.mim_ff(side, side, corner)
     assert cdac.termination_side() > 0
+
+
+# TRIM STEP WITH MISMATCH
+
+def test_trim_worst_step_on_a_known_array():
+    trim = importlib.import_module("trim")
+    # Bits of 1 and 2 units, single segments at 10%: the 1/2 carry has sigma sqrt(0.1^2 + 0.2^2) units.
+    steps, below = trim.worst_step(0.1, bits=((1, 1, 1), (2, 1, 1)), sigmas=3)
+    assert below == 1
+    assert steps == pytest.approx(1 + 3 * 0.05 ** 0.5, rel=1e-9)
+
+
+def test_trim_worst_step_of_the_built_array():
+    trim = importlib.import_module("trim")
+    # The 15/16 carry sums 1/8 + 1 + 8 + 64 + 128 squared units of sigma; bit 4's two segments halve its variance.
+    steps, below = trim.worst_step(0.1)
+    assert below == 15
+    assert steps == pytest.approx(1 + 3 * 0.1 * 201.125 ** 0.5, rel=1e-9)
+
+
+@pytest.mark.parametrize("bits, expected", [
+    ((16, 1, 2), 1.6 / 2 ** 0.5),
+    ((16, 2, 1), 1.6 / 2 ** 0.5),
+    ((16, 1, 1), 1.6),
+    ((1, 8, 1), 0.1 / 8 ** 0.5),
+])
+def test_trim_bit_sigma_averages_its_segments(bits, expected):
+    trim = importlib.import_module("trim")
+    assert trim.bit_sigma_units(*bits, 0.1) == pytest.approx(expected, rel=1e-9)
+
+
+def test_trim_segment_sigma_is_a_fraction_in_weak_inversion():
+    trim = importlib.import_module("trim")
+    for corner in ("tt", "ss_cold", "ff_hot"):
+        assert 0.05 < trim.segment_sigma(corner) < 0.25
