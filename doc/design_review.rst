@@ -106,17 +106,17 @@ A review of the landed macro gave R14 to R21, and a hand check of the changed ar
      - comparator_trim kept the better of the code found and its neighbour, a procedure production does not have.
      - offset_trimmed measured on the wrong procedure
      - comparator_trim measures the offset at the code that the production search chose, the one procedure that converter_dc, wake and the model's characterisation use, and prints the step to the neighbouring code across zero (stretch row trim_step_at_zero).
-     - On the built array the full run of commit 22b03ed gave offset_trimmed up to 2.15 mV at tt, a miss of the 2 mV row, and a step across zero up to 3.50 mV at the 15/16 carry (extracted core). The row stands in signoff/pending (R23).
+     - On the built array the full runs of commits 22b03ed and 7e499bd gave offset_trimmed up to 2.15 mV at tt, a miss of the 2 mV row, and a step across zero up to 3.50 mV at the 15/16 carry (extracted core). The row stands in signoff/pending (R23).
    * - R17
      - The wake bench stepped 1 ns after a falling edge, which the transistor detector still catches in the same cycle, and left the trim at code 16.
      - event_to_code at its best case
      - The wake bench (benches/wake.py) runs the production trim search first, then steps 40 ns after a falling edge from sleep, again after the macro has slept, and 40 ns after the last awake f15 decision, which lands the event on the ignored edge. The figure is the worst step. A code sooner than 5 us after its step is refused (design notes: wake stale code).
-     - 8.711, 8.711 and 9.211 us at tt, ss_cold and ff_hot, 9.212 us the figure at worst, in the full run of commit 22b03ed (extracted core).
+     - The third step is the worst at every corner: 9.212, 9.212 and 9.211 us at tt, ss_cold and ff_hot (the first two steps 8.711 to 8.712 us) in the full run of commit 7e499bd, 9.212 us the figure (extracted core).
    * - R18
      - The array's mismatch was held to need mf, and no run carried it, so the SNDR and DNL rested on ideal weights.
      - SNDR and DNL say nothing about matching
-     - On the kit installed here cap_mim_m3_1 scales its mismatch with mult and ignores mf (design notes: MIM groups came out one unit each), so the groups keep m=N mult=N. Rows sndr_mismatch and dnl_mismatch_stretch run model_sine over five fixed-seed samples at ss_cold, each characterised with its own mismatch and production trim code.
-     - Five samples gave 60.67 to 60.94 dB and a DNL of 0.30 LSB at worst in the full run of commit 22b03ed (model).
+     - On the kit installed here cap_mim_m3_1 scales its mismatch with mult and ignores mf (design notes: MIM groups came out one unit each), so the groups keep m=N mult=N. Rows sndr_mismatch and dnl_mismatch_stretch run model_sine over ten fixed-seed samples at ss_cold, each characterised with its own mismatch and production trim code.
+     - Ten samples gave 60.65 to 60.94 dB and a DNL of 0.30 LSB at worst, beside 60.78 dB and 0.25 LSB without mismatch, in the full run of commit 7e499bd (model).
    * - R19
      - Seven mutations of the measurement code survived every test.
      - a wrong figure could pass

@@ -44,7 +44,7 @@ The comparator core (preamp, trim array and latch) is drawn by one gdstk script,
 
 ## Results
 
-doc/datasheet.md holds the full datasheet: ports, operating conditions, timing, every row with its corner and source, and the main curves. Its tables are repeated here. Every figure comes from the full `signoff run signoff/nemwakesar.toml` in `.ci/run` on a clean clone of commit 22b03ed. That run ended SIGNOFF OPEN. offset_trimmed, now measured at the code that the production trim search chose, misses at tt and stands in signoff/pending, together with the parts of the plan not built yet (the sample-and-sum mode, the drawn arrays, drivers and sampler, and the two-channel macro). The preamp, trim array and latch are simulated from their extracted layouts in every bench that holds them (source "extracted core"), every other block from its schematic.
+doc/datasheet.md holds the full datasheet: ports, operating conditions, timing, every row with its corner and source, and the main curves. Its tables are repeated here. Every figure comes from the full `signoff run signoff/nemwakesar.toml` in `.ci/run` on a clean clone of commit 7e499bd. That run ended SIGNOFF OPEN. offset_trimmed, now measured at the code that the production trim search chose, misses at tt and stands in signoff/pending, together with the parts of the plan not built yet (the sample-and-sum mode, the drawn arrays, drivers and sampler, and the two-channel macro). The preamp, trim array and latch are simulated from their extracted layouts in every bench that holds them (source "extracted core"), every other block from its schematic.
 
 ### Binding rows
 
@@ -92,8 +92,8 @@ doc/datasheet.md holds the full datasheet: ports, operating conditions, timing, 
 |---|---|---|---|---|
 | dac_step, weight-256 step against vref times 256/512 | 0.20 LSB | at most 0.4 LSB | tt, ss_cold, ff_hot | transistors, extracted preamp as load |
 | hold_droop, held top plate over 4.75 us | 0.026 mV | at most 0.23 mV | ff_hot | transistors, extracted preamp as load |
-| sndr_mismatch, the sndr row over five mismatch samples | 60.67 dB at worst (60.67 to 60.94) | at least 56 dB | ss_cold, 5 samples | model |
-| dnl_mismatch_stretch | 0.30 LSB at worst | at most 0.5 LSB | ss_cold, 5 samples | model |
+| sndr_mismatch, the sndr row over ten mismatch samples | 60.65 dB at worst (60.65 to 60.94, nominal 60.78) | at least 56 dB | ss_cold, 10 samples | model |
+| dnl_mismatch_stretch | 0.30 LSB at worst (0.25 to 0.30, nominal 0.25) | at most 0.5 LSB | ss_cold, 10 samples | model |
 | trim_step_at_zero, stretch: step from the production code to its neighbour across zero | 3.50 mV at ff_hot (2.81 at tt, 2.50 at ss_cold), missed, 7 samples of 60 over 1.22 mV | at most 1.22 mV | tt, ss_cold, ff_hot, 20 samples each | extracted core |
 
 ### Drawn cells
@@ -109,6 +109,20 @@ doc/datasheet.md holds the full datasheet: ports, operating conditions, timing, 
 ## Using it
 
 `make run` converts the eight DC inputs at typical after the production trim search, then characterises the blocks and runs the model on the same inputs. `make figures` draws the datasheet's curves from the run folders of the last `signoff run signoff/nemwakesar.toml`. `make layout` writes the core's GDS files to build/gds. `make crossings` runs each block's shortest bench at the crossings of the specification's ranges, outside CI, and writes doc/crossings.md. `make test` runs the pytest suite, then `signoff run` on every configuration in signoff/, then prints signoff/pending. Both do their own set-up (device tables, the compiled controller) on a fresh machine; `.ci/run` also installs the packages they use.
+
+### Run times
+
+`.ci/run` on a clean clone of commit 7e499bd took 1467 s on 8 cores, with an empty HOME, while another worktree's runs used up to 3 cores for part of the time. The sign-off of the macro takes most of it, because its benches run at three corners and its comparator and detector rows over 20 mismatch samples each. The longest benches were timed with `signoff sim signoff/nemwakesar.toml BENCH` on an otherwise idle 8-core machine, one core a run:
+
+| Bench | Time | Limit | Run |
+|---|---|---|---|
+| converter_dc | 493 s | 40 min | `--corner tt --samples 0 -j 1`, four benches side by side, commit 04c2887 |
+| wake | 390 s | 30 min | the same |
+| detector, without mismatch | 348 s | 30 min | the same |
+| flow | 76 s | 30 min | the same |
+| detector, one mismatch sample | 89 to 99 s | 30 min | `--corner tt -j 5`, commit ac73a3f |
+| comparator_trim, one mismatch sample | 79 s on average | 20 min | `--corner ss_cold -j 5`, commit 5613884 |
+| model_sine, one sample | 49 s on average | 10 min | `--corner ss_cold -j 5`, commit 04c2887 |
 
 The project needs the `signoff` command, which is installed on the machine and is the project's sign-off. Only a run whose last line is SIGNOFF PASS is signed off. A last line of SIGNOFF OPEN means that everything that failed is listed in signoff/pending, with its reason.
 

@@ -86,7 +86,7 @@ With inp and inn shorted at the common mode and cont high, the trim search sets 
 
 ## Performance
 
-Source says whether a figure comes from the transistors with schematic blocks, from the extracted core (preamp, trim and latch from their layouts, inside the whole converter), from the real-number model, or from the logic. Every figure below comes from the full `signoff run signoff/nemwakesar.toml` in `.ci/run` on a clean clone of commit 22b03ed, unless its row names another run. That run ended SIGNOFF OPEN, with offset_trimmed missed at tt and listed in signoff/pending. The model's parameters are characterised in the same run, at the same corner, by the bench that uses them.
+Source says whether a figure comes from the transistors with schematic blocks, from the extracted core (preamp, trim and latch from their layouts, inside the whole converter), from the real-number model, or from the logic. Every figure below comes from the full `signoff run signoff/nemwakesar.toml` in `.ci/run` on a clean clone of commit 7e499bd, unless its row names another run. That run ended SIGNOFF OPEN, with offset_trimmed missed at tt and listed in signoff/pending. The model's parameters are characterised in the same run, at the same corner, by the bench that uses them.
 
 ### Binding rows
 
@@ -134,8 +134,8 @@ Source says whether a figure comes from the transistors with schematic blocks, f
 |---|---|---|---|---|
 | dac_step, weight-256 step against vref times 256/512 | 0.20 LSB | at most 0.4 LSB | tt, ss_cold, ff_hot | transistors, extracted preamp as load |
 | hold_droop, held top plate over 4.75 us | 0.026 mV | at most 0.23 mV | ff_hot | transistors, extracted preamp as load |
-| sndr_mismatch, the sndr row over five mismatch samples | 60.67 dB at worst (60.67 to 60.94) | at least 56 dB | ss_cold, 5 samples | model |
-| dnl_mismatch_stretch | 0.30 LSB at worst | at most 0.5 LSB | ss_cold, 5 samples | model |
+| sndr_mismatch, the sndr row over ten mismatch samples | 60.65 dB at worst (60.65 to 60.94, nominal 60.78) | at least 56 dB | ss_cold, 10 samples | model |
+| dnl_mismatch_stretch | 0.30 LSB at worst (0.25 to 0.30, nominal 0.25) | at most 0.5 LSB | ss_cold, 10 samples | model |
 | trim_step_at_zero, stretch: step from the production code to its neighbour across zero | 3.50 mV at ff_hot (2.81 at tt, 2.50 at ss_cold), missed, 7 samples of 60 over 1.22 mV | at most 1.22 mV | tt, ss_cold, ff_hot, 20 samples each | extracted core |
 
 The model's parameters at each corner, from converter_dc's characterisation with the trim code its search found:
@@ -154,7 +154,7 @@ The current design has not been run with `--release`, which offset_trimmed would
 
 ## Curves
 
-Each plot is drawn by doc/figures.py (`make figures`) from the run folders of the full run of commit 22b03ed.
+Each plot is drawn by doc/figures.py (`make figures`) from the run folders of the full run of commit 7e499bd.
 
 ![Code error against input at each corner](code_error.png)
 
