@@ -140,8 +140,8 @@ A review of the landed macro gave R14 to R21, and a hand check of the changed ar
    * - R23
      - The 15/16 carry of the trim spread to 3.5 mV at ff_hot, because bits 3 and 4 were one and two single devices.
      - risk to offset_trimmed
-     - Tried: bit k built from 2^k copies of one 8-deep unit stack. It mends the carry but its units turn on 5 to 6 us after a wake, so the first frame would decide on the untrimmed offset (design notes: trim steps at the carries). Not taken, and the built array stays.
-     - Open. With the production search alone the built array leaves 2.15 mV at tt (sample 19 of 20), 1.96 mV at ss_cold and 1.96 mV at ff_hot, with steps across zero up to 3.50 mV, in the full run of commit 22b03ed (extracted core). offset_trimmed therefore stands in signoff/pending, with two attempts recorded in the design notes.
+     - Tried: bit k built from 2^k copies of one 8-deep unit stack. It mends the carry but its units turn on 5 to 6 us after a wake, so the first frame would decide on the untrimmed offset. Then the same array with a kick into nt at every wake, made from ib inside the trim, guarded by new rows trim_wake and trim_wake_error. It meets them on the schematic and misses them on the extracted cell (0.9967 to 1.0177 against 0.99 to 1.01, up to 1.02 mean steps after short sleeps), because the drawn drains of the single units slew down at 2 nA. The stacked array also slows the comparator's transients by about 2.3 times (design notes: trim steps at the carries). Neither is taken, and the built array stays.
+     - Open. With the production search alone the built array leaves 2.15 mV at tt (sample 19 of 20), 1.96 mV at ss_cold and 1.96 mV at ff_hot, with steps across zero up to 3.50 mV, in the full run of commit 22b03ed (extracted core). The full run of commit 7e499bd gives the same figures. offset_trimmed therefore stands in signoff/pending, with three attempts recorded in the design notes.
    * - R24
      - The sample-and-sum logic adds about 1.0 uA asleep at 105 C.
      - sleep row past its limit once the mode lands

@@ -33,6 +33,68 @@ Larger single units do not escape it. A unit of eight times the segment's area o
 | reference of 0.8, 1.6 or 3.2 uA | 78 to 96% |
 | an ideal 5 uA pulse into nt for 200 ns at the wake | 99.3%, within 1% 3.1 us after the bias starts |
 
-A short pulse into nt at every wake, made inside the trim from the rising bias current, is the way out that we would follow. A reference that stays on while asleep would cost about 0.46 uA of sleep current. Neither is built.
+A short pulse into nt at every wake, made inside the trim from the rising bias current, is the way out that we would follow. A reference that stays on while asleep would cost about 0.46 uA of sleep current. The pulse is attempt 3 below.
 
-The built array stays. Measured at the code that the production search chose, it misses the binding row offset_trimmed: 2.15 mV at tt (sample 19 of 20), 1.96 mV at ss_cold and at ff_hot, in the full `.ci/run` on a clean clone of commit 22b03ed (extracted core). The row stands in signoff/pending with these two attempts. A third attempt would be the stacked array with a pulse into nt at every wake.
+The built array stays. Measured at the code that the production search chose, it misses the binding row offset_trimmed: 2.15 mV at tt (sample 19 of 20), 1.96 mV at ss_cold and at ff_hot, in the full `.ci/run` on a clean clone of commit 22b03ed (extracted core). The row stands in signoff/pending with these two attempts.
+
+## Attempt 3: the stacked array with a kick into nt at every wake
+
+The commits of this attempt are on the branch trim-kick (eb8b293 to fec21ac), on top of attempt 2 merged with main (64ae8a2). Main keeps the built array.
+
+The stacked array of attempt 2 is kept, and a kick into nt is added inside the trim, made from ib alone, with the port list unchanged (sizing/trim.py, section WAKE KICK). It works as follows:
+
+- A source of six pfet fingers (4/0.5, W/L of 48 ib diode units) on ib drives node k, and the switch XMKS (nfet 1/0.5, gate s) passes it into nt.
+- s is pulled up by one copy of an ib diode unit (0.2 uA) and down by 19 segments of the reference diode on nt (0.3 uA once nt has settled, a ratio of 1.52 by construction). The kick therefore ends 14 to 22 mV below the settled nt, and no current through the kick can hold nt anywhere else.
+- The inverter of s (sb) rises when the kick ends and pushes a fixed charge into nt through XMKQ, a 7.5/8 pfet in accumulation in its own well on nt. The overshoot of nt drains the stacks' inner nodes, which a kick that stops below the settled level does not do (94% at f6 with an ideal 5 uA source ended 30 mV below).
+- The keeper XMKH (pfet 0.42/10, source ib, gate nt) holds s at vdda asleep, so every node has a defined state and nothing carries current. Once awake it is off.
+- Once the kick has ended, s sits at vssa and the switch 0.4 V below nt, and the reference alone sets nt (the settled nt is the same to 0.01 mV with and without the kick).
+
+The inverter is drawn at L = 1 because at L = 0.15 its pfet leaked 76 nA asleep at ff_hot. In the bench fixture without the bias block's power-down pull-up on ib, the keeper let the sleeping state settle half on (ib 1.33 V, nt 0.27 V at ff_hot), so the trim_wake fixture carries that pull-up, as the bias block does.
+
+### Bench and rows
+
+benches/trim_wake.sp steps a bench sink of 1 uA into the preamp's ib diode at 1 us from the sleeping state of the operating point, stops it at 21, 41.5 and 64.5 us, and starts it again after sleeps of 0.5, 3 and 10 us. It runs codes 0 and 31 through the whole sequence and the carry pair 15 and 16 through the first wake. Two rows in signoff/trim.toml guard it at every corner:
+
+| Row | Figure | Limit |
+|---|---|---|
+| trim_wake | output at f6 (3.25 us after the bias starts) over its settled value, after the long sleep, codes 0 and 31 | 0.99 to 1.01 |
+| trim_wake_error | distance from the settled output at f6 in mean steps: the 15/16 step after the long sleep, codes 0 and 31 after each short sleep | 0.25 |
+
+1% at code 0 is 0.16 mean steps, and a quarter step is 0.13 LSB at the largest step of 1.22 mV. Both fit in the 0.33 LSB left over by the DC code-error budget. Since every frame starts with a wake, the error applies to every conversion.
+
+The first version of the deck (commit 61e6cc9) judged the carry pair as a fraction of its own step. That is a small difference of two large outputs, so on the extracted cell it read 0.80, 0.88 and 0.89 for errors of 0.20, 0.12 and 0.11 mean steps. It is now judged in mean steps (commit e021bfd).
+
+### Figures
+
+`signoff sim signoff/trim.toml trim_wake --corner tt,ss_cold,ff_hot --schematic -j 3` and `signoff run signoff/trim.toml`, both on the tree of commit e021bfd:
+
+| Corner | trim_wake, schematic | trim_wake, extracted | trim_wake_error, schematic | trim_wake_error, extracted |
+|---|---|---|---|---|
+| tt | 1.0007, 1.0007 | 0.9967, 1.0151 | 0.14 | 0.50 (0.5 us sleep) |
+| ss_cold | 0.9998, 0.9998 | 1.0009, 1.0116 | 0.09 | 1.02 (3 us sleep) |
+| ff_hot | 1.0052, 1.0052 | 1.0069, 1.0177 | 0.20 | 0.38 (0.5 us sleep) |
+
+The two trim_wake values are codes 0 and 31. On the extracted cell the rest of that run passed: DRC zero, LVS match, trim_step at 0.979 mean steps at worst, and the planted fault trim_unit_drain_open caught (its patch still applies unchanged). The verdict was SIGNOFF OPEN, with trim_wake and trim_wake_error pending. The trim cell grew from about 110 x 88 um to 112 x 117 um.
+
+### Why it fails on the extracted cell
+
+The schematic gives the steering switches' sources (d0 to d4, df) only their junctions. Drawn, each drain carries its met2 track and spine across the array (df and d0 about 20 to 30 fF, d4 about 0.2 pF with its coupling to d3). Asleep no unit conducts, so the switches, which cascode the units, let their sources rise to 1.30 to 1.36 V at tt. Awake at 2 nA a unit they sit at 1.08 (d4) to 1.17 V (d0, df). At the wake nt's rise first lifts them to about 1.5 V, and a single unit then slews its drain down at 2 nA. At f6 df was still 10 mV high at tt, so the fixed unit and bit 0 carry too little there. The fixed unit alone shifts codes 0 and 31 in opposite directions, which matches 0.997 and 1.015. The drains settle quickly only from below, where the switch conducts exponentially more than the unit.
+
+A scratch run of the extracted netlist at tt, outside the project benches, added a second inverter (sbb, falling when the kick ends) and ideal capacitors from sbb to each drain of about 0.4 times its capacitance (80 fF on d4 down to 8 fF on df). The drains then settled by 1.7 us, and code 0 read 1.007 at f6, with the remaining error from the kick capacitor, which was sized on the schematic. That is the next step that we would follow: a push of every drain below its awake level when the kick ends, with coupling capacitors that scale with each drain's drawn capacitance, and the kick capacitor sized again on the extracted cell.
+
+### Other findings on the way
+
+These are scratch runs of the schematic, outside the project benches:
+
+- A fixed overshoot charge cannot suit every sleep. After a 0.5 us sleep at ff_hot the kick overshoots (1.012 at f6, 0.20 mean steps), while in an earlier variant without the keeper a 6 um capacitor left ss_cold at 0.989 after a long sleep. The kick capacitor's window for the long sleep alone was 6.5 to 9.8 um wide at L = 8.
+- With the bias block in place of the bench sink, the long-sleep wake gave 1.001 at tt, 1.011 at ss_cold and 1.000 at ff_hot. ss_cold was the most sensitive case (0.974 to 1.018 over small changes of the kick), because the stacks there release abruptly.
+- A deeper end of the kick (sense ratios of 4 and 6) and a weaker keeper were both worse.
+- Without the kick, a 10 us sleep already leaves 93% at f6 at ff_hot, so the stacked array needs help after short sleeps as well.
+
+### Simulation time
+
+The stacked array also makes every bench that holds the comparator slower, because ngspice spends most of a transient evaluating devices and the array adds about 250 of them. One 1 us comparator_trim transient at tt (sample 1, scratch deck built from the bench's own, extracted cells) took 2.66 s of analysis with the stacked array of attempt 2 against 1.17 s with the built array, at about the same number of time points (797 and 827 accepted). `signoff sim signoff/nemwakesar.toml comparator_trim --corner tt --samples 2 -j 2` on commit 64ae8a2 took 226 s, and the production trim search of converter_dc at tt there took 10 minutes against about 3.5 minutes on main (wake at tt on commit 04c2887, whose search is the same). The full `.ci/run` would grow by roughly 200 CPU minutes, from about 25 minutes to about 50 on 8 cores. Any array built from 2^k stacks of the 2 nA unit has to pay for this, so a fourth attempt should reach the carry's matching with fewer devices, for example bits 3 and 4 built from series-parallel groups of the segment, which average four or nine segments each.
+
+### Not run
+
+Attempt 3 missed its stop point on the extracted cell, so comparator_trim at the three corners, converter_dc and wake were not run on it. The kick is off at every operating point, so it leaves the DC trim of attempt 2 in place (trim_step is unchanged at 0.979 mean steps at worst, extracted). offset_trimmed on the production procedure at tt has not been measured with the stacked array. The built array of main stays, and offset_trimmed stays pending.
