@@ -57,7 +57,7 @@ doc/datasheet.md holds the full datasheet: ports, operating conditions, timing, 
 | active_current | 7.12 uA, analog blocks and clock buffer at 125 kS/s (vdda 6.75, vddd 0.37) | at most 150 uA | tt | transistors, extracted core |
 | sleep_current | 2.59 uA, analog blocks and clock buffer asleep, clock running (vdda 2.17, vddd 0.42) | at most 5 uA | ff_hot | transistors, extracted core |
 | bias_startup | 0.996 to 1.000 of the settled current, 3 us after release and after a supply ramp | 0.98 to 1.02 | tt, ss_cold, ff_hot | transistors (schematic) |
-| offset_trimmed | missed: 2.15 mV worst of 60 samples at the production code (2.15, 1.96 and 1.96 mV at tt, ss_cold and ff_hot), listed in signoff/pending | at most 2 mV | tt, ss_cold, ff_hot, 20 samples each | extracted core |
+| offset_trimmed | missed: 2.15 mV worst of 60 samples at the production code (2.15, 1.96 and 1.96 mV at tt, ss_cold and ff_hot), listed in signoff/pending after three recorded attempts (design notes: trim steps at the carries) | at most 2 mV | tt, ss_cold, ff_hot, 20 samples each | extracted core |
 | model_agreement | 0 LSB at every corner | at most 1 LSB | tt, ss_cold, ff_hot | model against transistors |
 | sndr | 60.8 dB (9.80 bits) at -0.5 dBFS | at least 56 dB | ss_cold | model |
 | fsm_bench | 0 failures | 0 | none (logic) | logic around the model |

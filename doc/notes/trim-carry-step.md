@@ -35,7 +35,7 @@ Larger single units do not escape it. A unit of eight times the segment's area o
 
 A short pulse into nt at every wake, made inside the trim from the rising bias current, is the way out that we would follow. A reference that stays on while asleep would cost about 0.46 uA of sleep current. The pulse is attempt 3 below.
 
-The built array stays. Measured at the code that the production search chose, it misses the binding row offset_trimmed: 2.15 mV at tt (sample 19 of 20), 1.96 mV at ss_cold and at ff_hot, in the full `.ci/run` on a clean clone of commit 22b03ed (extracted core). The row stands in signoff/pending with these two attempts.
+The built array stays. Measured at the code that the production search chose, it misses the binding row offset_trimmed: 2.15 mV at tt (sample 19 of 20), 1.96 mV at ss_cold and at ff_hot, in the full `.ci/run` on a clean clone of commit 22b03ed (extracted core). The row stands in signoff/pending with these two attempts and the third below. The full run of commit 7e499bd gives the same figures.
 
 ## Attempt 3: the stacked array with a kick into nt at every wake
 
