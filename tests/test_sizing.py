@@ -107,3 +107,13 @@ def test_trim_segment_sigma_is_a_fraction_in_weak_inversion():
     trim = importlib.import_module("trim")
     for corner in ("tt", "ss_cold", "ff_hot"):
         assert 0.05 < trim.segment_sigma(corner) < 0.25
+
+
+def test_trim_mismatch_bits_follow_the_devices():
+    trim = importlib.import_module("trim")
+    for bit, (units, series, parallel) in enumerate(trim.BITS):
+        segments = [name for name in trim.DEVICES if re.fullmatch(rf"XMU{bit}[A-Z]?", name)]
+        assert len(segments) == series * parallel
+        assert units == 2 ** bit
+        # a series stack carries one reference segment's current over its depth, parallel stacks add
+        assert units == trim.STACK * parallel // series
