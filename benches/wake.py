@@ -68,6 +68,23 @@ def stimulus(steps, vcm, levels):
     return "\n".join(lines)
 
 
+def step_delays(columns, steps, codes, vdd):
+    """Event-to-code delay of each step, in the order of the steps: the first valid code within the code-error
+    row's tolerance of its side's target code. columns holds time, differential, v(valid) and the bits."""
+    bits = [columns[f"v({name})"] for name in BITS]
+    delays = []
+    for side in (1, -1):
+        starts = [start for start, _, polarity in steps if polarity == side]
+        # a step down is found as a rising step of the negated input
+        found = waveforms.event_to_code(columns["time"], side * columns["differential"], columns["v(valid)"],
+                                        bits, vdd, step_level=STEP_LEVEL_V, target=codes[side],
+                                        tolerance=TOLERANCE_LSB)
+        if len(found) != len(starts):
+            raise ValueError(f"{len(found)} steps found on side {side:+d}, {len(starts)} driven")
+        delays += list(zip(starts, found))
+    return [delay for _, delay in sorted(delays)]
+
+
 def worst_delay(delays, expected):
     """The longest event-to-code delay; another number of steps, or a code too soon to hold its step, raises."""
     if len(delays) != expected:
@@ -119,19 +136,8 @@ def main():
         print(f"wake: {error}", file=sys.stderr)
         return 1
 
-    bits = [f"v({name})" for name in BITS]
-    columns = waveforms.load(folder / "wake.txt", ["differential", "v(valid)"] + bits)
-    delays = []
-    for side in (1, -1):
-        # a step down is found as a rising step of the negated input
-        found = waveforms.event_to_code(columns["time"], side * columns["differential"], columns["v(valid)"],
-                                        [columns[name] for name in bits], vdd, step_level=STEP_LEVEL_V,
-                                        target=targets[side][1], tolerance=TOLERANCE_LSB)
-        starts = [start for start, _, polarity in steps if polarity == side]
-        if len(found) != len(starts):
-            raise ValueError(f"{len(found)} steps found on side {side:+d}, {len(starts)} driven")
-        delays += list(zip(starts, found))
-    delays = [delay for _, delay in sorted(delays)]
+    columns = waveforms.load(folder / "wake.txt", ["differential", "v(valid)"] + [f"v({name})" for name in BITS])
+    delays = step_delays(columns, steps, {side: code for side, (_, code) in targets.items()}, vdd)
     labels = ["after sampling, from reset", "after sampling, after sleeping again, negative", "at the ignored edge"]
     for (start, _, _), label, delay in zip(steps, labels, delays):
         print(f"step at {start:.3f} us ({label}): first good code after {delay * 1e6:.3f} us")

@@ -1,5 +1,8 @@
 import math
+import tomllib
+from pathlib import Path
 
+import numpy as np
 import pytest
 
 import wake
@@ -64,3 +67,43 @@ def test_worst_delay_is_the_longest_in_either_order():
 def test_wrong_number_or_garbled_delays_fail(delays):
     with pytest.raises(ValueError):
         wake.worst_delay(delays, 3)
+
+
+def two_step_record(first_codes):
+    """Synthetic wake record: a step up at 2 us, back at 12 us, a step down at 20 us; each step's two frames put
+    their codes on dout at 8.75 and 16.75 us after it."""
+    vdd = 1.8
+    time = np.arange(0, 40e-6, 10e-9)
+    differential = np.where((time >= 2e-6) & (time < 12e-6), 0.6, 0.0) - np.where(time >= 20e-6, 0.6, 0.0)
+    valid = np.zeros_like(time)
+    code = np.zeros_like(time, dtype=int)
+    for step, codes in zip((2e-6, 20e-6), first_codes):
+        for frame, value in enumerate(codes):
+            edge = step + 8.75e-6 + frame * 8e-6
+            valid[(time >= edge) & (time < edge + 500e-9)] = vdd
+            code[time >= edge] = value
+    columns = {"time": time, "differential": differential, "v(valid)": valid}
+    for index, name in enumerate(wake.BITS):
+        columns[f"v({name})"] = np.where(code >> (9 - index) & 1, vdd, 0.0)
+    return columns, [(2.0, 12.0, 1), (20.0, None, -1)], vdd
+
+
+def test_step_delays_hold_the_code_error_tolerance():
+    # each step's first code is 2 LSB off its target, outside the code-error row's 1.5 LSB; the second is 1 LSB off
+    columns, steps, vdd = two_step_record([(770, 769), (258, 257)])
+    assert wake.step_delays(columns, steps, {1: 768, -1: 256}, vdd) == pytest.approx([16.75e-6] * 2, abs=20e-9)
+    # a first code 1 LSB off counts at once, on either side
+    columns, steps, vdd = two_step_record([(767, 768), (258, 256)])
+    assert wake.step_delays(columns, steps, {1: 768, -1: 256}, vdd) == pytest.approx([8.75e-6, 16.75e-6], abs=20e-9)
+
+
+def test_step_delays_find_each_side_against_its_own_target():
+    columns, steps, vdd = two_step_record([(768, 768), (256, 256)])
+    with pytest.raises(ValueError):
+        wake.step_delays(columns, steps, {1: 256, -1: 768}, vdd)
+
+
+def test_tolerance_is_the_code_error_row():
+    limits = tomllib.loads((Path(__file__).resolve().parent.parent / "signoff" / "nemwakesar.limits.toml").read_text())
+    (row,) = [spec for spec in limits["spec"] if spec["name"] == "code_error"]
+    assert wake.TOLERANCE_LSB == row["max"]
