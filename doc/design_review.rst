@@ -121,7 +121,7 @@ A review of the landed macro gave R14 to R21, and a hand check of the changed ar
      - Seven mutations of the measurement code survived every test.
      - a wrong figure could pass
      - Known-answer tests for each: noise over the gain, the offset's sign, each side's own Cp in the characterisation and the model (unequal p and n), the detector's signed worst trip error, the wake's worst step and its 1.5 LSB tolerance, and the supply current's sign. The capacitance tests also lost pytest.approx's absolute floor, which had let any femtofarad value pass, and the detector's trip search now requires both flags to have decided.
-     - Each mutation was applied to a scratch copy and pytest rerun: noise times the gain, the offset's sign, five ways of swapping the model's or the characterisation's sides, and two ways of printing the trip error's magnitude each failed at least one test. The wake's worst step and tolerance and the supply current's sign are caught by tests/test_wake.py, tests/test_waveforms.py and tests/test_current_post.py, which were checked against the same mutations by hand.
+     - Each mutation was applied once to a scratch copy of commit 82180f5 and the whole pytest suite run on it: noise times the gain, the offset's sign, the model's and the characterisation's sides swapped, the wake's smaller delay and its doubled tolerance, the trip error's magnitude (in detector.py and in its helper) and the supply current's sign each failed at least one test (design notes: mutations of the measurement code, which name the tests). The doubled wake tolerance survived the first pass on commit 3a94aa1; commit 82180f5 added the tests that catch it.
    * - R20
      - The crossings predated two controller changes and did not measure model_agreement.
      - stale records
