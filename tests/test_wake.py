@@ -15,18 +15,24 @@ def falling_phase(time_us):
     return round(time_us % CLOCK_US, 6)
 
 
-def test_steps_fall_just_after_a_detector_decision():
-    steps, stop = wake.step_times()
+AFTER = {1: 0.0236, -1: 0.0326}   # the high side decides before the low side, as at tt
+
+
+def test_steps_fall_just_after_their_side_has_decided():
+    steps, stop = wake.step_times(AFTER)
     assert len(steps) == 3
-    for start, _, _ in steps:
-        assert falling_phase(start) == pytest.approx(wake.AFTER_SAMPLING_US)
+    for start, _, side in steps:
+        assert falling_phase(start) == pytest.approx(AFTER[side] + wake.AFTER_DECISION_US)
     assert stop > steps[-1][0] + 9.25
+    # the sides in the other order move each step with its own side
+    swapped, _ = wake.step_times({1: AFTER[-1], -1: AFTER[1]})
+    assert [falling_phase(start) for start, _, _ in swapped] == pytest.approx([0.0376, 0.0286, 0.0376])
 
 
 def test_first_two_steps_return_into_the_band_inside_their_frame():
-    steps, _ = wake.step_times()
-    for start, back, _ in steps[:2]:
-        wake_edge = start - wake.AFTER_SAMPLING_US + 0.75
+    steps, _ = wake.step_times(AFTER)
+    for start, back, side in steps[:2]:
+        wake_edge = start - AFTER[side] - wake.AFTER_DECISION_US + 0.75
         assert wake_edge + 3.0 < back < wake_edge + 7.75   # after the sampler opens at r6, before f15
     assert steps[2][1] is None
     # the second step goes the other way, so the third step's code differs from the frame just before it
@@ -34,14 +40,63 @@ def test_first_two_steps_return_into_the_band_inside_their_frame():
 
 
 def test_third_step_lands_after_the_last_awake_decision():
-    # the second step's frame starts 0.71 us after it and ends 8 us later; its f15 is 0.25 us before that end
-    steps, stop = wake.step_times()
-    frame_end = steps[1][0] - wake.AFTER_SAMPLING_US + 0.75 + 8.0
-    assert steps[2][0] == pytest.approx(frame_end - 0.25 + wake.AFTER_SAMPLING_US)
+    # the second step's frame starts 0.75 us after its falling edge and ends 8 us later; its f15 is 0.25 us before
+    steps, stop = wake.step_times(AFTER)
+    frame_end = steps[1][0] - AFTER[-1] - wake.AFTER_DECISION_US + 0.75 + 8.0
+    assert steps[2][0] == pytest.approx(frame_end - 0.25 + AFTER[1] + wake.AFTER_DECISION_US)
     # the second step must find the macro asleep again
-    first_end = steps[0][0] - wake.AFTER_SAMPLING_US + 0.75 + 8.0
+    first_end = steps[0][0] - AFTER[1] - wake.AFTER_DECISION_US + 0.75 + 8.0
     assert steps[1][0] > first_end + 1.0
     assert stop == pytest.approx(frame_end + 1.0 + 8.0 + 0.5)
+
+
+def latch_record(decisions, vdd=1.8, stop=12e-6):
+    """Synthetic detector latches: each falling edge (every 0.5 us) resets both, and each side's outputs part
+    at its own delay after the edge, given in us by decisions[side]; a side missing from decisions never parts."""
+    time = np.arange(0, stop, 0.1e-9)
+    phase = np.round(time * 1e6 % 0.5, 9)
+    columns = {"time": time}
+    for side, (plus, minus) in wake.LATCHES.items():
+        parted = np.zeros_like(time)
+        if side in decisions:
+            parted = np.where((phase >= decisions[side]) & (phase < 0.25), 1.0, 0.0)
+        # the low side's latch parts the other way, so the sign of the difference must not matter
+        sign = 1 if side == 1 else -1
+        columns[f"v(xmacro.xdetector.{plus})"] = vdd * (1 - (sign < 0) * parted)
+        columns[f"v(xmacro.xdetector.{minus})"] = vdd * (1 - (sign > 0) * parted)
+    return columns, vdd
+
+
+def test_decision_delays_read_each_side_from_its_own_latch():
+    columns, vdd = latch_record({1: 0.0236, -1: 0.0326})
+    assert wake.decision_delays(columns, 3.0, vdd) == pytest.approx({1: 0.0236, -1: 0.0326}, abs=0.2e-3)
+    columns, vdd = latch_record({1: 0.0326, -1: 0.0236})
+    assert wake.decision_delays(columns, 3.0, vdd) == pytest.approx({1: 0.0326, -1: 0.0236}, abs=0.2e-3)
+
+
+def test_decision_delays_without_a_decision_fail():
+    columns, vdd = latch_record({1: 0.0236})
+    with pytest.raises(ValueError):
+        wake.decision_delays(columns, 3.0, vdd)
+    columns, vdd = latch_record({1: 0.0236, -1: 0.0326}, stop=3.01e-6)
+    with pytest.raises(ValueError):
+        wake.decision_delays(columns, 3.0, vdd)
+
+
+def test_step_lags_measure_from_the_side_of_each_step():
+    columns, vdd = latch_record({1: 0.0236, -1: 0.0326})
+    steps = [(10.0286, 16.0, 1), (10.5376, None, -1)]
+    assert wake.step_lags(columns, steps, vdd) == pytest.approx([0.005, 0.005], abs=0.2e-3)
+
+
+@pytest.mark.parametrize("steps", [[(10.0300, None, -1)],      # before the low side has decided
+                                   [(10.0200, None, 1)],       # before the high side has decided
+                                   [(10.0500, None, 1)],       # 26 ns after the decision, not just after it
+                                   [(0.0100, None, 1)]])       # no decision before it at all
+def test_step_lags_refuse_a_step_off_the_worst_phase(steps):
+    columns, vdd = latch_record({1: 0.0236, -1: 0.0326})
+    with pytest.raises(ValueError):
+        wake.step_lags(columns, steps, vdd)
 
 
 def test_stimulus_moves_the_sides_apart():
