@@ -110,8 +110,8 @@ A review of the landed macro gave R14 to R21, and a hand check of the changed ar
    * - R17
      - The wake bench stepped 1 ns after a falling edge, which the transistor detector still catches in the same cycle, and left the trim at code 16.
      - event_to_code at its best case
-     - The wake bench (benches/wake.py) runs the production trim search first, then steps 40 ns after a falling edge from sleep, again after the macro has slept, and 40 ns after the last awake f15 decision, which lands the event on the ignored edge. The figure is the worst step. A code sooner than 5 us after its step is refused (design notes: wake stale code).
-     - The third step is the worst at every corner: 9.212, 9.212 and 9.211 us at tt, ss_cold and ff_hot (the first two steps 8.711 to 8.712 us) in the full run of commit 7e499bd, 9.212 us the figure (extracted core).
+     - The wake bench (benches/wake.py) runs the production trim search first, then finds on the macro's own latch waveforms, at its corner, when each side of the detector decides after a falling edge, and steps 5 ns after the deciding side's latch: from sleep, again after the macro has slept, and after the last awake f15 decision, which lands the event on the ignored edge. The wake run fails unless each step lies 0 to 10 ns after its side's decision. The figure is the worst step (design notes: wake step placed by a fixed delay, where the earlier 40 ns step came before the low side's decision at ss_cold). A code sooner than 5 us after its step is refused (design notes: wake stale code).
+     - The third step is the worst at every corner: 9.223, 9.216 and 9.227 us at tt, ss_cold and ff_hot (the first two steps 8.705 to 8.727 us), every step 5.00 ns after its side's decision, in the full run of commit 1ed4fd7, 9.227 us the figure (extracted core). With the fixed 40 ns step the full run of commit 7e499bd had given 9.212 us.
    * - R18
      - The array's mismatch was held to need mf, and no run carried it, so the SNDR and DNL rested on ideal weights.
      - SNDR and DNL say nothing about matching
@@ -126,7 +126,7 @@ A review of the landed macro gave R14 to R21, and a hand check of the changed ar
      - The crossings predated two controller changes and did not measure model_agreement.
      - stale records
      - `make crossings` reruns them on the current design.
-     - `make crossings` on commits 8804d20 and 22b03ed, which differ only in signoff/pending (runs marked dirty had only README and datasheet edits uncommitted): every row met at the four crossings, model_agreement 0 LSB and code_error 0 LSB at each, event_to_code 9.212 us at worst, sleep 2.64 uA at ff_hot with high passives, offset_trimmed over three samples within 2 mV (doc/crossings.md).
+     - `make crossings` on commits 8804d20 and 22b03ed, which differ only in signoff/pending (runs marked dirty had only README and datasheet edits uncommitted): every row met at the four crossings, model_agreement 0 LSB and code_error 0 LSB at each, event_to_code 9.212 us at worst (the wake bench still stepped a fixed 40 ns after the edge; the crossings were not rerun after commit 966ff11), sleep 2.64 uA at ff_hot with high passives, offset_trimmed over three samples within 2 mV (doc/crossings.md).
    * - R21
      - Two Icarus d_cosim instances cannot share one ngspice run.
      - blocks two controllers in one top level

@@ -60,8 +60,12 @@ def wake(spec, out):
     bits = [f"v(dout{bit})" for bit in range(9, -1, -1)]
     columns = waveforms.load(spec / "wake" / "tt" / "wake.txt", ["differential", "v(valid)", "v(awake)"] + bits)
     time = columns["time"] * 1e6
-    steps, stop = wake_bench.step_times()
-    window = (time > steps[-1][0] - 0.5) & (time < stop)  # the worst step, at the ignored edge
+    # the worst step, at the ignored edge, is the record's last step up
+    steps = waveforms.rising_crossings(time, columns["differential"], wake_bench.STEP_LEVEL_V)
+    if len(steps) == 0:
+        raise ValueError("the wake record holds no step up")
+    last_step = steps[-1]
+    window = time > last_step - 0.5
     vdd = max(columns["v(awake)"].max(), 1.0)
     code = np.zeros_like(time)
     for name in bits:

@@ -44,7 +44,7 @@ The comparator core (preamp, trim array and latch) is drawn by one gdstk script,
 
 ## Results
 
-doc/datasheet.md holds the full datasheet: ports, operating conditions, timing, every row with its corner and source, and the main curves. Its tables are repeated here. Every figure comes from the full `signoff run signoff/nemwakesar.toml` in `.ci/run` on a clean clone of commit 7e499bd. That run ended SIGNOFF OPEN. offset_trimmed, now measured at the code that the production trim search chose, misses at tt and stands in signoff/pending, together with the parts of the plan not built yet (the sample-and-sum mode, the drawn arrays, drivers and sampler, and the two-channel macro). The preamp, trim array and latch are simulated from their extracted layouts in every bench that holds them (source "extracted core"), every other block from its schematic.
+doc/datasheet.md holds the full datasheet: ports, operating conditions, timing, every row with its corner and source, and the main curves. Its tables are repeated here. Every figure comes from the full `signoff run signoff/nemwakesar.toml` in `.ci/run` on a clean clone of commit 1ed4fd7. That run ended SIGNOFF OPEN. offset_trimmed, now measured at the code that the production trim search chose, misses at tt and stands in signoff/pending, together with the parts of the plan not built yet (the sample-and-sum mode, the drawn arrays, drivers and sampler, and the two-channel macro). The preamp, trim array and latch are simulated from their extracted layouts in every bench that holds them (source "extracted core"), every other block from its schematic.
 
 ### Binding rows
 
@@ -52,7 +52,7 @@ doc/datasheet.md holds the full datasheet: ports, operating conditions, timing, 
 |---|---|---|---|---|
 | code_error_typical | 0 LSB on all eight inputs, trim code 13 | at most 1.5 LSB | tt | transistors, extracted core |
 | code_error | 0 LSB on all eight inputs at every corner (trim codes 13, 12 and 13) | at most 1.5 LSB | tt, ss_cold, ff_hot | transistors, extracted core |
-| event_to_code | 9.212 us, the worst of three steps at the production trim code (9.211 to 9.212 us over the corners) | at most 10 us | tt, ss_cold, ff_hot | transistors, extracted core |
+| event_to_code | 9.227 us at ff_hot, the worst of three steps at the production trim code, each 5 ns after its side's detector decision (9.216 to 9.227 us over the corners) | at most 10 us | tt, ss_cold, ff_hot | transistors, extracted core |
 | detector_window | 0 wrong decisions of 29 cases at every corner | 0 | tt, ss_cold, ff_hot | transistors, extracted core |
 | active_current | 7.12 uA, analog blocks and clock buffer at 125 kS/s (vdda 6.75, vddd 0.37) | at most 150 uA | tt | transistors, extracted core |
 | sleep_current | 2.59 uA, analog blocks and clock buffer asleep, clock running (vdda 2.17, vddd 0.42) | at most 5 uA | ff_hot | transistors, extracted core |
@@ -112,12 +112,12 @@ doc/datasheet.md holds the full datasheet: ports, operating conditions, timing, 
 
 ### Run times
 
-`.ci/run` on a clean clone of commit 7e499bd took 1467 s on 8 cores, with an empty HOME, while another worktree's runs used up to 3 cores for part of the time. The sign-off of the macro takes most of it, because its benches run at three corners and its comparator and detector rows over 20 mismatch samples each. The longest benches were timed with `signoff sim signoff/nemwakesar.toml BENCH` on an otherwise idle 8-core machine, one core a run:
+`.ci/run` on a clean clone of commit 1ed4fd7 took 1506 s on 8 cores, with an empty HOME, on an otherwise idle machine. The sign-off of the macro takes most of it, because its benches run at three corners and its comparator and detector rows over 20 mismatch samples each. The longest benches were timed with `signoff sim signoff/nemwakesar.toml BENCH` on an otherwise idle 8-core machine, one core a run:
 
 | Bench | Time | Limit | Run |
 |---|---|---|---|
 | converter_dc | 493 s | 40 min | `--corner tt --samples 0 -j 1`, four benches side by side, commit 04c2887 |
-| wake | 390 s | 30 min | the same |
+| wake | 390 s, and about 10 s more since commit 966ff11 for its run that finds the detector's decisions (10 s at tt in the CI run of 1ed4fd7) | 30 min | the same |
 | detector, without mismatch | 348 s | 30 min | the same |
 | flow | 76 s | 30 min | the same |
 | detector, one mismatch sample | 89 to 99 s | 30 min | `--corner tt -j 5`, commit ac73a3f |

@@ -78,7 +78,7 @@ Every frame is 16 clock cycles. DAC switches and the sampler move on rising edge
 | total | 8.75 us |
 | an event at the ignored detector edge just after entering sleep | 9.25 us |
 
-On entering sleep the sampler closes onto the input, and the held arrays drain through the source impedance, so the detector's decision at the first falling edge after that is ignored. The transistor detector follows its input for 10 to 17 ns after a falling edge. The wake bench therefore steps 40 ns after a falling edge, from sleep and again after the macro has slept, and 40 ns after the last awake decision, which puts the event on the ignored edge. The transistors give 8.71, 8.71 and 9.21 us for the three steps at every corner, with the trim at the production code. The model gives 8.75 us for a step 1 ns after a falling edge, which its detector waits a full half cycle to see.
+On entering sleep the sampler closes onto the input, and the held arrays drain through the source impedance, so the detector's decision at the first falling edge after that is ignored. The transistor detector follows its input until its latches decide, the high side 19.9 to 30.8 ns and the low side 28.7 to 41.3 ns after a falling edge over the corners. The wake bench finds both instants on the macro's own waveform at each corner and steps 5 ns after the deciding side's latch: from sleep, again after the macro has slept, and after the last awake decision, which puts the event on the ignored edge. The transistors give 8.71 to 8.73 us for the first two steps and 9.216, 9.223 and 9.227 us for the third at ss_cold, tt and ff_hot, with the trim at the production code. The model gives 8.75 us for a step 1 ns after a falling edge, which its detector waits a full half cycle to see.
 
 ## Production trim
 
@@ -86,7 +86,7 @@ With inp and inn shorted at the common mode and cont high, the trim search sets 
 
 ## Performance
 
-Source says whether a figure comes from the transistors with schematic blocks, from the extracted core (preamp, trim and latch from their layouts, inside the whole converter), from the real-number model, or from the logic. Every figure below comes from the full `signoff run signoff/nemwakesar.toml` in `.ci/run` on a clean clone of commit 7e499bd, unless its row names another run. That run ended SIGNOFF OPEN, with offset_trimmed missed at tt and listed in signoff/pending. The model's parameters are characterised in the same run, at the same corner, by the bench that uses them.
+Source says whether a figure comes from the transistors with schematic blocks, from the extracted core (preamp, trim and latch from their layouts, inside the whole converter), from the real-number model, or from the logic. Every figure below comes from the full `signoff run signoff/nemwakesar.toml` in `.ci/run` on a clean clone of commit 1ed4fd7, unless its row names another run. That run ended SIGNOFF OPEN, with offset_trimmed missed at tt and listed in signoff/pending. The model's parameters are characterised in the same run, at the same corner, by the bench that uses them.
 
 ### Binding rows
 
@@ -94,7 +94,7 @@ Source says whether a figure comes from the transistors with schematic blocks, f
 |---|---|---|---|---|
 | code_error_typical | 0 LSB on all eight inputs, trim code 13 | at most 1.5 LSB | tt | transistors, extracted core |
 | code_error | 0 LSB on all eight inputs at every corner (trim codes 13, 12 and 13) | at most 1.5 LSB | tt, ss_cold, ff_hot | transistors, extracted core |
-| event_to_code | 9.212 us, the worst of three steps at the production trim code (9.211 to 9.212 us over the corners) | at most 10 us | tt, ss_cold, ff_hot | transistors, extracted core |
+| event_to_code | 9.227 us at ff_hot, the worst of three steps at the production trim code, each 5 ns after its side's detector decision (9.216 to 9.227 us over the corners) | at most 10 us | tt, ss_cold, ff_hot | transistors, extracted core |
 | detector_window | 0 wrong decisions of 29 cases at every corner | 0 | tt, ss_cold, ff_hot | transistors, extracted core |
 | active_current | 7.12 uA, analog blocks and clock buffer at 125 kS/s (vdda 6.75, vddd 0.37) | at most 150 uA | tt | transistors, extracted core |
 | sleep_current | 2.59 uA, analog blocks and clock buffer asleep, clock running (vdda 2.17, vddd 0.42) | at most 5 uA | ff_hot | transistors, extracted core |
@@ -154,7 +154,7 @@ The current design has not been run with `--release`, which offset_trimmed would
 
 ## Curves
 
-Each plot is drawn by doc/figures.py (`make figures`) from the run folders of the full run of commit 7e499bd.
+Each plot is drawn by doc/figures.py (`make figures`) from the run folders of the full run of commit 1ed4fd7.
 
 ![Code error against input at each corner](code_error.png)
 
@@ -162,7 +162,7 @@ Code error on the eight DC inputs at tt, ss_cold and ff_hot, transistors with th
 
 ![Event to first code](event_to_code.png)
 
-The wake bench's third step at tt, transistors with the extracted core: the input leaves a 20 mV band for the centre of code 768 40 ns after the last awake decision, the macro sleeps, ignores its next detector decision, and valid rises with code 768 9.21 us after the step.
+The wake bench's third step at tt, transistors with the extracted core: the input leaves a 20 mV band for the centre of code 768 5 ns after the high side's last awake decision, the macro sleeps, ignores its next detector decision, and valid rises with code 768 9.22 us after the step.
 
 ![Model spectrum](model_spectrum.png)
 
