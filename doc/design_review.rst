@@ -41,7 +41,7 @@ The architecture was reviewed before any circuit existed, by readers who had no 
      - The open lvt sampler NMOS leaks the held top plate by up to 2.4 LSB at ff_hot.
      - risk to code_error
      - Hold droop budget of 0.1 LSB; sampler sized against droop at ff_hot and Ron at ss_cold together.
-     - sizing/sampler.py: 0.027 mV over 4.75 us at ff_hot (budget 0.23 mV). converter_dc at ff_hot, -0.9 of full scale: code 51 exact at ff_hot, and dac_step's droop 0.026 mV there (full sign-off run on a clean clone of commit 4f6d42f). The crossing runs are not done yet.
+     - sizing/sampler.py: 0.027 mV over 4.75 us at ff_hot (budget 0.23 mV). converter_dc at ff_hot, -0.9 of full scale: code 51 exact at ff_hot, and dac_step's droop 0.026 mV there (full sign-off run on a clean clone of commit 4f6d42f). At the crossings, dac_step's droop is 0.026 mV at worst (ff at 105 C with 1.62 V) and converter_dc's codes are exact at all four (`make crossings` on a clean clone of commit 8e69db9, doc/crossings.md).
    * - R7
      - Ungated logic draws about 3.2 uA asleep, which takes the sleep total over 5 uA.
      - breaks sleep_total_ua
@@ -126,7 +126,7 @@ A review of the landed macro gave R14 to R21, and a hand check of the changed ar
      - The crossings predated two controller changes and did not measure model_agreement.
      - stale records
      - `make crossings` reruns them on the current design.
-     - `make crossings` on commits 8804d20 and 22b03ed, which differ only in signoff/pending (runs marked dirty had only README and datasheet edits uncommitted): every row met at the four crossings, model_agreement 0 LSB and code_error 0 LSB at each, event_to_code 9.212 us at worst (the wake bench still stepped a fixed 40 ns after the edge; the crossings were not rerun after commit 966ff11), sleep 2.64 uA at ff_hot with high passives, offset_trimmed over three samples within 2 mV (doc/crossings.md).
+     - `make crossings` on a clean clone of commit 8e69db9, every bench at the four crossings: every row met. code_error 0 LSB at each; model_agreement 0 LSB at three and 1 LSB (the limit) at ff_hot with high passives; event_to_code 9.227 us at worst, with the wake's steps placed after the detector's decisions; sleep 2.64 uA at ff_hot with high passives; offset_trimmed 0.95 mV at worst over three samples at each; hold droop 0.026 mV at worst (doc/crossings.md). The runs before it, on commits 8804d20 and 22b03ed, gave the same figures except the wake's, which then stepped a fixed 40 ns after the edge (9.212 us).
    * - R21
      - Two Icarus d_cosim instances cannot share one ngspice run.
      - blocks two controllers in one top level

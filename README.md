@@ -104,7 +104,7 @@ doc/datasheet.md holds the full datasheet: ports, operating conditions, timing, 
 | trim | trim_step, smallest of the 31 steps | 0.977 mean steps at worst | at least 0.5 | tt, ss_cold, ff_hot | 3773 um2 | 322 fF |
 | latch | decision_time at 4.68 mV | 10.25 ns at ss_cold (4.07 at tt, 2.66 at ff_hot) | at most 25 ns | tt, ss_cold, ff_hot | 1751 um2 | 243 fF |
 
-`signoff run signoff/nemwakesar.toml --release` on a clean clone of commit f12398a, before offset_trimmed was measured on the production trim procedure alone, ended SIGNOFF PASS with nothing open. The current design has not been run with `--release`, which offset_trimmed would fail. Four planted faults are caught: bias_startup_open (the start-up device's drain left unconnected) fails bias_startup, cdac_group_short (each half of the weight-256 group one unit short) takes the model's SNDR at ss_cold to 51.35 dB, sar_register_bit_off (each decision written one bit low) fails fsm_bench with 39 failures, and trim_unit_drain_open (one trim unit's drain left open in the layout) fails the trim cell's LVS. The crossings of the specification's ranges are recorded in doc/crossings.md.
+`signoff run signoff/nemwakesar.toml --release` on a clean clone of commit f12398a, before offset_trimmed was measured on the production trim procedure alone, ended SIGNOFF PASS with nothing open. The current design has not been run with `--release`, which offset_trimmed would fail. Four planted faults are caught: bias_startup_open (the start-up device's drain left unconnected) fails bias_startup, cdac_group_short (each half of the weight-256 group one unit short) takes the model's SNDR at ss_cold to 51.35 dB, sar_register_bit_off (each decision written one bit low) fails fsm_bench with 39 failures, and trim_unit_drain_open (one trim unit's drain left open in the layout) fails the trim cell's LVS. The crossings of the specification's ranges are recorded in doc/crossings.md, from `make crossings` on a clean clone of commit 8e69db9: every row met there, with model_agreement at its 1 LSB limit at ff, 105 C, 1.98 V and high passives, and event_to_code 9.227 us at worst.
 
 ## Using it
 

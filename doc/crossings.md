@@ -67,10 +67,10 @@ no figure there.
 | sleep | whole macro asleep | ff_hot_low_supply | supply current of the analog blocks asleep, clock running, detector active; the logic's share is added in the goal sleep_total_ua | at most 5 | 2.0107 uA | met on the schematic |
 | sleep | whole macro asleep | ss_cold_low_passives | supply current of the analog blocks asleep, clock running, detector active; the logic's share is added in the goal sleep_total_ua | at most 5 | 1.5754 uA | met on the schematic |
 | sleep | whole macro asleep | ff_hot_high_passives | supply current of the analog blocks asleep, clock running, detector active; the logic's share is added in the goal sleep_total_ua | at most 5 | 2.6365 uA | met on the schematic |
-| wake | whole macro | ss_cold_high_supply | from an input step out of the band, with the macro asleep, to the first code that is within the code-error row | at most 10 | 9.2116 us | met on the schematic |
-| wake | whole macro | ff_hot_low_supply | from an input step out of the band, with the macro asleep, to the first code that is within the code-error row | at most 10 | 9.2116 us | met on the schematic |
-| wake | whole macro | ss_cold_low_passives | from an input step out of the band, with the macro asleep, to the first code that is within the code-error row | at most 10 | 9.2118 us | met on the schematic |
-| wake | whole macro | ff_hot_high_passives | from an input step out of the band, with the macro asleep, to the first code that is within the code-error row | at most 10 | 9.2114 us | met on the schematic |
+| wake | whole macro | ss_cold_high_supply | from an input step out of the band, with the macro asleep, to the first code that is within the code-error row | at most 10 | 9.2273 us | met on the schematic |
+| wake | whole macro | ff_hot_low_supply | from an input step out of the band, with the macro asleep, to the first code that is within the code-error row | at most 10 | 9.218 us | met on the schematic |
+| wake | whole macro | ss_cold_low_passives | from an input step out of the band, with the macro asleep, to the first code that is within the code-error row | at most 10 | 9.2159 us | met on the schematic |
+| wake | whole macro | ff_hot_high_passives | from an input step out of the band, with the macro asleep, to the first code that is within the code-error row | at most 10 | 9.2268 us | met on the schematic |
 | converter_dc | whole macro | ss_cold_high_supply | worst \|code - ideal code\| over eight DC differential inputs within 90% of full scale, after trim, gain uncorrected | at most 1.5 | 0 LSB | met on the schematic |
 | converter_dc | whole macro | ss_cold_high_supply | worst \|code - ideal code\| over eight DC differential inputs within 90% of full scale, after trim, gain uncorrected | at most 1.5 | 0 LSB | met on the schematic |
 | converter_dc | whole macro | ss_cold_high_supply | worst \|model code - transistor code\| on the eight DC inputs of the code-error row | at most 1 | 0 LSB | met on the schematic |
@@ -86,43 +86,43 @@ no figure there.
 
 ## Commands
 
-- `signoff sim -j 2 crossings/preamp.toml preamp_gain --corner ss_cold_high_supply --out build/crossings/preamp_gain.ss_cold_high_supply` on commit 8804d20: exit 0
-- `signoff sim -j 2 crossings/preamp.toml preamp_gain --corner ff_hot_low_supply --out build/crossings/preamp_gain.ff_hot_low_supply` on commit 8804d20: exit 0
-- `signoff sim -j 2 crossings/preamp.toml preamp_gain --corner ss_cold_low_passives --out build/crossings/preamp_gain.ss_cold_low_passives` on commit 8804d20: exit 0
-- `signoff sim -j 2 crossings/preamp.toml preamp_gain --corner ff_hot_high_passives --out build/crossings/preamp_gain.ff_hot_high_passives` on commit 8804d20: exit 0
-- `signoff sim -j 2 crossings/trim.toml trim_step --corner ss_cold_high_supply --out build/crossings/trim_step.ss_cold_high_supply` on commit 8804d20: exit 0
-- `signoff sim -j 2 crossings/trim.toml trim_step --corner ff_hot_low_supply --out build/crossings/trim_step.ff_hot_low_supply` on commit 8804d20: exit 0
-- `signoff sim -j 2 crossings/trim.toml trim_step --corner ss_cold_low_passives --out build/crossings/trim_step.ss_cold_low_passives` on commit 8804d20: exit 0
-- `signoff sim -j 2 crossings/trim.toml trim_step --corner ff_hot_high_passives --out build/crossings/trim_step.ff_hot_high_passives` on commit 8804d20: exit 0
-- `signoff sim -j 2 crossings/latch.toml latch_decision --corner ss_cold_high_supply --out build/crossings/latch_decision.ss_cold_high_supply` on commit 8804d20: exit 0
-- `signoff sim -j 2 crossings/latch.toml latch_decision --corner ff_hot_low_supply --out build/crossings/latch_decision.ff_hot_low_supply` on commit 8804d20: exit 0
-- `signoff sim -j 2 crossings/latch.toml latch_decision --corner ss_cold_low_passives --out build/crossings/latch_decision.ss_cold_low_passives` on commit 8804d20: exit 0
-- `signoff sim -j 2 crossings/latch.toml latch_decision --corner ff_hot_high_passives --out build/crossings/latch_decision.ff_hot_high_passives` on commit 8804d20: exit 0
-- `signoff sim -j 2 crossings/nemwakesar.toml bias_startup --corner ss_cold_high_supply --out build/crossings/bias_startup.ss_cold_high_supply` on commit 8804d20: exit 0
-- `signoff sim -j 2 crossings/nemwakesar.toml bias_startup --corner ff_hot_low_supply --out build/crossings/bias_startup.ff_hot_low_supply` on commit 8804d20: exit 0
-- `signoff sim -j 2 crossings/nemwakesar.toml bias_startup --corner ss_cold_low_passives --out build/crossings/bias_startup.ss_cold_low_passives` on commit 8804d20: exit 0
-- `signoff sim -j 2 crossings/nemwakesar.toml bias_startup --corner ff_hot_high_passives --out build/crossings/bias_startup.ff_hot_high_passives` on commit 8804d20: exit 0
-- `signoff sim -j 2 crossings/nemwakesar.toml dac_step --corner ss_cold_high_supply --out build/crossings/dac_step.ss_cold_high_supply` on commit 8804d20: exit 0
-- `signoff sim -j 2 crossings/nemwakesar.toml dac_step --corner ff_hot_low_supply --out build/crossings/dac_step.ff_hot_low_supply` on commit 8804d20: exit 0
-- `signoff sim -j 2 crossings/nemwakesar.toml dac_step --corner ss_cold_low_passives --out build/crossings/dac_step.ss_cold_low_passives` on commit 8804d20: exit 0
-- `signoff sim -j 2 crossings/nemwakesar.toml dac_step --corner ff_hot_high_passives --out build/crossings/dac_step.ff_hot_high_passives` on commit 8804d20: exit 0
-- `signoff sim -j 2 crossings/nemwakesar.toml comparator_trim --corner ss_cold_high_supply --out build/crossings/comparator_trim.ss_cold_high_supply --samples 3` on commit 8804d20: exit 0
-- `signoff sim -j 2 crossings/nemwakesar.toml comparator_trim --corner ff_hot_low_supply --out build/crossings/comparator_trim.ff_hot_low_supply --samples 3` on commit 8804d20: exit 0
-- `signoff sim -j 2 crossings/nemwakesar.toml comparator_trim --corner ss_cold_low_passives --out build/crossings/comparator_trim.ss_cold_low_passives --samples 3` on commit 8804d20: exit 0
-- `signoff sim -j 2 crossings/nemwakesar.toml comparator_trim --corner ff_hot_high_passives --out build/crossings/comparator_trim.ff_hot_high_passives --samples 3` on commit 8804d20: exit 0
-- `signoff sim -j 2 crossings/nemwakesar.toml detector --corner ss_cold_high_supply --out build/crossings/detector.ss_cold_high_supply --samples 0` on commit 8804d20: exit 0
-- `signoff sim -j 2 crossings/nemwakesar.toml detector --corner ff_hot_low_supply --out build/crossings/detector.ff_hot_low_supply --samples 0` on commit 8804d20: exit 0
-- `signoff sim -j 2 crossings/nemwakesar.toml detector --corner ss_cold_low_passives --out build/crossings/detector.ss_cold_low_passives --samples 0` on commit 8804d20: exit 0
-- `signoff sim -j 2 crossings/nemwakesar.toml detector --corner ff_hot_high_passives --out build/crossings/detector.ff_hot_high_passives --samples 0` on commit 8804d20: exit 0
-- `signoff sim -j 2 crossings/nemwakesar.toml sleep --corner ss_cold_high_supply --out build/crossings/sleep.ss_cold_high_supply` on commit 8804d20: exit 0
-- `signoff sim -j 2 crossings/nemwakesar.toml sleep --corner ff_hot_low_supply --out build/crossings/sleep.ff_hot_low_supply` on commit 8804d20: exit 0
-- `signoff sim -j 2 crossings/nemwakesar.toml sleep --corner ss_cold_low_passives --out build/crossings/sleep.ss_cold_low_passives` on commit 8804d20: exit 0
-- `signoff sim -j 2 crossings/nemwakesar.toml sleep --corner ff_hot_high_passives --out build/crossings/sleep.ff_hot_high_passives` on commit 8804d20: exit 0
-- `signoff sim -j 2 crossings/nemwakesar.toml wake --corner ss_cold_high_supply --out build/crossings/wake.ss_cold_high_supply` on commit 8804d20: exit 0
-- `signoff sim -j 2 crossings/nemwakesar.toml wake --corner ff_hot_low_supply --out build/crossings/wake.ff_hot_low_supply` on commit 8804d20: exit 0
-- `signoff sim -j 2 crossings/nemwakesar.toml wake --corner ss_cold_low_passives --out build/crossings/wake.ss_cold_low_passives` on commit 22b03ed: exit 0
-- `signoff sim -j 2 crossings/nemwakesar.toml wake --corner ff_hot_high_passives --out build/crossings/wake.ff_hot_high_passives` on commit 22b03ed: exit 0
-- `signoff sim -j 2 crossings/nemwakesar.toml converter_dc --corner ss_cold_high_supply --out build/crossings/converter_dc.ss_cold_high_supply` on commit 22b03ed: exit 0
-- `signoff sim -j 2 crossings/nemwakesar.toml converter_dc --corner ff_hot_low_supply --out build/crossings/converter_dc.ff_hot_low_supply` on commit 22b03ed: exit 0
-- `signoff sim -j 2 crossings/nemwakesar.toml converter_dc --corner ss_cold_low_passives --out build/crossings/converter_dc.ss_cold_low_passives` on commit 22b03ed-dirty: exit 0
-- `signoff sim -j 2 crossings/nemwakesar.toml converter_dc --corner ff_hot_high_passives --out build/crossings/converter_dc.ff_hot_high_passives` on commit 22b03ed-dirty: exit 0
+- `signoff sim -j 2 crossings/preamp.toml preamp_gain --corner ss_cold_high_supply --out build/crossings/preamp_gain.ss_cold_high_supply` on commit 8e69db9: exit 0
+- `signoff sim -j 2 crossings/preamp.toml preamp_gain --corner ff_hot_low_supply --out build/crossings/preamp_gain.ff_hot_low_supply` on commit 8e69db9: exit 0
+- `signoff sim -j 2 crossings/preamp.toml preamp_gain --corner ss_cold_low_passives --out build/crossings/preamp_gain.ss_cold_low_passives` on commit 8e69db9: exit 0
+- `signoff sim -j 2 crossings/preamp.toml preamp_gain --corner ff_hot_high_passives --out build/crossings/preamp_gain.ff_hot_high_passives` on commit 8e69db9: exit 0
+- `signoff sim -j 2 crossings/trim.toml trim_step --corner ss_cold_high_supply --out build/crossings/trim_step.ss_cold_high_supply` on commit 8e69db9: exit 0
+- `signoff sim -j 2 crossings/trim.toml trim_step --corner ff_hot_low_supply --out build/crossings/trim_step.ff_hot_low_supply` on commit 8e69db9: exit 0
+- `signoff sim -j 2 crossings/trim.toml trim_step --corner ss_cold_low_passives --out build/crossings/trim_step.ss_cold_low_passives` on commit 8e69db9: exit 0
+- `signoff sim -j 2 crossings/trim.toml trim_step --corner ff_hot_high_passives --out build/crossings/trim_step.ff_hot_high_passives` on commit 8e69db9: exit 0
+- `signoff sim -j 2 crossings/latch.toml latch_decision --corner ss_cold_high_supply --out build/crossings/latch_decision.ss_cold_high_supply` on commit 8e69db9: exit 0
+- `signoff sim -j 2 crossings/latch.toml latch_decision --corner ff_hot_low_supply --out build/crossings/latch_decision.ff_hot_low_supply` on commit 8e69db9: exit 0
+- `signoff sim -j 2 crossings/latch.toml latch_decision --corner ss_cold_low_passives --out build/crossings/latch_decision.ss_cold_low_passives` on commit 8e69db9: exit 0
+- `signoff sim -j 2 crossings/latch.toml latch_decision --corner ff_hot_high_passives --out build/crossings/latch_decision.ff_hot_high_passives` on commit 8e69db9: exit 0
+- `signoff sim -j 2 crossings/nemwakesar.toml bias_startup --corner ss_cold_high_supply --out build/crossings/bias_startup.ss_cold_high_supply` on commit 8e69db9: exit 0
+- `signoff sim -j 2 crossings/nemwakesar.toml bias_startup --corner ff_hot_low_supply --out build/crossings/bias_startup.ff_hot_low_supply` on commit 8e69db9: exit 0
+- `signoff sim -j 2 crossings/nemwakesar.toml bias_startup --corner ss_cold_low_passives --out build/crossings/bias_startup.ss_cold_low_passives` on commit 8e69db9: exit 0
+- `signoff sim -j 2 crossings/nemwakesar.toml bias_startup --corner ff_hot_high_passives --out build/crossings/bias_startup.ff_hot_high_passives` on commit 8e69db9: exit 0
+- `signoff sim -j 2 crossings/nemwakesar.toml dac_step --corner ss_cold_high_supply --out build/crossings/dac_step.ss_cold_high_supply` on commit 8e69db9: exit 0
+- `signoff sim -j 2 crossings/nemwakesar.toml dac_step --corner ff_hot_low_supply --out build/crossings/dac_step.ff_hot_low_supply` on commit 8e69db9: exit 0
+- `signoff sim -j 2 crossings/nemwakesar.toml dac_step --corner ss_cold_low_passives --out build/crossings/dac_step.ss_cold_low_passives` on commit 8e69db9: exit 0
+- `signoff sim -j 2 crossings/nemwakesar.toml dac_step --corner ff_hot_high_passives --out build/crossings/dac_step.ff_hot_high_passives` on commit 8e69db9: exit 0
+- `signoff sim -j 2 crossings/nemwakesar.toml comparator_trim --corner ss_cold_high_supply --out build/crossings/comparator_trim.ss_cold_high_supply --samples 3` on commit 8e69db9: exit 0
+- `signoff sim -j 2 crossings/nemwakesar.toml comparator_trim --corner ff_hot_low_supply --out build/crossings/comparator_trim.ff_hot_low_supply --samples 3` on commit 8e69db9: exit 0
+- `signoff sim -j 2 crossings/nemwakesar.toml comparator_trim --corner ss_cold_low_passives --out build/crossings/comparator_trim.ss_cold_low_passives --samples 3` on commit 8e69db9: exit 0
+- `signoff sim -j 2 crossings/nemwakesar.toml comparator_trim --corner ff_hot_high_passives --out build/crossings/comparator_trim.ff_hot_high_passives --samples 3` on commit 8e69db9: exit 0
+- `signoff sim -j 2 crossings/nemwakesar.toml detector --corner ss_cold_high_supply --out build/crossings/detector.ss_cold_high_supply --samples 0` on commit 8e69db9: exit 0
+- `signoff sim -j 2 crossings/nemwakesar.toml detector --corner ff_hot_low_supply --out build/crossings/detector.ff_hot_low_supply --samples 0` on commit 8e69db9: exit 0
+- `signoff sim -j 2 crossings/nemwakesar.toml detector --corner ss_cold_low_passives --out build/crossings/detector.ss_cold_low_passives --samples 0` on commit 8e69db9: exit 0
+- `signoff sim -j 2 crossings/nemwakesar.toml detector --corner ff_hot_high_passives --out build/crossings/detector.ff_hot_high_passives --samples 0` on commit 8e69db9: exit 0
+- `signoff sim -j 2 crossings/nemwakesar.toml sleep --corner ss_cold_high_supply --out build/crossings/sleep.ss_cold_high_supply` on commit 8e69db9: exit 0
+- `signoff sim -j 2 crossings/nemwakesar.toml sleep --corner ff_hot_low_supply --out build/crossings/sleep.ff_hot_low_supply` on commit 8e69db9: exit 0
+- `signoff sim -j 2 crossings/nemwakesar.toml sleep --corner ss_cold_low_passives --out build/crossings/sleep.ss_cold_low_passives` on commit 8e69db9: exit 0
+- `signoff sim -j 2 crossings/nemwakesar.toml sleep --corner ff_hot_high_passives --out build/crossings/sleep.ff_hot_high_passives` on commit 8e69db9: exit 0
+- `signoff sim -j 2 crossings/nemwakesar.toml wake --corner ss_cold_high_supply --out build/crossings/wake.ss_cold_high_supply` on commit 8e69db9: exit 0
+- `signoff sim -j 2 crossings/nemwakesar.toml wake --corner ff_hot_low_supply --out build/crossings/wake.ff_hot_low_supply` on commit 8e69db9: exit 0
+- `signoff sim -j 2 crossings/nemwakesar.toml wake --corner ss_cold_low_passives --out build/crossings/wake.ss_cold_low_passives` on commit 8e69db9: exit 0
+- `signoff sim -j 2 crossings/nemwakesar.toml wake --corner ff_hot_high_passives --out build/crossings/wake.ff_hot_high_passives` on commit 8e69db9: exit 0
+- `signoff sim -j 2 crossings/nemwakesar.toml converter_dc --corner ss_cold_high_supply --out build/crossings/converter_dc.ss_cold_high_supply` on commit 8e69db9: exit 0
+- `signoff sim -j 2 crossings/nemwakesar.toml converter_dc --corner ff_hot_low_supply --out build/crossings/converter_dc.ff_hot_low_supply` on commit 8e69db9: exit 0
+- `signoff sim -j 2 crossings/nemwakesar.toml converter_dc --corner ss_cold_low_passives --out build/crossings/converter_dc.ss_cold_low_passives` on commit 8e69db9: exit 0
+- `signoff sim -j 2 crossings/nemwakesar.toml converter_dc --corner ff_hot_high_passives --out build/crossings/converter_dc.ff_hot_high_passives` on commit 8e69db9: exit 0
