@@ -12,7 +12,7 @@ So at ss_cold the step down came 1.3 ns before the low side had decided. Everywh
 
 ## Fix
 
-The wake bench (commit 966ff11) first runs the macro asleep to 3.1 us at its corner and with the production trim code. It reads from the latches' own waveforms the time at which each side's outputs part by half the supply after the falling edge at 3.0 us. It then puts each step 5 ns after its own side's decision: a step up after the high side, a step down after the low side. In the wake run it saves the same latch nodes and fails unless each step comes after its side's latest decision and no more than 10 ns later. This costs about 20 s a corner.
+The wake bench (commit 966ff11) first runs the macro asleep to 3.1 us at its corner and with the production trim code. It reads from the latches' own waveforms the time at which each side's outputs part by half the supply after the falling edge at 3.0 us. It then puts each step 5 ns after its own side's decision: a step up after the high side, a step down after the low side. In the wake run it saves the same latch nodes and fails unless each step comes after its side's latest decision and no more than 10 ns later. This costs 10 to 20 s a corner (10 s at tt in the CI run of commit 1ed4fd7).
 
 With this placement the three corners gave every step 5.00 ns after its side's decision. The figures were:
 
