@@ -78,11 +78,11 @@ Every frame is 16 clock cycles. DAC switches and the sampler move on rising edge
 | total | 8.75 us |
 | an event at the ignored detector edge just after entering sleep | 9.25 us |
 
-On entering sleep the sampler closes onto the input, and the held arrays drain through the source impedance, so the detector's decision at the first falling edge after that is ignored. The transistor detector follows its input until its latches decide, the high side 19.9 to 30.8 ns and the low side 28.7 to 41.3 ns after a falling edge over the corners. The wake bench finds both instants on the macro's own waveform at each corner and steps 5 ns after the deciding side's latch: from sleep, again after the macro has slept, and after the last awake decision, which puts the event on the ignored edge. The transistors give 8.71 to 8.73 us for the first two steps and 9.216, 9.223 and 9.227 us for the third at ss_cold, tt and ff_hot, with the trim at the production code. The model gives 8.75 us for a step 1 ns after a falling edge, which its detector waits a full half cycle to see.
+On entering sleep the sampler closes onto the input, and the held arrays drain through the source impedance, so the detector's decision at the first falling edge after that is ignored. The transistor detector follows its input until its latches decide, the high side 19.9 to 30.8 ns and the low side 28.7 to 41.3 ns after a falling edge over the corners. The wake bench finds both instants on the macro's own waveform at each corner and steps 5 ns after the deciding side's latch: from sleep, again after the macro has slept, and after the last awake decision, which puts the event on the ignored edge. The transistors give 8.71 to 8.73 us for the first two steps and 9.216, 9.223 and 9.227 us for the third at ss_cold, tt and ff_hot, with the trim at the production code (schematic blocks with the extracted core, in the full run of commit 1ed4fd7; the decision times come from the same run). The model gives 8.75 us for a step 1 ns after a falling edge, which its detector waits a full half cycle to see (model at ss_cold, in the full run of commit 102b462).
 
 ## Production trim
 
-With inp and inn shorted at the common mode and cont high, the trim search sets trim[4:0] one bit at a time from the top, keeping a bit where the first decision of the frame stays 0. It takes five frames and leaves at most one trim step of offset. The mean step is 0.75 to 0.99 mV over the corners, but with mismatch the step at the 15/16 carry reaches 3.5 mV, so a part can keep up to about 2.2 mV after trim (design notes: trim steps at the carries). The chosen code is written to trim[4:0].
+With inp and inn shorted at the common mode and cont high, the trim search sets trim[4:0] one bit at a time from the top, keeping a bit where the first decision of the frame stays 0. It takes five frames and leaves at most one trim step of offset. The trim's sizing puts the mean step at 0.76 to 1.12 mV over the corners (`python3 sizing/trim.py`, an estimate from the schematic's devices). With mismatch the step across zero at the 15/16 carry reaches 3.50 mV at ff_hot, and a part can keep up to 2.15 mV after trim (comparator_trim over 20 samples at each corner, extracted core, in the full run of commit 1ed4fd7; design notes: trim steps at the carries). The chosen code is written to trim[4:0].
 
 ## Performance
 
