@@ -41,6 +41,9 @@ def latch_names(side):
     return [f"v(xmacro.xdetector.{node})" for node in LATCHES[side]]
 
 
+LATCH_NODES = tuple(latch_names(1) + latch_names(-1))   # saved in both runs
+
+
 def decided(columns, side, vdd):
     """Times at which the side's detector latch decides: its outputs part by half the supply."""
     plus, minus = (columns[name] for name in latch_names(side))
@@ -157,17 +160,16 @@ def production_trim(environment, vdd, vcm):
 
 def sampling_instants(environment, vdd, vcm, code):
     """Each side's decision delay after a falling edge, on the macro asleep with its inputs inside the band."""
-    saves = tuple(latch_names(1) + latch_names(-1))
     text = deck(environment["SIGNOFF_HEADER"], environment["SIGNOFF_NETLIST"], vdd, vcm, trim_code=code,
-                cont=False, th_hi=vcm + BAND_V / 2, th_lo=vcm - BAND_V / 2, saves=saves)
+                cont=False, th_hi=vcm + BAND_V / 2, th_lo=vcm - BAND_V / 2, saves=LATCH_NODES)
     folder = Path(environment["SIGNOFF_DIR"])
     (folder / "sampling.sp").write_text(text)
     with Session("sampling.sp", folder, "sampling.log") as session:
         session.command(f"tran 5n {FINDING_FALLING_US + PERIOD_US / 5:.4f}u")
         session.command("set wr_singlescale")
         session.command("set wr_vecnames")
-        session.command(f"wrdata sampling.txt {' '.join(saves)}")
-    return decision_delays(waveforms.load(folder / "sampling.txt", saves), FINDING_FALLING_US, vdd)
+        session.command(f"wrdata sampling.txt {' '.join(LATCH_NODES)}")
+    return decision_delays(waveforms.load(folder / "sampling.txt", LATCH_NODES), FINDING_FALLING_US, vdd)
 
 
 def main():
@@ -185,11 +187,10 @@ def main():
         print(f"detector decided {after[1] * 1e3:.2f} ns (high side) and {after[-1] * 1e3:.2f} ns (low side) after "
               f"the falling edge at {FINDING_FALLING_US} us")
         steps, stop_us = step_times(after)
-        latches = tuple(latch_names(1) + latch_names(-1))
         text = deck(environment["SIGNOFF_HEADER"], environment["SIGNOFF_NETLIST"], vdd, vcm, trim_code=code,
                     cont=False, th_hi=vcm + BAND_V / 2, th_lo=vcm - BAND_V / 2,
                     inputs=stimulus(steps, vcm, {side: volts for side, (volts, _) in targets.items()}),
-                    saves=("v(inp_source)", "v(inn_source)") + latches)
+                    saves=("v(inp_source)", "v(inn_source)") + LATCH_NODES)
         (folder / "wake.sp").write_text(text)
         with Session("wake.sp", folder, "wake.log") as session:
             session.command(f"tran 5n {stop_us:.4f}u")
@@ -197,14 +198,14 @@ def main():
             session.command("set wr_singlescale")
             session.command("set wr_vecnames")
             names = " ".join(["differential", "v(valid)", "v(awake)"] + [f"v({name})" for name in BITS]
-                             + list(latches))
+                             + list(LATCH_NODES))
             session.command(f"wrdata wake.txt {names}")
     except SpiceError as error:
         print(f"wake: {error}", file=sys.stderr)
         return 1
 
     columns = waveforms.load(folder / "wake.txt",
-                             ["differential", "v(valid)"] + [f"v({name})" for name in BITS] + list(latches))
+                             ["differential", "v(valid)"] + [f"v({name})" for name in BITS] + list(LATCH_NODES))
     lags = step_lags(columns, steps, vdd)
     delays = step_delays(columns, steps, {side: code for side, (_, code) in targets.items()}, vdd)
     labels = ["after sampling, from reset", "after sampling, after sleeping again, negative", "at the ignored edge"]
