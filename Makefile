@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 LOCKED := signoff/nemwakesar.limits.toml
 
-.PHONY: all tables rtl layout extract plots figures test pytest signoff pending run crossings clean
+.PHONY: all tables rtl layout extract plots figures test pytest signoff pending run crossings sleep-breakdown clean
 
 all: tables rtl
 
@@ -61,6 +61,11 @@ run: tables rtl layout
 # Outside CI: each block's shortest bench at the crossings of the ranges, recorded in doc/crossings.md.
 crossings: tables rtl layout
 	$(PYTHON) crossings/run.py -j 4
+
+# Outside CI: the sleep current of each block at ff_hot, clock running and stopped, recorded in doc/sleep_breakdown.md.
+sleep-breakdown: tables rtl layout
+	timeout 1800 signoff sim signoff/nemwakesar.toml sleep --corner ff_hot -j 1 --out build/signoff/sleep_breakdown
+	timeout 2400 $(PYTHON) benches/sleep_breakdown.py build/signoff/sleep_breakdown/spec/sleep/ff_hot doc/sleep_breakdown.md
 
 clean:
 	rm -rf build
