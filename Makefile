@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 LOCKED := signoff/nemwakesar.limits.toml
 
-.PHONY: all tables rtl layout extract plots figures test pytest signoff pending run crossings clean
+.PHONY: all tables rtl lockstep layout extract plots figures test pytest signoff pending run crossings clean
 
 all: tables rtl
 
@@ -16,6 +16,20 @@ rtl: build/rtl/nemwakesar_ctrl
 build/rtl/nemwakesar_ctrl: rtl/nemwakesar_ctrl.sv rtl/nemwakesar_ctrl_cosim.sv
 	mkdir -p build/rtl
 	iverilog -g2012 -Wall -o $@ $^
+
+# The controller against the reference commit's copy, port for port over seeded random cycles and resets.
+LOCKSTEP_REFERENCE ?= 33e8269
+LOCKSTEP_CYCLES ?= 200000
+
+lockstep:
+	mkdir -p build/lockstep
+	git show $(LOCKSTEP_REFERENCE):rtl/nemwakesar_ctrl.sv \
+		| sed 's/^module nemwakesar_ctrl /module nemwakesar_ctrl_reference /' > build/lockstep/reference.sv
+	grep -q '^module nemwakesar_ctrl_reference ' build/lockstep/reference.sv
+	timeout 60 iverilog -g2012 -Wall -o build/lockstep/lockstep.vvp rtl/nemwakesar_ctrl.sv \
+		build/lockstep/reference.sv model/ctrl_lockstep.sv
+	timeout 600 vvp -n build/lockstep/lockstep.vvp +cycles=$(LOCKSTEP_CYCLES) | tee build/lockstep/lockstep.log
+	grep -q '^mismatches = 0$$' build/lockstep/lockstep.log
 
 # The drawn comparator core: preamp, trim and latch.
 layout:

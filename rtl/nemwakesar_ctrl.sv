@@ -24,17 +24,19 @@ module nemwakesar_ctrl (
     output logic       evt_lo_out
 );
 
+    logic gated_clk;
+
     // RESET SYNCHRONISER
     logic [1:0] reset_sync;
     logic       reset_n;
 
-    always_ff @(posedge clk or negedge rst_n)
+    always_ff @(posedge gated_clk or negedge rst_n)
         if (!rst_n) reset_sync <= 2'b00;
         else        reset_sync <= {reset_sync[0], 1'b1};
 
     assign reset_n = reset_sync[1];
 
-    // WAKE LOGIC, ALWAYS CLOCKED
+    // WAKE LOGIC
     logic       enabled;
     logic       blank;       // ignore the first detector decision after the sampler closes
     logic [1:0] cause;       // detector flags that started the running frame
@@ -45,7 +47,7 @@ module nemwakesar_ctrl (
     assign event_seen = evt_hi | evt_lo;
     assign frame_end  = awake && phase == 4'd15;
 
-    always_ff @(posedge clk or negedge reset_n)
+    always_ff @(posedge gated_clk or negedge reset_n)
         if (!reset_n) begin
             enabled <= 1'b0;
             awake   <= 1'b0;
@@ -72,12 +74,14 @@ module nemwakesar_ctrl (
         end
 
     // CLOCK GATE
-    // The frame, SAR and output registers only see the clock while awake, and for one more edge to end valid.
+    // Every register sits behind the gate, which passes only the edges that can change one of them, so asleep
+    // and without events the clock stops here. Extra edges are harmless: with awake low the frame registers hold
+    // phase 0 and keep their values. blank left low while disabled needs no edge, because the edge that
+    // re-enables sets it.
     logic gate_open;
-    logic gated_clk;
 
     always_latch
-        if (!clk) gate_open = awake | valid;
+        if (!clk) gate_open = !reset_n | (en ^ enabled) | awake | valid | (enabled & (blank | cont | event_seen));
 
     assign gated_clk = clk & gate_open;
 
