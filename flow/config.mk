@@ -24,7 +24,16 @@ export PLACE_DENSITY = 0.45
 # Ports get no buffers. Their leakage would count while asleep, and at 2 MHz the ports need no extra drive.
 export DONT_BUFFER_PORTS = 1
 
-# While asleep only the ungated part of the tree toggles. Small buffers, no dummy loads and no latency balancing
-# keep that part to three buffers. The skew to the gated tree is left to hold repair, whose cells only leak.
+# Every register sits behind the controller's own clock gate, so only the gate's clock pin toggles while asleep.
+# The tree is built on the gated net alone and the port drives the gate directly. Small buffers, no dummy loads
+# and no latency balancing keep the gated tree small. The skew to the ports is left to hold repair.
 export CTS_ARGS = -sink_clustering_enable -repair_clock_nets -dont_use_dummy_load -no_insertion_delay \
-    -buf_list sky130_fd_sc_hd__clkbuf_2 -root_buf sky130_fd_sc_hd__clkbuf_2
+    -buf_list sky130_fd_sc_hd__clkbuf_2 -root_buf sky130_fd_sc_hd__clkbuf_2 -clk_nets gated_clk
+
+# With hundreds of nanoseconds of slack, timing-driven placement only adds buffers that leak.
+export GPL_TIMING_DRIVEN = 0
+
+# Inverters come from the low-leakage clock inverter. An inv_1 with its input low leaks about 14 nW in the fast
+# Liberty and a clkinvlp_2 under 0.5 nW; its weaker drive costs nothing at 2 MHz.
+export DONT_USE_CELLS = sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__inv_2 sky130_fd_sc_hd__clkinv_1 \
+    sky130_fd_sc_hd__clkinv_2

@@ -78,12 +78,22 @@ module nemwakesar_ctrl (
     // and without events the clock stops here. Extra edges are harmless: with awake low the frame registers hold
     // phase 0 and keep their values. blank left low while disabled needs no edge, because the edge that
     // re-enables sets it.
+    logic gate_enable;
+
+    assign gate_enable = !reset_n | (en ^ enabled) | awake | valid | (enabled & (blank | cont | event_seen));
+
+    // The detector's flags reach the enable late in the low phase. Synthesis takes the kit's integrated gate, so
+    // that timing checks them against the rising edge rather than as time borrowed through a latch.
+`ifdef SYNTHESIS
+    sky130_fd_sc_hd__dlclkp_1 clock_gate (.CLK(clk), .GATE(gate_enable), .GCLK(gated_clk));
+`else
     logic gate_open;
 
     always_latch
-        if (!clk) gate_open = !reset_n | (en ^ enabled) | awake | valid | (enabled & (blank | cont | event_seen));
+        if (!clk) gate_open = gate_enable;
 
     assign gated_clk = clk & gate_open;
+`endif
 
     // Disabling mid-frame must not leave the frame half done for the next wake.
     logic frame_reset_n;
