@@ -33,7 +33,9 @@ export CTS_ARGS = -sink_clustering_enable -repair_clock_nets -dont_use_dummy_loa
 # With hundreds of nanoseconds of slack, timing-driven placement only adds buffers that leak.
 export GPL_TIMING_DRIVEN = 0
 
-# Inverters come from the low-leakage clock inverter. An inv_1 with its input low leaks about 14 nW in the fast
-# Liberty and a clkinvlp_2 under 0.5 nW; its weaker drive costs nothing at 2 MHz.
+# Inverters come from the low-leakage clock inverter, and no logic cell is stronger than drive 2. An inv_1 with its
+# input high leaks about 14 nW in the fast Liberty and a clkinvlp_2 under 0.5 nW, and a buf_8 leaks 23 nW against
+# 11 nW for a buf_2. The weaker drive costs nothing at 2 MHz. The patterns also match fill and decap cells, which
+# only the filler placement uses, by name.
 export DONT_USE_CELLS = sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__inv_2 sky130_fd_sc_hd__clkinv_1 \
-    sky130_fd_sc_hd__clkinv_2
+    sky130_fd_sc_hd__clkinv_2 $(foreach drive,4 6 8 12 16,sky130_fd_sc_hd__*_$(drive))

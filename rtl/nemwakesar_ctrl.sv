@@ -38,7 +38,7 @@ module nemwakesar_ctrl (
 
     // WAKE LOGIC
     logic       enabled;
-    logic       blank;       // ignore the first detector decision after the sampler closes
+    logic       armed;       // low for the first detector decision after the sampler closes
     logic [1:0] cause;       // detector flags that started the running frame
     logic [3:0] phase;
     logic       event_seen;
@@ -51,24 +51,20 @@ module nemwakesar_ctrl (
         if (!reset_n) begin
             enabled <= 1'b0;
             awake   <= 1'b0;
-            blank   <= 1'b1;
-            cause   <= 2'b00;
+            armed   <= 1'b0;
         end else begin
             enabled <= en;
             if (!enabled) begin
                 awake <= 1'b0;
-                blank <= 1'b1;
+                armed <= 1'b0;
             end else if (!awake) begin
-                blank <= 1'b0;
-                if (cont || (event_seen && !blank)) begin
+                armed <= 1'b1;
+                if (cont || (event_seen && armed))
                     awake <= 1'b1;
-                    cause <= {evt_hi & ~blank, evt_lo & ~blank};
-                end
             end else if (frame_end) begin
-                cause <= {evt_hi, evt_lo};
                 if (!(cont || event_seen)) begin
                     awake <= 1'b0;
-                    blank <= 1'b1;
+                    armed <= 1'b0;
                 end
             end
         end
@@ -76,11 +72,11 @@ module nemwakesar_ctrl (
     // CLOCK GATE
     // Every register sits behind the gate, which passes only the edges that can change one of them, so asleep
     // and without events the clock stops here. Extra edges are harmless: with awake low the frame registers hold
-    // phase 0 and keep their values. blank left low while disabled needs no edge, because the edge that
-    // re-enables sets it.
+    // phase 0 and keep their values. armed left high while disabled needs no edge, because the edge that
+    // re-enables clears it.
     logic gate_enable;
 
-    assign gate_enable = !reset_n | (en ^ enabled) | awake | valid | (enabled & (blank | cont | event_seen));
+    assign gate_enable = !reset_n | (en ^ enabled) | awake | valid | (enabled & (!armed | cont | event_seen));
 
     // The detector's flags reach the enable late in the low phase. Synthesis takes the kit's integrated gate, so
     // that timing checks them against the rising edge rather than as time borrowed through a latch.
@@ -110,7 +106,6 @@ module nemwakesar_ctrl (
 
     always_ff @(posedge gated_clk or negedge frame_reset_n)
         if (!frame_reset_n) begin
-            phase      <= 4'd0;
             cdn_p      <= 9'd0;
             cdn_n      <= 9'd0;
             dout       <= 10'd0;
@@ -119,9 +114,6 @@ module nemwakesar_ctrl (
             evt_lo_out <= 1'b0;
         end else begin
             valid <= 1'b0;
-            // The gate stays open one edge past the frame for valid, so the counter is held at phase 0
-            // there; every frame, the first after sleep included, then tracks for six cycles.
-            phase <= awake ? phase + 4'd1 : 4'd0;
             if (phase >= 4'd6 && phase <= 4'd14) begin
                 if (cmp) cdn_p[group] <= 1'b1;
                 else     cdn_n[group] <= 1'b1;
@@ -134,6 +126,20 @@ module nemwakesar_ctrl (
                 cdn_n      <= 9'd0;
             end
         end
+
+    // FRAME COUNTER AND CAUSE
+    // Neither needs a reset, which saves the leakier reset flops. Every edge without a running frame, the wake
+    // edge and the edges of a reset included, returns phase to 0, and no port sees phase while awake or enabled
+    // is low. cause is loaded at every wake before a frame can pass it on.
+    // The gate stays open one edge past the frame for valid, so the counter is held at phase 0 there; every
+    // frame, the first after sleep included, then tracks for six cycles.
+    always_ff @(posedge gated_clk) begin
+        phase <= awake && enabled ? phase + 4'd1 : 4'd0;
+        if (enabled && !awake && (cont || (event_seen && armed)))
+            cause <= {evt_hi & armed, evt_lo & armed};
+        else if (enabled && frame_end)
+            cause <= {evt_hi, evt_lo};
+    end
 
     // ANALOG CONTROLS
     assign sample  = enabled && (!awake || phase < 4'd6);
