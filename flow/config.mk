@@ -7,6 +7,10 @@ export VERILOG_FILES      = $(PROJECT_FLOW)/../rtl/nemwakesar_ctrl.sv
 export SDC_FILE           = $(PROJECT_FLOW)/constraint.sdc
 export SYNTH_HDL_FRONTEND = slang
 
+# No half or full adder cells. The frame counter's increment maps to plain gates, which leak less than the
+# 16 to 21 nW of an ha_1.
+export ADDER_MAP_FILE =
+
 # TIMING CORNERS
 LIBERTY := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
 export CORNERS            = slow fast
