@@ -34,8 +34,10 @@ export DONT_BUFFER_PORTS = 1
 export CTS_ARGS = -sink_clustering_enable -repair_clock_nets -dont_use_dummy_load -no_insertion_delay \
     -buf_list sky130_fd_sc_hd__clkbuf_2 -root_buf sky130_fd_sc_hd__clkbuf_2 -clk_nets gated_clk
 
-# With hundreds of nanoseconds of slack, timing-driven placement only adds buffers that leak.
-export GPL_TIMING_DRIVEN = 0
+# With tens of nanoseconds of slack, timing-driven placement and ABC's fanout buffers only add cells that leak.
+# The resizer puts back what slew and capacitance need.
+export GPL_TIMING_DRIVEN  = 0
+export REMOVE_ABC_BUFFERS = 1
 
 # Inverters come from the low-leakage clock inverter, and no logic cell is stronger than drive 2. An inv_1 with its
 # input high leaks about 14 nW in the fast Liberty and a clkinvlp_2 under 0.5 nW, and a buf_8 leaks 23 nW against
