@@ -55,7 +55,7 @@ On e5bc1fd the sleep figure splits into 0.742 uA sequential, 0.338 uA combinatio
 ## Behaviour
 
 The ports and their cycle behaviour are those of commit 33e8269:
-- `make lockstep` runs the controller against the copy from 33e8269 over 200,000 random cycles of 500 ns, with en, cont, the decisions and asynchronous resets at random times, and compares every port six times a cycle. On the controller of 8e8616b (unchanged since) it gave 0 mismatches in 8196 frames, 3140 wakes, 90 resets and 186 disables, and seeds 2 to 4 gave 0 as well. The same bench compiled with SYNTHESIS, that is with the kit's gate model, also gave 0. It catches a controller whose frame counter ignores enabled (216 mismatches) and one whose gate misses the synchroniser's release (330).
+- `make lockstep` runs the controller against the copy from 33e8269 over 200,000 random cycles of 500 ns, with en, cont, the decisions and asynchronous resets at random times, and compares every port six times a cycle. On the controller of 8e8616b (unchanged since) it gave 0 mismatches in 8196 frames, 3140 wakes, 90 resets and 186 disables, and seeds 2 to 4 gave 0 as well. The same bench compiled with SYNTHESIS, that is with the kit's gate model, also gave 0. It catches a controller whose frame counter ignores enabled (216 mismatches) and one whose gate misses the synchroniser's release (342).
 - `signoff sim signoff/nemwakesar.toml fsm_bench` and `fsm_reset` on e5bc1fd: failures 0, unknown_outputs 0.
 - tests/faults/sar_register_bit_off.patch, with its hunk moved to the new line numbers, applied to a scratch copy of e5bc1fd's tree gave 39 fsm_bench failures.
 - pytest on e5bc1fd: 318 passed.
@@ -65,5 +65,5 @@ The transistor-level benches that drive the controller through its d_cosim wrapp
 ## Weighed and not taken
 
 - Deriving cdn_n from phase and cdn_p would save nine registers, about 0.17 uA in the Liberty. At a decision of 1, the group's cdn_p and its decided flag change on the same edge, and at the frame's end they fall together, so cdn_n could glitch high and move a bottom plate. The registers stay.
-- ABC's area script raised the figure to 1.3158 uA with bufinv_8 and buf_6 cells, and clkbuf_4 in the gated tree gave 1.2822 uA against 1.2737 uA with clkbuf_2 (runs flow_area and flow_buf4 on uncommitted trees).
+- ABC's area script and clkbuf_4 in the gated tree, each tried on an uncommitted tree between c1dd34d and 8e8616b (runs flow_area and flow_buf4), gave 1.3158 uA and 1.2822 uA against 1.2737 uA for the speed script and clkbuf_2 (run flow_icg). The area script brought in bufinv_8 and buf_6 cells.
 - A second gate for dout and the event outputs would save their enable logic, but the skew to cdn_p at the frame's last edge would need hold buffers on nine bits.
