@@ -21,7 +21,7 @@ On commit 33e8269 the routed controller drew 1.848 uA asleep at ff_100C_1v95, of
 - a running frame, or its valid edge
 - with enabled high, the edge that arms the detector, cont, or a detector flag
 
-Extra edges are harmless because phase is 0 whenever awake is low. Asleep without events the clock now stops at the gate, and only the gate's own clock pin toggles (0.031 uA of internal power).
+Extra edges are harmless because phase is 0 whenever awake is low. The sample-and-sum registers can sit behind the same gate, and any of them that must change while asleep adds its own term to the enable. Asleep without events the clock now stops at the gate, and only the gate's own clock pin toggles (0.031 uA of internal power).
 
 Synthesis takes the kit's integrated clock gate (sky130_fd_sc_hd__dlclkp_1) and simulation keeps the equivalent latch and AND gate. A plain latch was timed as borrowing, because the detector's flags reach the enable late in the low phase (design notes: clock gate enable timed as a borrowing latch).
 
