@@ -24,19 +24,21 @@ module nemwakesar_ctrl (
     output logic       evt_lo_out
 );
 
+    logic gated_clk;
+
     // RESET SYNCHRONISER
     logic [1:0] reset_sync;
     logic       reset_n;
 
-    always_ff @(posedge clk or negedge rst_n)
+    always_ff @(posedge gated_clk or negedge rst_n)
         if (!rst_n) reset_sync <= 2'b00;
         else        reset_sync <= {reset_sync[0], 1'b1};
 
     assign reset_n = reset_sync[1];
 
-    // WAKE LOGIC, ALWAYS CLOCKED
+    // WAKE LOGIC
     logic       enabled;
-    logic       blank;       // ignore the first detector decision after the sampler closes
+    logic       armed;       // low for the first detector decision after the sampler closes
     logic [1:0] cause;       // detector flags that started the running frame
     logic [3:0] phase;
     logic       event_seen;
@@ -45,41 +47,49 @@ module nemwakesar_ctrl (
     assign event_seen = evt_hi | evt_lo;
     assign frame_end  = awake && phase == 4'd15;
 
-    always_ff @(posedge clk or negedge reset_n)
+    always_ff @(posedge gated_clk or negedge reset_n)
         if (!reset_n) begin
             enabled <= 1'b0;
             awake   <= 1'b0;
-            blank   <= 1'b1;
-            cause   <= 2'b00;
+            armed   <= 1'b0;
         end else begin
             enabled <= en;
             if (!enabled) begin
                 awake <= 1'b0;
-                blank <= 1'b1;
+                armed <= 1'b0;
             end else if (!awake) begin
-                blank <= 1'b0;
-                if (cont || (event_seen && !blank)) begin
+                armed <= 1'b1;
+                if (cont || (event_seen && armed))
                     awake <= 1'b1;
-                    cause <= {evt_hi & ~blank, evt_lo & ~blank};
-                end
             end else if (frame_end) begin
-                cause <= {evt_hi, evt_lo};
                 if (!(cont || event_seen)) begin
                     awake <= 1'b0;
-                    blank <= 1'b1;
+                    armed <= 1'b0;
                 end
             end
         end
 
     // CLOCK GATE
-    // The frame, SAR and output registers only see the clock while awake, and for one more edge to end valid.
+    // Every register sits behind the gate, which passes only the edges that can change one of them, so asleep
+    // and without events the clock stops here. Extra edges are harmless: with awake low the frame registers hold
+    // phase 0 and keep their values. armed left high while disabled needs no edge, because the edge that
+    // re-enables clears it.
+    logic gate_enable;
+
+    assign gate_enable = !reset_n | (en ^ enabled) | awake | valid | (enabled & (!armed | cont | event_seen));
+
+    // The detector's flags reach the enable late in the low phase. Synthesis takes the kit's integrated gate, so
+    // that timing checks them against the rising edge rather than as time borrowed through a latch.
+`ifdef SYNTHESIS
+    sky130_fd_sc_hd__dlclkp_1 clock_gate (.CLK(clk), .GATE(gate_enable), .GCLK(gated_clk));
+`else
     logic gate_open;
-    logic gated_clk;
 
     always_latch
-        if (!clk) gate_open = awake | valid;
+        if (!clk) gate_open = gate_enable;
 
     assign gated_clk = clk & gate_open;
+`endif
 
     // Disabling mid-frame must not leave the frame half done for the next wake.
     logic frame_reset_n;
@@ -96,7 +106,6 @@ module nemwakesar_ctrl (
 
     always_ff @(posedge gated_clk or negedge frame_reset_n)
         if (!frame_reset_n) begin
-            phase      <= 4'd0;
             cdn_p      <= 9'd0;
             cdn_n      <= 9'd0;
             dout       <= 10'd0;
@@ -105,9 +114,6 @@ module nemwakesar_ctrl (
             evt_lo_out <= 1'b0;
         end else begin
             valid <= 1'b0;
-            // The gate stays open one edge past the frame for valid, so the counter is held at phase 0
-            // there; every frame, the first after sleep included, then tracks for six cycles.
-            phase <= awake ? phase + 4'd1 : 4'd0;
             if (phase >= 4'd6 && phase <= 4'd14) begin
                 if (cmp) cdn_p[group] <= 1'b1;
                 else     cdn_n[group] <= 1'b1;
@@ -120,6 +126,20 @@ module nemwakesar_ctrl (
                 cdn_n      <= 9'd0;
             end
         end
+
+    // FRAME COUNTER AND CAUSE
+    // Neither needs a reset, which saves the leakier reset flops. Every edge without a running frame, the wake
+    // edge and the edges of a reset included, returns phase to 0, and no port sees phase while awake or enabled
+    // is low. cause is loaded at every wake before a frame can pass it on.
+    // The gate stays open one edge past the frame for valid, so the counter is held at phase 0 there; every
+    // frame, the first after sleep included, then tracks for six cycles.
+    always_ff @(posedge gated_clk) begin
+        phase <= awake && enabled ? phase + 4'd1 : 4'd0;
+        if (enabled && !awake && (cont || (event_seen && armed)))
+            cause <= {evt_hi & armed, evt_lo & armed};
+        else if (enabled && frame_end)
+            cause <= {evt_hi, evt_lo};
+    end
 
     // ANALOG CONTROLS
     assign sample  = enabled && (!awake || phase < 4'd6);
