@@ -372,7 +372,7 @@ def trim(library):
     bits = "43210"
 
     mirror = [(2, 2, "vdda", "ib", "nt"), (2, 2, "nt", "ib", "vdda")]
-    inverters_p = [(0.84, 0.15, "vdda", f"t{bit}", f"t{bit}b") for bit in bits]
+    inverters_p = [(0.42, 0.25, "vdda", f"t{bit}", f"t{bit}b") for bit in bits]
     ends_p, bottom = group(cell, x, 0.0, [
         (["vdda", "nt"] + [f"t{bit}b" for bit in bits], mirror + inverters_p, ["ib"] + [f"t{bit}" for bit in bits]),
     ], "vdda", True, spine_x)

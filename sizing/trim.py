@@ -72,7 +72,9 @@ def mos(width, length, mult=1):
 SEGMENT = (1, 2)  # nfet unit, um
 SWITCH = (0.42, 0.15)
 INVERTER_N = (0.42, 0.15)
-INVERTER_P = (0.84, 0.15)
+# The inverters are static, and the PMOS of a bit set to 1 sits off with the full supply across it. At L = 0.15
+# it leaked about 75 nA at ff_hot, so it is drawn at L = 0.25 and minimum width.
+INVERTER_P = (0.42, 0.25)
 # Simulated step over the table prediction (comparator_trim without mismatch): the tail runs at a lower drain
 # voltage than its diode, and the stacked units carry a little more than an eighth of a reference unit.
 MIRROR_CORRECTION = 1.17
@@ -100,7 +102,7 @@ for bit in "43210":
     DEVICES[f"XMS{bit}N"] = (mos(*SWITCH), f"steers bit {bit} to outn when t{bit} = 1, cascodes the unit")
 DEVICES["XMSF"] = (mos(*SWITCH), "always on, gives the fixed unit the same drain as the others")
 for bit in "43210":
-    DEVICES[f"XMI{bit}P"] = (mos(*INVERTER_P), f"t{bit} inverter, static")
+    DEVICES[f"XMI{bit}P"] = (mos(*INVERTER_P), f"t{bit} inverter, static, L = 0.25 against leakage at ff_hot")
     DEVICES[f"XMI{bit}N"] = (mos(*INVERTER_N), f"t{bit} inverter, static")
 
 

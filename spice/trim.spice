@@ -70,15 +70,15 @@ XMS0N outn t0 d0 vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 mult=1 ad=0.121
 XMSF outp vdda df vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ always on, gives the fixed unit the same drain as the others
 
 * CODE INVERTERS
-XMI4P t4b t4 vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ t4 inverter, static
+XMI4P t4b t4 vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ t4 inverter, static, L = 0.25 against leakage at ff_hot
 XMI4N t4b t4 vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ t4 inverter, static
-XMI3P t3b t3 vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ t3 inverter, static
+XMI3P t3b t3 vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ t3 inverter, static, L = 0.25 against leakage at ff_hot
 XMI3N t3b t3 vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ t3 inverter, static
-XMI2P t2b t2 vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ t2 inverter, static
+XMI2P t2b t2 vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ t2 inverter, static, L = 0.25 against leakage at ff_hot
 XMI2N t2b t2 vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ t2 inverter, static
-XMI1P t1b t1 vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ t1 inverter, static
+XMI1P t1b t1 vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ t1 inverter, static, L = 0.25 against leakage at ff_hot
 XMI1N t1b t1 vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ t1 inverter, static
-XMI0P t0b t0 vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ t0 inverter, static
+XMI0P t0b t0 vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ t0 inverter, static, L = 0.25 against leakage at ff_hot
 XMI0N t0b t0 vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ t0 inverter, static
 
 .ends trim
