@@ -50,9 +50,12 @@ def cuts(cell, layer, x, y0, y1, size=0.17, pitch=0.34):
     """A column of square cuts centred on x, filling y0 to y1."""
     count = max(1, int((y1 - y0 - size) / pitch + 1e-6) + 1)
     start = (y0 + y1 - size - (count - 1) * pitch) / 2
+    # Snap one edge of each cut and add the size, because snapping both edges of an off-grid cut can round them
+    # apart by a grid step and leave it 0.165 um wide.
+    left = snap(x - size / 2)
     for index in range(count):
-        bottom = start + index * pitch
-        box(cell, layer, x - size / 2, bottom, x + size / 2, bottom + size)
+        bottom = snap(start + index * pitch)
+        box(cell, layer, left, bottom, left + size, bottom + size)
     return start, start + (count - 1) * pitch + size
 
 
@@ -274,11 +277,11 @@ def latch(library):
     logic_p = [
         (0.84, 0.15, "vdda", "en", "enb"),
         (1.68, 0.15, "vdda", "clk", "c1"),
-        (1.68, 0.15, "c1", "enb", "ck"),
-        (0.84, 0.15, "qb", "q", "sqb"),
+        (3.36, 0.25, "c1", "enb", "ck"),
+        (0.84, 0.25, "qb", "q", "sqb"),
         (0.84, 0.15, "sqb", "xb", "vdda"),
         (0.84, 0.15, "vdda", "yb", "sq"),
-        (0.84, 0.15, "sq", "qb", "q"),
+        (0.84, 0.25, "sq", "qb", "q"),
     ]
     ends_logic_p, bottom = group(cell, x, 0.0, [
         ("vdda c1 enb ck qb sqb sq q".split(), logic_p, "en clk enb q xb - yb qb".split()),
@@ -286,11 +289,11 @@ def latch(library):
 
     # Each matched pair is split in two and drawn ABBA between dummies.
     core_p = [
-        (0.42, 0.15, "xb", "x", "vdda"), dummy(1, 0.5, "vdda"),
+        (0.84, 0.25, "xb", "x", "vdda"), dummy(1, 0.5, "vdda"),
         (0.42, 0.15, "vdda", "ck", "dp"), (0.42, 0.15, "vdda", "ck", "x"),
         (1, 0.5, "vdda", "y", "x"), (1, 0.5, "y", "x", "vdda"), (1, 0.5, "vdda", "x", "y"), (1, 0.5, "x", "y", "vdda"),
         (0.42, 0.15, "y", "ck", "vdda"), (0.42, 0.15, "dn", "ck", "vdda"),
-        dummy(1, 0.5, "vdda"), (0.42, 0.15, "vdda", "y", "yb"),
+        dummy(1, 0.5, "vdda"), (0.84, 0.25, "vdda", "y", "yb"),
     ]
     ends_core_p, bottom = group(cell, x, bottom - 1.8, [
         ("vdda xb - dp - x - y - dn - yb vdda".split(), core_p, "ck vdda x - y vdda".split()),
