@@ -271,7 +271,7 @@ def latch(library):
     x = 0.0
     # The StrongARM sits in two groups of its own, between the clock and SR logic above and below, so that x, y, dp
     # and dn stay short. Its two sides mirror each other in every row, channel and spine order.
-    nets = "inp inn vssa vdda tail ck enb en clk qb xb - dp - x - y - dn - yb q"
+    nets = "inp inn vssa vdda tail ck enb en - clk - qb xb - dp - x - y - dn - yb q"
     spine_x = spine_positions(x - RING_CLEAR - RING - 0.6, nets)
 
     logic_p = [
@@ -284,7 +284,7 @@ def latch(library):
         (0.84, 0.25, "sq", "qb", "q"),
     ]
     ends_logic_p, bottom = group(cell, x, 0.0, [
-        ("vdda c1 enb ck qb sqb sq q".split(), logic_p, "en clk enb q xb - yb qb".split()),
+        ("vdda c1 enb ck qb sqb sq q".split(), logic_p, "en - clk - enb q xb - yb qb".split()),
     ], "vdda", True, spine_x)
 
     # Each matched pair is split in two and drawn ABBA between dummies.
@@ -325,7 +325,7 @@ def latch(library):
         (0.42, 0.15, "q", "qb", "vssa"),
     ]
     ends_logic_n, bottom = group(cell, x, bottom - 1.0, [
-        ("vssa tail enb ck qb q".split(), logic_n, "ck en clk enb q xb - yb qb".split()),
+        ("vssa tail enb ck qb q".split(), logic_n, "ck en - clk - enb q xb - yb qb".split()),
     ], "vssa", False, spine_x)
 
     spines(cell, spine_x, ends_logic_p + ends_core_p + ends_core_n + ends_logic_n,
