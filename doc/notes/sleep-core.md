@@ -29,19 +29,19 @@ All figures are from `timeout 1800 signoff sim signoff/nemwakesar.toml sleep --c
 | 865b93c | trim and latch devices | 2.3391 uA |
 | 2df8deb | clk spine spacing | 2.3212 uA |
 
-The split by block was taken on commit 2df8deb with the method of the breakdown note (design notes: sleep current by block), on copies of that run's deck. The before column is the breakdown note's split on commit d2404f3, which gave the same sleep.idd_ua.
+The split by block follows the method of the breakdown note (design notes: sleep current by block), on copies of the run decks of commits 33e8269 (before) and 2df8deb (after). Each copy was run with `timeout 900 ngspice -b run.sp`, and the script that made the copies is not in the repository.
 
-| Block | Running, before | Running | Stopped low | Stopped high |
-|---|---|---|---|---|
-| clock buffer (vddd) | 0.422 uA | 0.403 uA | 0.000 uA | 0.000 uA |
-| latch | 0.179 uA | 0.0005 uA | 0.0005 uA | 0.0005 uA |
-| trim | 0.075 uA | 0.0003 uA | 0.0003 uA | 0.0003 uA |
-| preamp | 0.001 uA | 0.001 uA | 0.001 uA | 0.001 uA |
-| bias | 0.010 uA | 0.010 uA | 0.010 uA | 0.010 uA |
-| detector | 1.905 uA | 1.909 uA | 0.144 uA | 0.130 uA |
-| vdda total | 2.171 uA | 1.922 uA | 0.156 uA | 0.142 uA |
+| Block | Running, before | Running, after | Stopped low, before | Stopped low, after | Stopped high, before | Stopped high, after |
+|---|---|---|---|---|---|---|
+| clock buffer (vddd) | 0.4208 uA | 0.4034 uA | 0.0001 uA | 0.0001 uA | 0.0001 uA | 0.0001 uA |
+| latch | 0.1807 uA | 0.0005 uA | 0.2601 uA | 0.0005 uA | 0.0958 uA | 0.0005 uA |
+| trim | 0.0760 uA | 0.0003 uA | 0.0760 uA | 0.0003 uA | 0.0760 uA | 0.0003 uA |
+| preamp | 0.0011 uA | 0.0011 uA | 0.0010 uA | 0.0010 uA | 0.0010 uA | 0.0010 uA |
+| bias | 0.0101 uA | 0.0101 uA | 0.0101 uA | 0.0101 uA | 0.0101 uA | 0.0101 uA |
+| detector | 1.9095 uA | 1.9093 uA | 0.1435 uA | 0.1435 uA | 0.1295 uA | 0.1295 uA |
+| vdda total | 2.1777 uA | 1.9216 uA | 0.4910 uA | 0.1556 uA | 0.3128 uA | 0.1417 uA |
 
-The latch drew 0.257 uA stopped low and 0.095 uA stopped high before. Note that the sleep bench sets the trim code to 16. With every bit set, the old inverters would have drawn about five times their 0.075 uA, by the same per-device leakage (an estimate, not simulated).
+Note that the sleep bench sets the trim code to 16. With every bit set, the old inverters would have drawn about five times their 0.075 uA, by the same per-device leakage (an estimate, not simulated).
 
 ## Clock buffer
 
@@ -85,4 +85,3 @@ comparator_trim at tt over 20 samples (`timeout 2400 signoff sim signoff/nemwake
 
 - No change was made to the clock buffer (see above).
 - comparator_trim was run at tt only, and converter_dc, wake and detector were not run at tt.
-- The split before the changes was not rerun. It is the breakdown note's.
