@@ -79,9 +79,16 @@ converter_dc was run on commit 2df8deb with `timeout 2400 signoff sim signoff/ne
 
 At ss_cold the +0.90 FS input gave code 971 against 972, where commit 33e8269 gave 972 with the same command (offset after trim 0.586 mV). Both rows are still met, but the result is worse than before and is listed as a miss. That input lies within 0.05 mV of the 971/972 transition in both versions, and the change moved the transition by less than 0.1 mV (design notes: one code low at ss_cold).
 
-comparator_trim at tt over 20 samples (`timeout 2400 signoff sim signoff/nemwakesar.toml comparator_trim --corner tt --samples 20 -j 1 --out build/signoff/ctrim_tt`, commit e308942, the same circuit as 2df8deb) gave offset_trimmed from 0.13 to 0.96 mV and trim_step_at_zero up to 1.69 mV (2 samples over 1.22 mV). This is not an improvement on the 2.15 mV of the previous runs. Magic lists the devices of the redrawn trim and latch in another order, so the kit's mismatch draws, which follow the order of the devices in the netlist, fall on other devices. The 20 samples are therefore a new draw and can't be compared with the old ones sample by sample.
+comparator_trim at tt over 20 samples (`timeout 2400 signoff sim signoff/nemwakesar.toml comparator_trim --corner tt --samples 20 -j 1 --out build/signoff/ctrim_tt`, commit e308942, the same circuit as 2df8deb) gave offset_trimmed from 0.13 to 0.96 mV and trim_step_at_zero up to 1.69 mV (2 samples over 1.22 mV). This should not be read as an improvement on the 2.15 mV of the previous runs. Magic lists the devices of the redrawn trim and latch in another order, and ngspice takes the kit's mismatch draws in netlist order, so the draws fall on other devices. The 20 samples are therefore a new draw of the same design space and can't be compared with the old ones sample by sample.
+
+Two more benches were run on commit c286f53, whose circuits are those of 2df8deb.
+
+| Bench | Command | Figure |
+|---|---|---|
+| wake | `timeout 1800 signoff sim signoff/nemwakesar.toml wake --corner tt -j 1 --out build/signoff/wake_core` | event_to_code_us 9.223, within the 9.216 to 9.227 us of the last full run |
+| detector | `timeout 2400 signoff sim signoff/nemwakesar.toml detector --corner ss_cold --samples 0 -j 1 --out build/signoff/detector_core` | wrong_decisions 0, trip_error_mv -0.82, as before |
 
 ## Not done
 
 - No change was made to the clock buffer (see above).
-- comparator_trim was run at tt only, and converter_dc, wake and detector were not run at tt.
+- comparator_trim was run at tt only. converter_dc was not run at tt, wake only at tt and detector only at ss_cold without mismatch.
