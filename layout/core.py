@@ -50,9 +50,12 @@ def cuts(cell, layer, x, y0, y1, size=0.17, pitch=0.34):
     """A column of square cuts centred on x, filling y0 to y1."""
     count = max(1, int((y1 - y0 - size) / pitch + 1e-6) + 1)
     start = (y0 + y1 - size - (count - 1) * pitch) / 2
+    # Snap one edge of each cut and add the size, because snapping both edges of an off-grid cut can round them
+    # apart by a grid step and leave it 0.165 um wide.
+    left = snap(x - size / 2)
     for index in range(count):
-        bottom = start + index * pitch
-        box(cell, layer, x - size / 2, bottom, x + size / 2, bottom + size)
+        bottom = snap(start + index * pitch)
+        box(cell, layer, left, bottom, left + size, bottom + size)
     return start, start + (count - 1) * pitch + size
 
 
@@ -268,29 +271,29 @@ def latch(library):
     x = 0.0
     # The StrongARM sits in two groups of its own, between the clock and SR logic above and below, so that x, y, dp
     # and dn stay short. Its two sides mirror each other in every row, channel and spine order.
-    nets = "inp inn vssa vdda tail ck enb en clk qb xb - dp - x - y - dn - yb q"
+    nets = "inp inn vssa vdda tail ck enb en - clk - qb xb - dp - x - y - dn - yb q"
     spine_x = spine_positions(x - RING_CLEAR - RING - 0.6, nets)
 
     logic_p = [
         (0.84, 0.15, "vdda", "en", "enb"),
         (1.68, 0.15, "vdda", "clk", "c1"),
-        (1.68, 0.15, "c1", "enb", "ck"),
-        (0.84, 0.15, "qb", "q", "sqb"),
+        (3.36, 0.25, "c1", "enb", "ck"),
+        (0.84, 0.25, "qb", "q", "sqb"),
         (0.84, 0.15, "sqb", "xb", "vdda"),
         (0.84, 0.15, "vdda", "yb", "sq"),
-        (0.84, 0.15, "sq", "qb", "q"),
+        (0.84, 0.25, "sq", "qb", "q"),
     ]
     ends_logic_p, bottom = group(cell, x, 0.0, [
-        ("vdda c1 enb ck qb sqb sq q".split(), logic_p, "en clk enb q xb - yb qb".split()),
+        ("vdda c1 enb ck qb sqb sq q".split(), logic_p, "en - clk - enb q xb - yb qb".split()),
     ], "vdda", True, spine_x)
 
     # Each matched pair is split in two and drawn ABBA between dummies.
     core_p = [
-        (0.42, 0.15, "xb", "x", "vdda"), dummy(1, 0.5, "vdda"),
+        (0.84, 0.25, "xb", "x", "vdda"), dummy(1, 0.5, "vdda"),
         (0.42, 0.15, "vdda", "ck", "dp"), (0.42, 0.15, "vdda", "ck", "x"),
         (1, 0.5, "vdda", "y", "x"), (1, 0.5, "y", "x", "vdda"), (1, 0.5, "vdda", "x", "y"), (1, 0.5, "x", "y", "vdda"),
         (0.42, 0.15, "y", "ck", "vdda"), (0.42, 0.15, "dn", "ck", "vdda"),
-        dummy(1, 0.5, "vdda"), (0.42, 0.15, "vdda", "y", "yb"),
+        dummy(1, 0.5, "vdda"), (0.84, 0.25, "vdda", "y", "yb"),
     ]
     ends_core_p, bottom = group(cell, x, bottom - 1.8, [
         ("vdda xb - dp - x - y - dn - yb vdda".split(), core_p, "ck vdda x - y vdda".split()),
@@ -322,7 +325,7 @@ def latch(library):
         (0.42, 0.15, "q", "qb", "vssa"),
     ]
     ends_logic_n, bottom = group(cell, x, bottom - 1.0, [
-        ("vssa tail enb ck qb q".split(), logic_n, "ck en clk enb q xb - yb qb".split()),
+        ("vssa tail enb ck qb q".split(), logic_n, "ck en - clk - enb q xb - yb qb".split()),
     ], "vssa", False, spine_x)
 
     spines(cell, spine_x, ends_logic_p + ends_core_p + ends_core_n + ends_logic_n,
@@ -372,7 +375,7 @@ def trim(library):
     bits = "43210"
 
     mirror = [(2, 2, "vdda", "ib", "nt"), (2, 2, "nt", "ib", "vdda")]
-    inverters_p = [(0.84, 0.15, "vdda", f"t{bit}", f"t{bit}b") for bit in bits]
+    inverters_p = [(0.42, 0.25, "vdda", f"t{bit}", f"t{bit}b") for bit in bits]
     ends_p, bottom = group(cell, x, 0.0, [
         (["vdda", "nt"] + [f"t{bit}b" for bit in bits], mirror + inverters_p, ["ib"] + [f"t{bit}" for bit in bits]),
     ], "vdda", True, spine_x)
