@@ -25,8 +25,8 @@ PAIR_LENGTH = 2.0
 TOP_WIRE = 3e-15  # top plate route to the pair
 INPUT_SWITCH = {"nfet_01v8_lvt": (2.0, 0.15), "pfet_01v8_lvt": (1.0, 0.35)}  # decision-phase switch, w and l
 THRESHOLD_SWITCH_WIDTH = 0.42  # each of the two devices
-SLOW_LENGTH = 4.0  # length of the two firing-delay inverters
-SLOW_STAGE_FACTOR = 81.0  # a stage at L = 4 um against a minimum inverter, from the phases seen at tt
+SLOW_LENGTH = 2.0  # length of the two firing-delay inverters
+SLOW_STAGE_FACTOR = 19.0  # a stage at L = 2 um against a minimum inverter, from the phases seen at tt
 
 # PELGROM
 # Typed from the kit's mismatch model (sw_mm_vth0 of nfet_01v8 with its length and width factors): the
@@ -42,27 +42,35 @@ def device_table():
     """Every device with its parameters and reason, in netlist order."""
     devices = {}
     inverter = "minimum inverter"
-    slow = "L = 4 um, firing delay for bottom-plate settling at ss_cold"
+    slow = "L = 2 um, firing delay for bottom-plate settling at ss_cold, half the gate area of L = 4"
 
     # CLOCK PHASES
-    for name in ("XCK", "XA1", "XA2", "XA3", "XA4", "XA5", "XA6"):
+    devices["XENBP"] = mos(0.42, 0.25, "enable inverter, static asleep, L = 0.25 against leakage")
+    devices["XENBN"] = mos(0.42, 0.15, "enable inverter, static asleep")
+    for name in ("XCKP", "XCKN", "XENP", "XENN"):
+        devices[name] = mos(0.42, 0.15, "NOR of clk and enb, minimum")
+    for name in ("XA", "XB3", "XB4", "XB5", "XB6"):
         devices[name + "P"] = mos(0.42, 0.15, inverter)
         devices[name + "N"] = mos(0.42, 0.15, inverter)
-    devices["XENP1"] = mos(0.42, 0.15, "NAND with en, minimum")
-    devices["XENP2"] = mos(0.42, 0.15, "NAND with en, minimum")
-    devices["XENN1"] = mos(0.42, 0.15, "NAND with en, minimum")
-    devices["XENN2"] = mos(0.42, 0.15, "NAND with en, minimum")
     for name in ("XS1", "XS2"):
         devices[name + "P"] = mos(0.42, SLOW_LENGTH, slow)
         devices[name + "N"] = mos(0.42, SLOW_LENGTH, slow)
     for gate in ("XIN", "XTH", "XFI", "XRS", "XFL"):
         for suffix in ("P1", "P2", "N1", "N2"):
             devices[gate + suffix] = mos(0.42, 0.15, "NOR, minimum")
-    for suffix in ("P1", "P2", "N1", "N2"):
-        devices["XDN" + suffix] = mos(0.42, 0.15, "NOR of the high side's outputs, minimum")
-    devices["XBIP"] = mos(0.84, 0.15, "drives the PMOS gates of four switches")
+    for gate, side in (("XDN", "high"), ("XLD", "low")):
+        for suffix in ("P1", "P2", "P3", "N1", "N2", "N3"):
+            devices[gate + suffix] = mos(0.42, 0.15, f"NOR of the {side} side's outputs and its done latch, minimum")
+        for suffix in ("QP1", "QP2", "QN1", "QN2"):
+            devices[gate + suffix] = mos(0.42, 0.15, "done latch, set by the first output to flip and cleared in reset, "
+                                                      "minimum")
+    # The buffers' PMOS pull the switch gates up, which opens the PMOS switches after a decision or before the
+    # input switches close. Neither edge is critical, and a pfet_01v8 at L = 0.15 that sits off leaks about
+    # 0.1 uA per um at ff_hot.
+    buffer = "pulls the PMOS gates of four switches off, slowly enough; L = 0.25 against leakage"
+    devices["XBIP"] = mos(0.42, 0.25, buffer)
     devices["XBIN"] = mos(0.42, 0.15, "drives the PMOS gates of four switches")
-    devices["XBTP"] = mos(0.84, 0.15, "drives the PMOS gates of four switches")
+    devices["XBTP"] = mos(0.42, 0.25, buffer)
     devices["XBTN"] = mos(0.42, 0.15, "drives the PMOS gates of four switches")
 
     # BAND CAPACITORS AND SWITCHES, ONE SET EACH FOR EVT_HI AND EVT_LO
@@ -82,7 +90,10 @@ def device_table():
 
     # STRONGARM AND SR LATCH, ONE EACH FOR EVT_HI AND EVT_LO
     for half in ("H", "L"):
-        devices[f"X{half}TAIL"] = mos(0.5, 4.0, "clocked tail, weak so the kickback is slow")
+        devices[f"X{half}FIRE"] = mos(0.42, 0.15, "clocked tail switch, minimum gate load on the firing phase")
+        devices[f"X{half}CUT"] = mos(0.42, 0.15, "cuts the tail once the side has decided")
+        devices[f"X{half}TAIL"] = mos(0.5, 4.0, "weak tail so the kickback is slow, gate on vdda so its channel "
+                                                 "charge stays put")
         devices[f"X{half}INA"] = mos(PAIR_WIDTH, PAIR_LENGTH, "input pair, 16 um2 for about 1 mV of spread at the pins")
         devices[f"X{half}INB"] = mos(PAIR_WIDTH, PAIR_LENGTH, "input pair, 16 um2 for about 1 mV of spread at the pins")
         for name in ("NA", "NB"):
@@ -101,6 +112,13 @@ def device_table():
                                                         "L = 0.25 against leakage and crowbar current asleep")
         for name in ("OAN", "OBN"):
             devices[f"X{half}{name}"] = mos(0.42, 0.15, "output inverter, equal loads on both latch nodes")
+        # Once the tail is cut, the losing latch node stays part-way down and would hold its inverter in
+        # crowbar until reset, so the inverter's pull-down opens with the tail and closes again in reset.
+        for name in ("OAG", "OBG"):
+            devices[f"X{half}{name}"] = mos(0.42, 0.15, "off once the side has decided, so a latch node left "
+                                                        "part-way down draws no crowbar current")
+        for name in ("OAR", "OBR"):
+            devices[f"X{half}{name}"] = mos(0.42, 0.15, "on in reset, so the inverter can return low")
         for name in ("QP1", "QP2", "QN1", "QN2", "QBP1", "QBP2", "QBN1", "QBN2"):
             devices[f"X{half}{name}"] = mos(0.42, 0.15, "SR latch NOR, minimum")
     return devices

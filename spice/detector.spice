@@ -1,42 +1,40 @@
 .subckt detector inp inn th_hi th_lo clk en evt_hi evt_lo vref vdda vssa
 
 * CLOCK PHASES
-* a is high in reset. The top plates float one gate after a falls, the threshold switches open at the
-* fourth gate, and the input switches close and the latch resets release at the eighth. The high side's
-* tail fires after the slow pair, the low side's once the high side has decided.
-XCKP clkb clk vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum inverter
-XCKN clkb clk vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum inverter
-XENP1 a clkb vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ NAND with en, minimum
-XENP2 a en vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ NAND with en, minimum
-XENN1 a clkb nand vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ NAND with en, minimum
-XENN2 nand en vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ NAND with en, minimum
-XA1P b1 a vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum inverter
-XA1N b1 a vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum inverter
-XA2P b2 b1 vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum inverter
-XA2N b2 b1 vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum inverter
-XA3P b3 b2 vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum inverter
-XA3N b3 b2 vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum inverter
-XA4P b4 b3 vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum inverter
-XA4N b4 b3 vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum inverter
-XA5P b5 b4 vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum inverter
-XA5N b5 b4 vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum inverter
-XA6P b6 b5 vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum inverter
-XA6N b6 b5 vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum inverter
-XS1P s1 b6 vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=4 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ L = 4 um, firing delay for bottom-plate settling at ss_cold
-XS1N s1 b6 vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=4 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ L = 4 um, firing delay for bottom-plate settling at ss_cold
-XS2P s2 s1 vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=4 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ L = 4 um, firing delay for bottom-plate settling at ss_cold
-XS2N s2 s1 vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=4 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ L = 4 um, firing delay for bottom-plate settling at ss_cold
+* b1 is high in the decision phase and a in reset. The top plates float as b1 rises, the threshold
+* switches open three gates later, and the input switches close and the latch resets release three gates
+* after that. The high side's tail fires after the slow pair, the low side's once the high side has decided.
+XENBP enb en vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ enable inverter, static asleep, L = 0.25 against leakage
+XENBN enb en vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ enable inverter, static asleep
+XENP nor_c enb vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ NOR of clk and enb, minimum
+XCKP b1 clk nor_c vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ NOR of clk and enb, minimum
+XCKN b1 clk vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ NOR of clk and enb, minimum
+XENN b1 enb vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ NOR of clk and enb, minimum
+XAP a b1 vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum inverter
+XAN a b1 vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum inverter
+XB3P b3 a vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum inverter
+XB3N b3 a vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum inverter
+XB4P b4 b3 vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum inverter
+XB4N b4 b3 vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum inverter
+XB5P b5 b4 vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum inverter
+XB5N b5 b4 vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum inverter
+XB6P b6 b5 vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum inverter
+XB6N b6 b5 vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum inverter
+XS1P s1 b6 vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=2 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ L = 2 um, firing delay for bottom-plate settling at ss_cold, half the gate area of L = 4
+XS1N s1 b6 vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=2 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ L = 2 um, firing delay for bottom-plate settling at ss_cold, half the gate area of L = 4
+XS2P s2 s1 vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=2 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ L = 2 um, firing delay for bottom-plate settling at ss_cold, half the gate area of L = 4
+XS2N s2 s1 vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=2 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ L = 2 um, firing delay for bottom-plate settling at ss_cold, half the gate area of L = 4
 XINP1 nor_i a vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ NOR, minimum
 XINP2 phi_i b6 nor_i vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ NOR, minimum
 XINN1 phi_i a vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ NOR, minimum
 XINN2 phi_i b6 vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ NOR, minimum
-XBIP phi_ib phi_i vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ drives the PMOS gates of four switches
+XBIP phi_ib phi_i vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ pulls the PMOS gates of four switches off, slowly enough; L = 0.25 against leakage
 XBIN phi_ib phi_i vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ drives the PMOS gates of four switches
 XTHP1 nor_t phi_i vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ NOR, minimum
 XTHP2 phi_t b3 nor_t vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ NOR, minimum
 XTHN1 phi_t phi_i vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ NOR, minimum
 XTHN2 phi_t b3 vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ NOR, minimum
-XBTP phi_tb phi_t vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ drives the PMOS gates of four switches
+XBTP phi_tb phi_t vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ pulls the PMOS gates of four switches off, slowly enough; L = 0.25 against leakage
 XBTN phi_tb phi_t vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ drives the PMOS gates of four switches
 XFIP1 nor_f a vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ NOR, minimum
 XFIP2 phi_e s2 nor_f vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ NOR, minimum
@@ -48,23 +46,43 @@ XRSP2 phi_reset b6 nor_reset vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 mul
 XRSN1 phi_reset a vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ NOR, minimum
 XRSN2 phi_reset b6 vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ NOR, minimum
 * The low side's tail waits until the high side has decided, so that neither comparator's kickback lands on
-* the shared threshold pins while the other is still integrating.
-XDNP1 nor_done hsa vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ NOR of the high side's outputs, minimum
-XDNP2 high_done_b hsb nor_done vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ NOR of the high side's outputs, minimum
-XDNN1 high_done_b hsa vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ NOR of the high side's outputs, minimum
-XDNN2 high_done_b hsb vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ NOR of the high side's outputs, minimum
+* the shared threshold pins while the other is still integrating. Each side's tail is then cut, so the pair's
+* channel and drains are not discharged further once the SR latch has the decision. A done latch holds the
+* cut: driven straight from the output inverters, it settled half on near the trip at ss_cold and left the
+* SR latch between levels.
+XDNP1 xdn1 hsa vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ NOR of the high side's outputs and its done latch, minimum
+XDNP2 xdn2 hsb xdn1 vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ NOR of the high side's outputs and its done latch, minimum
+XDNP3 high_done_b high_done xdn2 vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ NOR of the high side's outputs and its done latch, minimum
+XDNN1 high_done_b hsa vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ NOR of the high side's outputs and its done latch, minimum
+XDNN2 high_done_b hsb vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ NOR of the high side's outputs and its done latch, minimum
+XDNN3 high_done_b high_done vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ NOR of the high side's outputs and its done latch, minimum
+XDNQP1 xdnq high_done_b vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ done latch, set by the first output to flip and cleared in reset, minimum
+XDNQP2 high_done a xdnq vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ done latch, set by the first output to flip and cleared in reset, minimum
+XDNQN1 high_done high_done_b vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ done latch, set by the first output to flip and cleared in reset, minimum
+XDNQN2 high_done a vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ done latch, set by the first output to flip and cleared in reset, minimum
 XFLP1 nor_low a vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ NOR, minimum
 XFLP2 phi_low high_done_b nor_low vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ NOR, minimum
 XFLN1 phi_low a vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ NOR, minimum
 XFLN2 phi_low high_done_b vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ NOR, minimum
+XLDP1 xld1 lsa vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ NOR of the low side's outputs and its done latch, minimum
+XLDP2 xld2 lsb xld1 vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ NOR of the low side's outputs and its done latch, minimum
+XLDP3 low_done_b low_done xld2 vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ NOR of the low side's outputs and its done latch, minimum
+XLDN1 low_done_b lsa vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ NOR of the low side's outputs and its done latch, minimum
+XLDN2 low_done_b lsb vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ NOR of the low side's outputs and its done latch, minimum
+XLDN3 low_done_b low_done vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ NOR of the low side's outputs and its done latch, minimum
+XLDQP1 xldq low_done_b vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ done latch, set by the first output to flip and cleared in reset, minimum
+XLDQP2 low_done a xldq vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ done latch, set by the first output to flip and cleared in reset, minimum
+XLDQN1 low_done low_done_b vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ done latch, set by the first output to flip and cleared in reset, minimum
+XLDQN2 low_done a vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ done latch, set by the first output to flip and cleared in reset, minimum
 Cwb1 b1 vssa 2f $ wire estimate, four reset gates 40 um apart
 Cwi phi_i vssa 3f $ wire estimate, route past four switches
 Cwib phi_ib vssa 3f $ wire estimate, route past four switches
 Cwt phi_t vssa 3f $ wire estimate, route past four switches
 Cwtb phi_tb vssa 3f $ wire estimate, route past four switches
-Cwe phi_e vssa 3f $ wire estimate, two tails and eight reset gates
+Cwe phi_e vssa 3f $ wire estimate, to the high side's tail
 Cwr phi_reset vssa 3f $ wire estimate, eight reset gates on both sides
 Cwl phi_low vssa 2f $ wire estimate, to the low side's tail
+Cwa a vssa 3f $ wire estimate, to the output inverters of both sides
 
 
 * BAND CAPACITORS, HIGH SIDE
@@ -124,7 +142,9 @@ XLVB ltb b1 vref vdda sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 nf=1 mult=1 ad=0
 Cwltb ltb vssa 3f $ wire estimate, top plate across 6 um plates to the pair
 
 * STRONGARM AND SR LATCH, HIGH SIDE
-XHTAIL htail phi_e vssa vssa sky130_fd_pr__nfet_01v8 w=0.5 l=4 nf=1 mult=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ clocked tail, weak so the kickback is slow
+XHFIRE htail phi_e hcut vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ clocked tail switch, minimum gate load on the firing phase
+XHCUT hcut high_done_b hsink vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ cuts the tail once the side has decided
+XHTAIL hsink vdda vssa vssa sky130_fd_pr__nfet_01v8 w=0.5 l=4 nf=1 mult=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ weak tail so the kickback is slow, gate on vdda so its channel charge stays put
 XHINA hp1 hta htail vssa sky130_fd_pr__nfet_01v8 w=8 l=2 nf=1 mult=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ input pair, 16 um2 for about 1 mV of spread at the pins
 XHINB hp2 htb htail vssa sky130_fd_pr__nfet_01v8 w=8 l=2 nf=1 mult=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ input pair, 16 um2 for about 1 mV of spread at the pins
 XHNA hon hop hp1 vssa sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ cross-coupled NMOS, 2 um2 against their share of the spread
@@ -136,9 +156,13 @@ XHRB hop phi_reset vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 mult=1 a
 XHRC hp1 phi_reset vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=1 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ resets a drain of the pair, long so both drains are left equal
 XHRD hp2 phi_reset vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=1 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ resets a drain of the pair, long so both drains are left equal
 XHOAP hsa hon vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ output inverter, equal loads on both latch nodes, L = 0.25 against leakage and crowbar current asleep
-XHOAN hsa hon vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ output inverter, equal loads on both latch nodes
+XHOAN hsa hon hxa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ output inverter, equal loads on both latch nodes
+XHOAG hxa high_done_b vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ off once the side has decided, so a latch node left part-way down draws no crowbar current
+XHOAR hxa a vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ on in reset, so the inverter can return low
 XHOBP hsb hop vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ output inverter, equal loads on both latch nodes, L = 0.25 against leakage and crowbar current asleep
-XHOBN hsb hop vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ output inverter, equal loads on both latch nodes
+XHOBN hsb hop hxb vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ output inverter, equal loads on both latch nodes
+XHOBG hxb high_done_b vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ off once the side has decided, so a latch node left part-way down draws no crowbar current
+XHOBR hxb a vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ on in reset, so the inverter can return low
 XHQP1 hq1 hsb vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ SR latch NOR, minimum
 XHQP2 evt_hi hqb hq1 vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ SR latch NOR, minimum
 XHQN1 evt_hi hsb vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ SR latch NOR, minimum
@@ -151,7 +175,9 @@ Cwhon hon vssa 1f $ wire estimate, latch node
 Cwhop hop vssa 1f $ wire estimate, latch node
 
 * STRONGARM AND SR LATCH, LOW SIDE
-XLTAIL ltail phi_low vssa vssa sky130_fd_pr__nfet_01v8 w=0.5 l=4 nf=1 mult=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ clocked tail, weak so the kickback is slow
+XLFIRE ltail phi_low lcut vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ clocked tail switch, minimum gate load on the firing phase
+XLCUT lcut low_done_b lsink vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ cuts the tail once the side has decided
+XLTAIL lsink vdda vssa vssa sky130_fd_pr__nfet_01v8 w=0.5 l=4 nf=1 mult=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ weak tail so the kickback is slow, gate on vdda so its channel charge stays put
 XLINA lp1 lta ltail vssa sky130_fd_pr__nfet_01v8 w=8 l=2 nf=1 mult=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ input pair, 16 um2 for about 1 mV of spread at the pins
 XLINB lp2 ltb ltail vssa sky130_fd_pr__nfet_01v8 w=8 l=2 nf=1 mult=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ input pair, 16 um2 for about 1 mV of spread at the pins
 XLNA lon lop lp1 vssa sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ cross-coupled NMOS, 2 um2 against their share of the spread
@@ -163,9 +189,13 @@ XLRB lop phi_reset vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 mult=1 a
 XLRC lp1 phi_reset vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=1 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ resets a drain of the pair, long so both drains are left equal
 XLRD lp2 phi_reset vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=1 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ resets a drain of the pair, long so both drains are left equal
 XLOAP lsa lon vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ output inverter, equal loads on both latch nodes, L = 0.25 against leakage and crowbar current asleep
-XLOAN lsa lon vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ output inverter, equal loads on both latch nodes
+XLOAN lsa lon lxa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ output inverter, equal loads on both latch nodes
+XLOAG lxa low_done_b vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ off once the side has decided, so a latch node left part-way down draws no crowbar current
+XLOAR lxa a vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ on in reset, so the inverter can return low
 XLOBP lsb lop vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ output inverter, equal loads on both latch nodes, L = 0.25 against leakage and crowbar current asleep
-XLOBN lsb lop vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ output inverter, equal loads on both latch nodes
+XLOBN lsb lop lxb vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ output inverter, equal loads on both latch nodes
+XLOBG lxb low_done_b vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ off once the side has decided, so a latch node left part-way down draws no crowbar current
+XLOBR lxb a vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ on in reset, so the inverter can return low
 XLQP1 lq1 lsb vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ SR latch NOR, minimum
 XLQP2 evt_lo lqb lq1 vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ SR latch NOR, minimum
 XLQN1 evt_lo lsb vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ SR latch NOR, minimum
