@@ -113,10 +113,14 @@ def device_table():
         for name in ("OAN", "OBN"):
             devices[f"X{half}{name}"] = mos(0.42, 0.15, "output inverter, equal loads on both latch nodes")
         # Once the tail is cut, the losing latch node stays part-way down and would hold its inverter in
-        # crowbar until reset, so the inverter's pull-down opens with the tail and closes again in reset.
-        for name in ("OAG", "OBG"):
-            devices[f"X{half}{name}"] = mos(0.42, 0.15, "off once the side has decided, so a latch node left "
-                                                        "part-way down draws no crowbar current")
+        # crowbar until reset. Each inverter's pull-down therefore opens while its own output is high and closes
+        # again in reset. Opening both with the tail left the other output floating, and with the clock stopped
+        # low it drifted up into the SR latch's threshold.
+        for name in ("OA", "OB"):
+            devices[f"X{half}{name}G"] = mos(0.42, 0.15, "off while the inverter's output is high, so a latch node "
+                                                         "left part-way down draws no crowbar current")
+            devices[f"X{half}{name}FP"] = mos(0.42, 0.25, "feedback inverter, minimum, L = 0.25 against leakage")
+            devices[f"X{half}{name}FN"] = mos(0.42, 0.15, "feedback inverter, minimum")
         for name in ("OAR", "OBR"):
             devices[f"X{half}{name}"] = mos(0.42, 0.15, "on in reset, so the inverter can return low")
         for name in ("QP1", "QP2", "QN1", "QN2", "QBP1", "QBP2", "QBN1", "QBN2"):

@@ -157,11 +157,15 @@ XHRC hp1 phi_reset vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=1 nf=1 mult=1 ad=0
 XHRD hp2 phi_reset vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=1 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ resets a drain of the pair, long so both drains are left equal
 XHOAP hsa hon vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ output inverter, equal loads on both latch nodes, L = 0.25 against leakage and crowbar current asleep
 XHOAN hsa hon hxa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ output inverter, equal loads on both latch nodes
-XHOAG hxa high_done_b vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ off once the side has decided, so a latch node left part-way down draws no crowbar current
+XHOAG hxa hsan vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ off while the inverter's output is high, so a latch node left part-way down draws no crowbar current
+XHOAFP hsan hsa vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ feedback inverter, minimum, L = 0.25 against leakage
+XHOAFN hsan hsa vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ feedback inverter, minimum
 XHOAR hxa a vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ on in reset, so the inverter can return low
 XHOBP hsb hop vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ output inverter, equal loads on both latch nodes, L = 0.25 against leakage and crowbar current asleep
 XHOBN hsb hop hxb vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ output inverter, equal loads on both latch nodes
-XHOBG hxb high_done_b vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ off once the side has decided, so a latch node left part-way down draws no crowbar current
+XHOBG hxb hsbn vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ off while the inverter's output is high, so a latch node left part-way down draws no crowbar current
+XHOBFP hsbn hsb vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ feedback inverter, minimum, L = 0.25 against leakage
+XHOBFN hsbn hsb vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ feedback inverter, minimum
 XHOBR hxb a vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ on in reset, so the inverter can return low
 XHQP1 hq1 hsb vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ SR latch NOR, minimum
 XHQP2 evt_hi hqb hq1 vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ SR latch NOR, minimum
@@ -190,11 +194,15 @@ XLRC lp1 phi_reset vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=1 nf=1 mult=1 ad=0
 XLRD lp2 phi_reset vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=1 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ resets a drain of the pair, long so both drains are left equal
 XLOAP lsa lon vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ output inverter, equal loads on both latch nodes, L = 0.25 against leakage and crowbar current asleep
 XLOAN lsa lon lxa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ output inverter, equal loads on both latch nodes
-XLOAG lxa low_done_b vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ off once the side has decided, so a latch node left part-way down draws no crowbar current
+XLOAG lxa lsan vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ off while the inverter's output is high, so a latch node left part-way down draws no crowbar current
+XLOAFP lsan lsa vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ feedback inverter, minimum, L = 0.25 against leakage
+XLOAFN lsan lsa vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ feedback inverter, minimum
 XLOAR lxa a vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ on in reset, so the inverter can return low
 XLOBP lsb lop vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ output inverter, equal loads on both latch nodes, L = 0.25 against leakage and crowbar current asleep
 XLOBN lsb lop lxb vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ output inverter, equal loads on both latch nodes
-XLOBG lxb low_done_b vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ off once the side has decided, so a latch node left part-way down draws no crowbar current
+XLOBG lxb lsbn vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ off while the inverter's output is high, so a latch node left part-way down draws no crowbar current
+XLOBFP lsbn lsb vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ feedback inverter, minimum, L = 0.25 against leakage
+XLOBFN lsbn lsb vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ feedback inverter, minimum
 XLOBR lxb a vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ on in reset, so the inverter can return low
 XLQP1 lq1 lsb vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ SR latch NOR, minimum
 XLQP2 evt_lo lqb lq1 vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ SR latch NOR, minimum
