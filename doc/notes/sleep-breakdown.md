@@ -69,9 +69,26 @@ After all three, the split is as follows (vdda 2.1706 uA and vddd 0.4215 uA with
 
 Each StrongARM's output inverters now draw 0.065 uA, against 0.175 uA before. The other detector groups did not move.
 
+## After the sleep goal's changes
+
+Three pieces of work took the analog sleep current from 2.592 to 1.523 uA at ff_hot. Each has its own note (design notes: detector energy per decision; latch, trim and clock route asleep).
+
+- The detector cuts each StrongARM's tail once that side has decided, fires a weak tail whose gate sits on vdda through a minimum switch, and takes the clock through one NOR with a shorter firing delay. It draws 1.108 uA instead of 1.905 uA.
+- The latch's and the trim's PMOS that sit off asleep moved to L = 0.25. The latch went from 0.181 to 0.0005 uA and the trim from 0.076 to 0.0003 uA.
+- The latch's clk spine has empty places beside it, which takes 4.4 fF off the clock route. The clock buffer then draws 0.403 uA instead of 0.421 uA. Its first stage's crowbar current is only about 0.005 uA, so the buffer's devices were left as they were.
+
+The split is now made by `make sleep-breakdown`, which runs the sleep bench at ff_hot and then benches/sleep_breakdown.py on its run deck, by the method above, and writes doc/sleep_breakdown.md with its command and commit. On commit 5ea40c5 it gives the following.
+
+| Block | Running | Stopped low | Stopped high |
+|---|---|---|---|
+| detector | 1.108 uA | 0.037 uA | 0.049 uA |
+| clock buffer (vddd) | 0.403 uA | 0.000 uA | 0.000 uA |
+| bias | 0.010 uA | 0.010 uA | 0.010 uA |
+| preamp | 0.001 uA | 0.001 uA | 0.001 uA |
+| latch, trim, sampler, DAC drivers | 0.000 uA each | 0.000 uA each | 0.000 uA each |
+| vdda and vddd | 1.524 uA | 0.049 uA | 0.061 uA |
+
 ## What is left
 
-- The latch (0.10 to 0.26 uA) has the same L = 0.15 PMOS leakage in its x and y buffers and its SR latch. It is part of the drawn core, so the change waits for its layout.
-- The trim's five static code inverters draw 0.075 uA, nearly all from the 0.84 um PMOS of the bit set to 1. That file is being changed elsewhere.
-- The detector's switch buffers XBIP and XBTP (0.84/0.15) leak about 0.08 uA. At L = 0.25 they would need 1.5 um to keep their drive, which adds gate load on two minimum NOR gates and moves the switch phases.
-- The detector's switched charge (about 1.75 uA) is the only large item left. It needs a detector with less switched capacitance: fewer and smaller phase gates, delay stages with less gate area than the two L = 4 inverters, and a smaller pair overdrive during the decision.
+- The clock route (about 0.25 uA of the buffer's 0.40 uA) is an estimate of 500 um of wire. It will be known once the converter is drawn.
+- The detector's 1.1 uA is still switched charge, mostly the phase chain and the switch drivers (0.47 uA together) and the pair's drain resets (0.18 uA). Its input pair, band capacitors and switches set the trip point and its spread, and were not changed.

@@ -29,7 +29,7 @@ All figures are from `timeout 1800 signoff sim signoff/nemwakesar.toml sleep --c
 | 865b93c | trim and latch devices | 2.3391 uA |
 | 2df8deb | clk spine spacing | 2.3212 uA |
 
-The split by block follows the method of the breakdown note (design notes: sleep current by block), on copies of the run decks of commits 33e8269 (before) and 2df8deb (after). Each copy was run with `timeout 900 ngspice -b run.sp`, and the script that made the copies is not in the repository.
+The split by block follows the method of the breakdown note (design notes: sleep current by block), on copies of the run decks of commits 33e8269 (before) and 2df8deb (after). Each copy was run with `timeout 900 ngspice -b run.sp`. These copies were made by hand. `make sleep-breakdown` now makes the same split with benches/sleep_breakdown.py.
 
 | Block | Running, before | Running, after | Stopped low, before | Stopped low, after | Stopped high, before | Stopped high, after |
 |---|---|---|---|---|---|---|
