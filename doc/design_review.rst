@@ -100,8 +100,8 @@ A review of the landed macro gave R14 to R21, and a hand check of the changed ar
    * - R15
      - The sleep figure left out the clock route that the bench's ideal source charged and scaled none of the logic's Liberty figure to 105 C and 1.98 V, about 5.1 uA in all.
      - sleep total past 5 uA
-     - The clock enters through the macro's own buffer on vddd (spice/clock_buffer.spice), and the sleep and active benches count vdda and vddd. flow.sleep_ua is the Liberty figure times the leakage ratio of the kit's 1/0.15 devices between ff_100C_1v95 and 105 C at 1.98 V, which flow/run.py measures in ngspice (1.26) and prints as an estimate. The off PMOS of the sampler's driver and of the detector's output inverters moved to L = 0.25 (design notes: sleep current by block).
-     - sleep.idd_ua 2.59 uA at ff_hot (vdda 2.17, vddd 0.42) and flow.sleep_ua 2.33 uA, scaled from 1.85 uA, make 4.92 uA against 5 (`signoff sim signoff/nemwakesar.toml sleep --corner ff_hot` and `signoff sim signoff/nemwakesar.toml flow` on commit d2404f3, and the same in the full run of commit 22b03ed, extracted core). The 3.2 uA that the sample-and-sum logic needs is not reached. The detector's 1.9 uA of switched charge is what is left (signoff/pending, sample_and_sum).
+     - The clock enters through the macro's own buffer on vddd (spice/clock_buffer.spice), and the sleep and active benches count vdda and vddd. flow.sleep_ua is the Liberty figure times the leakage ratio of the routed netlist's own cells between ff_100C_1v95 and 105 C at 1.98 V, which flow/run.py measures in ngspice from the kit's cell netlists and prints as an estimate (1.385; the single 1/0.15 pfet used before gave 1.26). The sleep current came down in the detector (tail cut after each decision, fewer phase gates), the latch and trim (PMOS off asleep at L = 0.25) and the controller (every register behind one clock gate) (design notes: sleep total at its honest worst case).
+     - sleep.idd_ua 1.52 uA at ff_hot (vdda 1.12, vddd 0.40, extracted core) and flow.sleep_ua 1.60 uA, scaled from 1.15 uA, make sleep_total_ua 3.12 uA against 5, in the full run of commit e658781 in .ci/run. The split by block, clock running and stopped, is doc/sleep_breakdown.md from `make sleep-breakdown`.
    * - R16
      - comparator_trim kept the better of the code found and its neighbour, a procedure production does not have.
      - offset_trimmed measured on the wrong procedure
@@ -141,12 +141,12 @@ A review of the landed macro gave R14 to R21, and a hand check of the changed ar
      - The 15/16 carry of the trim spread to 3.5 mV at ff_hot, because bits 3 and 4 were one and two single devices.
      - risk to offset_trimmed
      - Tried: bit k built from 2^k copies of one 8-deep unit stack. It mends the carry but its units turn on 5 to 6 us after a wake, so the first frame would decide on the untrimmed offset. Then the same array with a kick into nt at every wake, made from ib inside the trim, guarded by new rows trim_wake and trim_wake_error. It meets them on the schematic and misses them on the extracted cell (0.9967 to 1.0177 against 0.99 to 1.01, up to 1.02 mean steps after short sleeps), because the drawn drains of the single units slew down at 2 nA. The stacked array also slows the comparator's transients by about 2.3 times (design notes: trim steps at the carries). Neither is taken, and the built array stays.
-     - Open. With the production search alone the built array leaves 2.15 mV at tt (sample 19 of 20), 1.96 mV at ss_cold and 1.96 mV at ff_hot, with steps across zero up to 3.50 mV, in the full run of commit 22b03ed (extracted core). The full run of commit 7e499bd gives the same figures. offset_trimmed therefore stands in signoff/pending, with three attempts recorded in the design notes.
+     - Open. With the production search alone the built array leaves 2.15 mV at tt (sample 19 of 20), 1.96 mV at ss_cold and 1.96 mV at ff_hot, with steps across zero up to 3.50 mV, in the full run of commit 22b03ed (extracted core). The full run of commit 7e499bd gives the same figures. The latch and trim netlists then changed for the sleep goal, which changed the order of their devices and with it the mismatch draw of the fixed seeds. The full run of commit e658781 gives offset_trimmed 1.13 mV at worst, which meets the row, and steps across zero up to 1.81 mV. The carry is not mended, so it stays open in signoff/pending as trim_carry_step, with three attempts recorded in the design notes.
    * - R24
      - The sample-and-sum logic adds about 1.0 uA asleep at 105 C.
      - sleep row past its limit once the mode lands
      - The sleep total comes down near 3.2 uA before the mode lands.
-     - Not built. signoff/pending, sample_and_sum.
+     - sleep_goal_ua, the project's goal on the sum of sleep.idd_ua and flow.sleep_ua at most 3.2 uA: 3.12 uA in the full run of commit e658781. The mode itself is not built (signoff/pending, sample_and_sum).
    * - R25
      - A burst opened only at a wake, so sum raised under cont never started one.
      - mode never starts

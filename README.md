@@ -44,47 +44,60 @@ The comparator core (preamp, trim array and latch) is drawn by one gdstk script,
 
 ## Results
 
-doc/datasheet.md holds the full datasheet: ports, operating conditions, timing, every row with its corner and source, and the main curves. Its tables are repeated here. Every figure comes from the full `signoff run signoff/nemwakesar.toml` in `.ci/run` on a clean clone of commit 1ed4fd7. That run ended SIGNOFF OPEN. offset_trimmed, now measured at the code that the production trim search chose, misses at tt and stands in signoff/pending, together with the parts of the plan not built yet (the sample-and-sum mode, the drawn arrays, drivers and sampler, and the two-channel macro). The preamp, trim array and latch are simulated from their extracted layouts in every bench that holds them (source "extracted core"), every other block from its schematic.
+doc/datasheet.md holds the full datasheet: ports, operating conditions, timing, every row with its corner and source, and the main curves. Its tables are repeated here. Every figure comes from the full `signoff run signoff/nemwakesar.toml` in `.ci/run` on a clean clone of commit e658781, unless a line names another run. That run ended SIGNOFF PASS, as did the runs of the preamp, trim and latch configurations. signoff/pending lists the parts of the plan not built yet (the sample-and-sum mode, the drawn arrays, drivers and sampler, and the two-channel macro) and the trim's carry step, which the present draw of offset_trimmed's fixed seeds no longer shows. The preamp, trim array and latch are simulated from their extracted layouts in every bench that holds them (source "extracted core"), every other block from its schematic.
 
 ### Binding rows
 
 | Row | Figure | Limit | Corner | Source |
 |---|---|---|---|---|
 | code_error_typical | 0 LSB on all eight inputs, trim code 13 | at most 1.5 LSB | tt | transistors, extracted core |
-| code_error | 0 LSB on all eight inputs at every corner (trim codes 13, 12 and 13) | at most 1.5 LSB | tt, ss_cold, ff_hot | transistors, extracted core |
-| event_to_code | 9.227 us at ff_hot, the worst of three steps at the production trim code, each 5 ns after its side's detector decision (9.216 to 9.227 us over the corners) | at most 10 us | tt, ss_cold, ff_hot | transistors, extracted core |
+| code_error | 0 LSB at tt and ff_hot, 1 LSB at ss_cold, where the +0.90 FS input gives 971 against 972 (design notes: one code low at ss_cold); trim codes 13, 12 and 13 | at most 1.5 LSB | tt, ss_cold, ff_hot | transistors, extracted core |
+| event_to_code | 9.234 us at ff_hot, the worst of three steps at the production trim code, each 5 ns after its side's detector decision (9.229 to 9.234 us over the corners) | at most 10 us | tt, ss_cold, ff_hot | transistors, extracted core |
 | detector_window | 0 wrong decisions of 29 cases at every corner | 0 | tt, ss_cold, ff_hot | transistors, extracted core |
-| active_current | 7.12 uA, analog blocks and clock buffer at 125 kS/s (vdda 6.75, vddd 0.37) | at most 150 uA | tt | transistors, extracted core |
-| sleep_current | 2.59 uA, analog blocks and clock buffer asleep, clock running (vdda 2.17, vddd 0.42) | at most 5 uA | ff_hot | transistors, extracted core |
+| active_current | 6.76 uA, analog blocks and clock buffer at 125 kS/s (vdda 6.41, vddd 0.35) | at most 150 uA | tt | transistors, extracted core |
+| sleep_current | 1.52 uA, analog blocks and clock buffer asleep, clock running (vdda 1.12, vddd 0.40) | at most 5 uA | ff_hot | transistors, extracted core |
 | bias_startup | 0.996 to 1.000 of the settled current, 3 us after release and after a supply ramp | 0.98 to 1.02 | tt, ss_cold, ff_hot | transistors (schematic) |
-| offset_trimmed | missed: 2.15 mV worst of 60 samples at the production code (2.15, 1.96 and 1.96 mV at tt, ss_cold and ff_hot), listed in signoff/pending after three recorded attempts (design notes: trim steps at the carries) | at most 2 mV | tt, ss_cold, ff_hot, 20 samples each | extracted core |
-| model_agreement | 0 LSB at every corner | at most 1 LSB | tt, ss_cold, ff_hot | model against transistors |
+| offset_trimmed | 1.13 mV worst of 60 samples at the production code (0.96, 0.70 and 1.13 mV at tt, ss_cold and ff_hot). This draw of the fixed seeds changed with the latch and trim netlists. The earlier draw left 2.15 mV at tt, and the trim's carry step behind it is unchanged (signoff/pending, trim_carry_step) | at most 2 mV | tt, ss_cold, ff_hot, 20 samples each | extracted core |
+| model_agreement | 0 LSB at tt and ff_hot, 1 LSB at ss_cold | at most 1 LSB | tt, ss_cold, ff_hot | model against transistors |
 | sndr | 60.8 dB (9.80 bits) at -0.5 dBFS | at least 56 dB | ss_cold | model |
 | fsm_bench | 0 failures | 0 | none (logic) | logic around the model |
 | fsm_reset | 0 unknown outputs | 0 | none (logic) | logic, Icarus |
 | route_violations | 0 | 0 | slow and fast Liberty | routed logic |
 | setup_slack | 45.3 ns | at least 0 ns | ss_n40C_1v60 and ff_100C_1v95, 5% derate | routed logic |
-| hold_slack | 0.119 ns | at least 0 ns | ss_n40C_1v60 and ff_100C_1v95, 5% derate | routed logic |
+| hold_slack | 0.116 ns | at least 0 ns | ss_n40C_1v60 and ff_100C_1v95, 5% derate | routed logic |
 
 ### Stretch and reported rows
 
 | Row | Figure | Limit | Corner | Source |
 |---|---|---|---|---|
-| dnl_stretch | 0.25 LSB | at most 0.5 LSB | ss_cold | model |
-| offset_trimmed_stretch | 2.15 mV, missed (9 samples of 60 over 1 mV) | at most 1 mV | tt, ss_cold, ff_hot | extracted core |
-| offset_untrimmed | 9.26 mV worst of 60 samples | reported | tt, ss_cold, ff_hot | extracted core |
-| offset_drift | 1.39 mV worst of 40 samples, code held from 27 C | reported | ss_cold, ff_hot | extracted core |
-| detector_spread | 2.33 mV sigma of each sample's worst trip error | reported | tt, 20 samples | transistors, extracted core |
+| dnl_stretch | 0.30 LSB | at most 0.5 LSB | ss_cold | model |
+| offset_trimmed_stretch | 1.13 mV, missed (1 sample of 60 over 1 mV) | at most 1 mV | tt, ss_cold, ff_hot | extracted core |
+| offset_untrimmed | 9.90 mV worst of 60 samples | reported | tt, ss_cold, ff_hot | extracted core |
+| offset_drift | 1.52 mV worst of 40 samples, code held from 27 C | reported | ss_cold, ff_hot | extracted core |
+| detector_spread | 1.81 mV sigma of each sample's worst trip error | reported | tt, 20 samples | transistors, extracted core |
 | reference_current | 5.46 uA from the bench reference | reported | tt | transistors, extracted core |
-| logic_active_current | 3.48 uA | reported | tt_025C_1v80 | routed logic, Icarus activity |
-| logic_sleep_current | 2.33 uA, estimate: 1.85 uA at ff_100C_1v95 scaled by the kit's measured leakage ratio of 1.26 to 105 C and 1.98 V | reported | ff_100C_1v95, scaled to ff_hot | routed logic, Icarus activity |
+| logic_active_current | 3.32 uA | reported | tt_025C_1v80 | routed logic, Icarus activity |
+| logic_sleep_current | 1.60 uA, estimate: 1.15 uA at ff_100C_1v95 scaled to 105 C and 1.98 V by 1.385, the leakage ratio of the routed netlist's own cells measured in ngspice | reported | ff_100C_1v95, scaled to ff_hot | routed logic, Icarus activity |
 
 ### Goals
 
 | Goal | Figure | Limit |
 |---|---|---|
-| active_total_ua, analog plus logic | 10.60 uA | at most 150 uA |
-| sleep_total_ua, analog plus logic | 4.92 uA, with the clock buffer counted and the logic scaled to 105 C | at most 5 uA |
+| active_total_ua, analog plus logic | 10.08 uA | at most 150 uA |
+| sleep_total_ua, analog plus logic | 3.12 uA, with the clock buffer counted and the logic scaled to 105 C | at most 5 uA |
+| sleep_goal_ua, the project's own goal on the same sum | 3.12 uA | at most 3.2 uA |
+
+### Sleep current
+
+The sleep row sits at ff, 105 C and 1.98 V, with the clock running and the detector deciding on every falling edge.
+
+| View | Figure | Source |
+|---|---|---|
+| sleep_current plus the logic's figure from the flow's ff_100C_1v95 Liberty, as measured | 1.52 + 1.15 = 2.68 uA | transistors with the extracted core, routed logic |
+| the same at 105 C and 1.98 V, the logic scaled by its own cells' leakage ratio of 1.385 (an estimate); sleep_total_ua and sleep_goal_ua are judged on this sum | 1.52 + 1.60 = 3.12 uA | the same |
+| by block, analog part | detector 1.108, clock buffer 0.403, bias 0.010 uA, the rest under 0.002 uA | `make sleep-breakdown` (doc/sleep_breakdown.md) |
+
+The detector's spread (detector_spread above) is 1.81 mV sigma, against 2.33 mV before its switched charge was cut.
 
 ### Rows of the project's own
 
@@ -92,9 +105,9 @@ doc/datasheet.md holds the full datasheet: ports, operating conditions, timing, 
 |---|---|---|---|---|
 | dac_step, weight-256 step against vref times 256/512 | 0.20 LSB | at most 0.4 LSB | tt, ss_cold, ff_hot | transistors, extracted preamp as load |
 | hold_droop, held top plate over 4.75 us | 0.026 mV | at most 0.23 mV | ff_hot | transistors, extracted preamp as load |
-| sndr_mismatch, the sndr row over ten mismatch samples | 60.65 dB at worst (60.65 to 60.94, nominal 60.78) | at least 56 dB | ss_cold, 10 samples | model |
-| dnl_mismatch_stretch | 0.30 LSB at worst (0.25 to 0.30, nominal 0.25) | at most 0.5 LSB | ss_cold, 10 samples | model |
-| trim_step_at_zero, stretch: step from the production code to its neighbour across zero | 3.50 mV at ff_hot (2.81 at tt, 2.50 at ss_cold), missed, 7 samples of 60 over 1.22 mV | at most 1.22 mV | tt, ss_cold, ff_hot, 20 samples each | extracted core |
+| sndr_mismatch, the sndr row over ten mismatch samples | 60.63 dB at worst (60.63 to 60.86, nominal 60.83) | at least 56 dB | ss_cold, 10 samples | model |
+| dnl_mismatch_stretch | 0.30 LSB at worst (0.25 to 0.30, nominal 0.30) | at most 0.5 LSB | ss_cold, 10 samples | model |
+| trim_step_at_zero, stretch: step from the production code to its neighbour across zero | 1.81 mV at ss_cold and ff_hot (1.69 at tt), missed, 6 samples of 60 over 1.22 mV | at most 1.22 mV | tt, ss_cold, ff_hot, 20 samples each | extracted core |
 
 ### Drawn cells
 
@@ -102,17 +115,17 @@ doc/datasheet.md holds the full datasheet: ports, operating conditions, timing, 
 |---|---|---|---|---|---|---|
 | preamp | preamp_gain | 4.08, 4.91 and 3.24 at tt, ss_cold and ff_hot | at least 3 | tt, ss_cold, ff_hot | 7162 um2 | 77 fF |
 | trim | trim_step, smallest of the 31 steps | 0.977 mean steps at worst | at least 0.5 | tt, ss_cold, ff_hot | 3773 um2 | 322 fF |
-| latch | decision_time at 4.68 mV | 10.25 ns at ss_cold (4.07 at tt, 2.66 at ff_hot) | at most 25 ns | tt, ss_cold, ff_hot | 1751 um2 | 243 fF |
+| latch | decision_time at 4.68 mV | 11.44 ns at ss_cold (4.78 at tt, 3.14 at ff_hot) | at most 25 ns | tt, ss_cold, ff_hot | 1934 um2 | 251 fF |
 
-`signoff run signoff/nemwakesar.toml --release` on a clean clone of commit f12398a, before offset_trimmed was measured on the production trim procedure alone, ended SIGNOFF PASS with nothing open. The current design has not been run with `--release`, which offset_trimmed would fail. Four planted faults are caught: bias_startup_open (the start-up device's drain left unconnected) fails bias_startup, cdac_group_short (each half of the weight-256 group one unit short) takes the model's SNDR at ss_cold to 51.35 dB, sar_register_bit_off (each decision written one bit low) fails fsm_bench with 39 failures, and trim_unit_drain_open (one trim unit's drain left open in the layout) fails the trim cell's LVS. The crossings of the specification's ranges are recorded in doc/crossings.md, from `make crossings` on a clean clone of commit 8e69db9: every row met there, with model_agreement at its 1 LSB limit at ff, 105 C, 1.98 V and high passives, and event_to_code 9.227 us at worst.
+`signoff run signoff/nemwakesar.toml --release` on a clean clone of commit f12398a, before offset_trimmed was measured on the production trim procedure alone, ended SIGNOFF PASS with nothing open. The current design has not been run with `--release`, which the parts listed in signoff/pending as not built yet would keep from passing. Four planted faults are caught: bias_startup_open (the start-up device's drain left unconnected) fails bias_startup, cdac_group_short (each half of the weight-256 group one unit short) takes the model's SNDR at ss_cold to 51.35 dB, sar_register_bit_off (each decision written one bit low) fails fsm_bench with 39 failures, and trim_unit_drain_open (one trim unit's drain left open in the layout) fails the trim cell's LVS. The crossings of the specification's ranges are recorded in doc/crossings.md, from `make crossings` on a clean clone of commit 8e69db9: every row met there, with model_agreement at its 1 LSB limit at ff, 105 C, 1.98 V and high passives, and event_to_code 9.227 us at worst. That run predates the changes to the detector, latch, trim and controller made for the sleep goal, and the crossings were not rerun after them.
 
 ## Using it
 
-`make run` converts the eight DC inputs at typical after the production trim search, then characterises the blocks and runs the model on the same inputs. `make figures` draws the datasheet's curves from the run folders of the last `signoff run signoff/nemwakesar.toml`. `make layout` writes the core's GDS files to build/gds. `make crossings` runs each block's shortest bench at the crossings of the specification's ranges, outside CI, and writes doc/crossings.md. `make test` runs the pytest suite, then `signoff run` on every configuration in signoff/, then prints signoff/pending. Both do their own set-up (device tables, the compiled controller) on a fresh machine; `.ci/run` also installs the packages they use.
+`make run` converts the eight DC inputs at typical after the production trim search, then characterises the blocks and runs the model on the same inputs. `make figures` draws the datasheet's curves from the run folders of the last `signoff run signoff/nemwakesar.toml`. `make layout` writes the core's GDS files to build/gds. `make crossings` runs each block's shortest bench at the crossings of the specification's ranges, outside CI, and writes doc/crossings.md. `make sleep-breakdown` runs the sleep bench at ff_hot and splits its current by block with the clock running and stopped, outside CI, and writes doc/sleep_breakdown.md. `make lockstep` compares the controller with an earlier commit's over 200,000 random cycles. `make test` runs the pytest suite, then `signoff run` on every configuration in signoff/, then prints signoff/pending. Both do their own set-up (device tables, the compiled controller) on a fresh machine; `.ci/run` also installs the packages they use.
 
 ### Run times
 
-`.ci/run` on a clean clone of commit 1ed4fd7 took 1506 s on 8 cores, with an empty HOME, on an otherwise idle machine. The sign-off of the macro takes most of it, because its benches run at three corners and its comparator and detector rows over 20 mismatch samples each. The longest benches were timed with `signoff sim signoff/nemwakesar.toml BENCH` on an otherwise idle 8-core machine, one core a run:
+`.ci/run` on a clean clone of commit e658781 took 1569 s on 8 cores, with an empty HOME, on an otherwise idle machine. The sign-off of the macro takes most of it, because its benches run at three corners and its comparator and detector rows over 20 mismatch samples each. The longest benches were timed with `signoff sim signoff/nemwakesar.toml BENCH` on an otherwise idle 8-core machine, one core a run:
 
 | Bench | Time | Limit | Run |
 |---|---|---|---|

@@ -78,55 +78,56 @@ Every frame is 16 clock cycles. DAC switches and the sampler move on rising edge
 | total | 8.75 us |
 | an event at the ignored detector edge just after entering sleep | 9.25 us |
 
-On entering sleep the sampler closes onto the input, and the held arrays drain through the source impedance, so the detector's decision at the first falling edge after that is ignored. The transistor detector follows its input until its latches decide, the high side 19.9 to 30.8 ns and the low side 28.7 to 41.3 ns after a falling edge over the corners. The wake bench finds both instants on the macro's own waveform at each corner and steps 5 ns after the deciding side's latch: from sleep, again after the macro has slept, and after the last awake decision, which puts the event on the ignored edge. The transistors give 8.71 to 8.73 us for the first two steps and 9.216, 9.223 and 9.227 us for the third at ss_cold, tt and ff_hot, with the trim at the production code (schematic blocks with the extracted core, in the full run of commit 1ed4fd7; the decision times come from the same run). The model gives 8.75 us for a step 1 ns after a falling edge, which its detector waits a full half cycle to see (model at ss_cold, in the full run of commit 102b462).
+On entering sleep the sampler closes onto the input, and the held arrays drain through the source impedance, so the detector's decision at the first falling edge after that is ignored. The transistor detector follows its input until its latches decide, the high side 12.9 to 17.6 ns and the low side 21.3 to 28.1 ns after a falling edge over the corners. The wake bench finds both instants on the macro's own waveform at each corner and steps 5 ns after the deciding side's latch: from sleep, again after the macro has slept, and after the last awake decision, which puts the event on the ignored edge. The transistors give 8.72 to 8.73 us for the first two steps and 9.229, 9.232 and 9.234 us for the third at ss_cold, tt and ff_hot, with the trim at the production code (schematic blocks with the extracted core, in the full run of commit e658781; the decision times come from the same run). The model gives 8.75 us for a step 1 ns after a falling edge, which its detector waits a full half cycle to see (model at ss_cold, in the full run of commit 102b462).
 
 ## Production trim
 
-With inp and inn shorted at the common mode and cont high, the trim search sets trim[4:0] one bit at a time from the top, keeping a bit where the first decision of the frame stays 0. It takes five frames and leaves at most one trim step of offset. The trim's sizing puts the mean step at 0.76 to 1.12 mV over the corners (`python3 sizing/trim.py`, an estimate from the schematic's devices). With mismatch the step across zero at the 15/16 carry reaches 3.50 mV at ff_hot, and a part can keep up to 2.15 mV after trim (comparator_trim over 20 samples at each corner, extracted core, in the full run of commit 1ed4fd7; design notes: trim steps at the carries). The chosen code is written to trim[4:0].
+With inp and inn shorted at the common mode and cont high, the trim search sets trim[4:0] one bit at a time from the top, keeping a bit where the first decision of the frame stays 0. It takes five frames and leaves at most one trim step of offset. The trim's sizing puts the mean step at 0.76 to 1.12 mV over the corners (`python3 sizing/trim.py`, an estimate from the schematic's devices). With mismatch the step across zero at the 15/16 carry reaches 1.81 mV in the full run of commit e658781, and the parts of that draw keep at most 1.13 mV after trim (comparator_trim over 20 samples at each corner, extracted core). An earlier draw of the same seeds, before the latch and trim netlists changed, gave steps up to 3.50 mV and a part with 2.15 mV after trim (full run of commit 1ed4fd7; design notes: trim steps at the carries). The chosen code is written to trim[4:0].
 
 ## Performance
 
-Source says whether a figure comes from the transistors with schematic blocks, from the extracted core (preamp, trim and latch from their layouts, inside the whole converter), from the real-number model, or from the logic. Every figure below comes from the full `signoff run signoff/nemwakesar.toml` in `.ci/run` on a clean clone of commit 1ed4fd7, unless its row names another run. That run ended SIGNOFF OPEN, with offset_trimmed missed at tt and listed in signoff/pending. The model's parameters are characterised in the same run, at the same corner, by the bench that uses them.
+Source says whether a figure comes from the transistors with schematic blocks, from the extracted core (preamp, trim and latch from their layouts, inside the whole converter), from the real-number model, or from the logic. Every figure below comes from the full `signoff run signoff/nemwakesar.toml` in `.ci/run` on a clean clone of commit e658781, unless its row names another run. That run ended SIGNOFF PASS, as did the runs of the preamp, trim and latch configurations. The model's parameters are characterised in the same run, at the same corner, by the bench that uses them.
 
 ### Binding rows
 
 | Row | Figure | Limit | Corner | Source |
 |---|---|---|---|---|
 | code_error_typical | 0 LSB on all eight inputs, trim code 13 | at most 1.5 LSB | tt | transistors, extracted core |
-| code_error | 0 LSB on all eight inputs at every corner (trim codes 13, 12 and 13) | at most 1.5 LSB | tt, ss_cold, ff_hot | transistors, extracted core |
-| event_to_code | 9.227 us at ff_hot, the worst of three steps at the production trim code, each 5 ns after its side's detector decision (9.216 to 9.227 us over the corners) | at most 10 us | tt, ss_cold, ff_hot | transistors, extracted core |
+| code_error | 0 LSB at tt and ff_hot, 1 LSB at ss_cold, where the +0.90 FS input gives 971 against 972 (design notes: one code low at ss_cold); trim codes 13, 12 and 13 | at most 1.5 LSB | tt, ss_cold, ff_hot | transistors, extracted core |
+| event_to_code | 9.234 us at ff_hot, the worst of three steps at the production trim code, each 5 ns after its side's detector decision (9.229 to 9.234 us over the corners) | at most 10 us | tt, ss_cold, ff_hot | transistors, extracted core |
 | detector_window | 0 wrong decisions of 29 cases at every corner | 0 | tt, ss_cold, ff_hot | transistors, extracted core |
-| active_current | 7.12 uA, analog blocks and clock buffer at 125 kS/s (vdda 6.75, vddd 0.37) | at most 150 uA | tt | transistors, extracted core |
-| sleep_current | 2.59 uA, analog blocks and clock buffer asleep, clock running (vdda 2.17, vddd 0.42) | at most 5 uA | ff_hot | transistors, extracted core |
+| active_current | 6.76 uA, analog blocks and clock buffer at 125 kS/s (vdda 6.41, vddd 0.35) | at most 150 uA | tt | transistors, extracted core |
+| sleep_current | 1.52 uA, analog blocks and clock buffer asleep, clock running (vdda 1.12, vddd 0.40) | at most 5 uA | ff_hot | transistors, extracted core |
 | bias_startup | 0.996 to 1.000 of the settled current, 3 us after release and after a supply ramp | 0.98 to 1.02 | tt, ss_cold, ff_hot | transistors (schematic) |
-| offset_trimmed | missed: 2.15 mV worst of 60 samples at the production code (2.15, 1.96 and 1.96 mV at tt, ss_cold and ff_hot), listed in signoff/pending after three recorded attempts (design notes: trim steps at the carries) | at most 2 mV | tt, ss_cold, ff_hot, 20 samples each | extracted core |
-| model_agreement | 0 LSB at every corner | at most 1 LSB | tt, ss_cold, ff_hot | model against transistors |
+| offset_trimmed | 1.13 mV worst of 60 samples at the production code (0.96, 0.70 and 1.13 mV at tt, ss_cold and ff_hot). This draw of the fixed seeds changed with the latch and trim netlists. The earlier draw left 2.15 mV at tt, and the trim's carry step behind it is unchanged (signoff/pending, trim_carry_step) | at most 2 mV | tt, ss_cold, ff_hot, 20 samples each | extracted core |
+| model_agreement | 0 LSB at tt and ff_hot, 1 LSB at ss_cold | at most 1 LSB | tt, ss_cold, ff_hot | model against transistors |
 | sndr | 60.8 dB (9.80 bits) at -0.5 dBFS | at least 56 dB | ss_cold | model |
 | fsm_bench | 0 failures | 0 | none (logic) | logic around the model |
 | fsm_reset | 0 unknown outputs | 0 | none (logic) | logic, Icarus |
 | route_violations | 0 | 0 | slow and fast Liberty | routed logic |
 | setup_slack | 45.3 ns | at least 0 ns | ss_n40C_1v60 and ff_100C_1v95, 5% derate | routed logic |
-| hold_slack | 0.119 ns | at least 0 ns | ss_n40C_1v60 and ff_100C_1v95, 5% derate | routed logic |
+| hold_slack | 0.116 ns | at least 0 ns | ss_n40C_1v60 and ff_100C_1v95, 5% derate | routed logic |
 
 ### Stretch and reported rows
 
 | Row | Figure | Limit | Corner | Source |
 |---|---|---|---|---|
-| dnl_stretch | 0.25 LSB | at most 0.5 LSB | ss_cold | model |
-| offset_trimmed_stretch | 2.15 mV, missed (9 samples of 60 over 1 mV) | at most 1 mV | tt, ss_cold, ff_hot | extracted core |
-| offset_untrimmed | 9.26 mV worst of 60 samples | reported | tt, ss_cold, ff_hot | extracted core |
-| offset_drift | 1.39 mV worst of 40 samples, code held from 27 C | reported | ss_cold, ff_hot | extracted core |
-| detector_spread | 2.33 mV sigma of each sample's worst trip error | reported | tt, 20 samples | transistors, extracted core |
+| dnl_stretch | 0.30 LSB | at most 0.5 LSB | ss_cold | model |
+| offset_trimmed_stretch | 1.13 mV, missed (1 sample of 60 over 1 mV) | at most 1 mV | tt, ss_cold, ff_hot | extracted core |
+| offset_untrimmed | 9.90 mV worst of 60 samples | reported | tt, ss_cold, ff_hot | extracted core |
+| offset_drift | 1.52 mV worst of 40 samples, code held from 27 C | reported | ss_cold, ff_hot | extracted core |
+| detector_spread | 1.81 mV sigma of each sample's worst trip error | reported | tt, 20 samples | transistors, extracted core |
 | reference_current | 5.46 uA from the bench reference | reported | tt | transistors, extracted core |
-| logic_active_current | 3.48 uA | reported | tt_025C_1v80 | routed logic, Icarus activity |
-| logic_sleep_current | 2.33 uA, estimate: 1.85 uA at ff_100C_1v95 scaled by the kit's measured leakage ratio of 1.26 to 105 C and 1.98 V | reported | ff_100C_1v95, scaled to ff_hot | routed logic, Icarus activity |
+| logic_active_current | 3.32 uA | reported | tt_025C_1v80 | routed logic, Icarus activity |
+| logic_sleep_current | 1.60 uA, estimate: 1.15 uA at ff_100C_1v95 scaled to 105 C and 1.98 V by 1.385, the leakage ratio of the routed netlist's own cells measured in ngspice | reported | ff_100C_1v95, scaled to ff_hot | routed logic, Icarus activity |
 
 ### Goals
 
 | Goal | Figure | Limit |
 |---|---|---|
-| active_total_ua, analog plus logic | 10.60 uA | at most 150 uA |
-| sleep_total_ua, analog plus logic | 4.92 uA, with the clock buffer counted and the logic scaled to 105 C | at most 5 uA |
+| active_total_ua, analog plus logic | 10.08 uA | at most 150 uA |
+| sleep_total_ua, analog plus logic | 3.12 uA, with the clock buffer counted and the logic scaled to 105 C | at most 5 uA |
+| sleep_goal_ua, the project's own goal on the same sum | 3.12 uA | at most 3.2 uA |
 
 ### Rows of the project's own
 
@@ -134,27 +135,39 @@ Source says whether a figure comes from the transistors with schematic blocks, f
 |---|---|---|---|---|
 | dac_step, weight-256 step against vref times 256/512 | 0.20 LSB | at most 0.4 LSB | tt, ss_cold, ff_hot | transistors, extracted preamp as load |
 | hold_droop, held top plate over 4.75 us | 0.026 mV | at most 0.23 mV | ff_hot | transistors, extracted preamp as load |
-| sndr_mismatch, the sndr row over ten mismatch samples | 60.65 dB at worst (60.65 to 60.94, nominal 60.78) | at least 56 dB | ss_cold, 10 samples | model |
-| dnl_mismatch_stretch | 0.30 LSB at worst (0.25 to 0.30, nominal 0.25) | at most 0.5 LSB | ss_cold, 10 samples | model |
-| trim_step_at_zero, stretch: step from the production code to its neighbour across zero | 3.50 mV at ff_hot (2.81 at tt, 2.50 at ss_cold), missed, 7 samples of 60 over 1.22 mV | at most 1.22 mV | tt, ss_cold, ff_hot, 20 samples each | extracted core |
+| sndr_mismatch, the sndr row over ten mismatch samples | 60.63 dB at worst (60.63 to 60.86, nominal 60.83) | at least 56 dB | ss_cold, 10 samples | model |
+| dnl_mismatch_stretch | 0.30 LSB at worst (0.25 to 0.30, nominal 0.30) | at most 0.5 LSB | ss_cold, 10 samples | model |
+| trim_step_at_zero, stretch: step from the production code to its neighbour across zero | 1.81 mV at ss_cold and ff_hot (1.69 at tt), missed, 6 samples of 60 over 1.22 mV | at most 1.22 mV | tt, ss_cold, ff_hot, 20 samples each | extracted core |
 
 The model's parameters at each corner, from converter_dc's characterisation with the trim code its search found:
 
 | Corner | Trim code | Offset after trim | Noise, estimate from .noise | Bias ready after release | Unit | Cp, p and n | Parasitic gain |
 |---|---|---|---|---|---|---|---|
-| tt | 13 | 0.211 mV | 0.305 mV | 0.242 us | 78.12 fF | 52.58 and 53.62 fF | 0.998685 |
-| ss_cold | 12 | 0.586 mV | 0.277 mV | 0.378 us | 89.78 fF | 52.10 and 53.01 fF | 0.998866 |
-| ff_hot | 13 | 0.617 mV | 0.335 mV | 0.250 us | 67.43 fF | 53.08 and 54.20 fF | 0.998463 |
+| tt | 13 | 0.227 mV | 0.305 mV | 0.250 us | 78.12 fF | 52.58 and 53.62 fF | 0.998685 |
+| ss_cold | 12 | 0.617 mV | 0.277 mV | 0.378 us | 89.78 fF | 52.10 and 53.01 fF | 0.998866 |
+| ff_hot | 13 | 0.617 mV | 0.335 mV | 0.246 us | 67.43 fF | 53.08 and 54.20 fF | 0.998463 |
 
 The comparator noise is an estimate from .noise of the preamp and trim, integrated over the preamp's output bandwidth and divided by its gain, with the latch in reset. ngspice has no periodic noise analysis, so the latch's own noise is not included.
 
 ### Release
 
-The current design has not been run with `--release`, which offset_trimmed would fail. `signoff run signoff/nemwakesar.toml --release` on a clean clone of commit f12398a, before the trim was measured on the production procedure alone, ended SIGNOFF PASS with nothing open (spec, goals, faults and lock passed; 38 minutes on 8 cores). The planted faults caught there are bias_startup_open (bias_startup fails), cdac_group_short (sndr falls to 51.35 dB) and sar_register_bit_off (fsm_bench fails). The fourth, trim_unit_drain_open, is caught by the trim cell's LVS in its own configuration. The one stretch row it leaves missed, offset_trimmed_stretch at ff_hot, gates nothing. Its cause is a step of about 3.5 mV at the trim code's 15 to 16 carry under mismatch, and it is recorded in the design notes (trim carry step). The commits after f12398a change the model's offset characterisation, the model's testbenches, the way the command benches reach the compiled controller, and the flow's temporary folder and time-outs (design notes: model offset, cosim path case, flow synthesis stall). The full run of commit 64327da above covers them.
+The current design has not been run with `--release`, which the parts listed in signoff/pending as not built yet would keep from passing. `signoff run signoff/nemwakesar.toml --release` on a clean clone of commit f12398a, before the trim was measured on the production procedure alone, ended SIGNOFF PASS with nothing open (spec, goals, faults and lock passed; 38 minutes on 8 cores). The planted faults caught there are bias_startup_open (bias_startup fails), cdac_group_short (sndr falls to 51.35 dB) and sar_register_bit_off (fsm_bench fails). The fourth, trim_unit_drain_open, is caught by the trim cell's LVS in its own configuration. The one stretch row it leaves missed, offset_trimmed_stretch at ff_hot, gates nothing. Its cause is a step of about 3.5 mV at the trim code's 15 to 16 carry under mismatch, and it is recorded in the design notes (trim carry step). The commits after f12398a change the model's offset characterisation, the model's testbenches, the way the command benches reach the compiled controller, and the flow's temporary folder and time-outs (design notes: model offset, cosim path case, flow synthesis stall). The full run of commit 64327da above covers them.
+
+## Sleep current
+
+Asleep at ff, 105 C and 1.98 V, with the clock running and the detector deciding on every falling edge, the macro draws the following (full run of commit e658781, unless a line names another run).
+
+| View | Figure | Source |
+|---|---|---|
+| the signed-off rows as measured: sleep_current plus the logic's figure from the flow's ff_100C_1v95 Liberty | 1.52 + 1.15 = 2.68 uA | transistors with the extracted core, and routed logic with Icarus activity |
+| at the row's own 105 C and 1.98 V: the logic's figure scaled by 1.385, the leakage ratio of its own cells measured in ngspice, an estimate. sleep_total_ua (at most 5 uA) and the project's sleep_goal_ua (at most 3.2 uA) are judged on this sum | 1.52 + 1.60 = 3.12 uA | the same, with the ratio from the flow's ngspice runs |
+| by block, analog part | detector 1.108, clock buffer 0.403, bias 0.010, preamp 0.001 uA; latch, trim, sampler and DAC drivers under 0.001 uA each | `make sleep-breakdown` (doc/sleep_breakdown.md), transistors with the extracted core |
+
+With the clock stopped the analog part draws 0.049 uA (clock low) or 0.061 uA (clock high), in the same record. The detector's trip points spread by 1.81 mV sigma over 20 mismatch samples at tt (detector_spread, same full run), beside 2.33 mV before its switched charge was cut. The goal of 3.2 uA leaves room for the sample-and-sum logic, about 1.0 uA at the row's corner, with 1 uA of margin under the specification's 5 uA.
 
 ## Curves
 
-Each plot is drawn by doc/figures.py (`make figures`) from the run folders of the full run of commit 1ed4fd7.
+Each plot is drawn by doc/figures.py (`make figures`) from the run folders of the full run of commit e658781.
 
 ![Code error against input at each corner](code_error.png)
 
@@ -162,7 +175,7 @@ Code error on the eight DC inputs at tt, ss_cold and ff_hot, transistors with th
 
 ![Event to first code](event_to_code.png)
 
-The wake bench's third step at tt, transistors with the extracted core: the input leaves a 20 mV band for the centre of code 768 5 ns after the high side's last awake decision, the macro sleeps, ignores its next detector decision, and valid rises with code 768 9.22 us after the step.
+The wake bench's third step at tt, transistors with the extracted core: the input leaves a 20 mV band for the centre of code 768 5 ns after the high side's last awake decision, the macro sleeps, ignores its next detector decision, and valid rises with code 768 9.23 us after the step.
 
 ![Model spectrum](model_spectrum.png)
 
@@ -180,6 +193,6 @@ The preamp, trim array and latch are drawn by one gdstk script. Their input pair
 |---|---|---|---|---|---|---|
 | preamp | preamp_gain | 4.08, 4.91 and 3.24 at tt, ss_cold and ff_hot | at least 3 | tt, ss_cold, ff_hot | 7162 um2 | 77 fF |
 | trim | trim_step, smallest of the 31 steps | 0.977 mean steps at worst | at least 0.5 | tt, ss_cold, ff_hot | 3773 um2 | 322 fF |
-| latch | decision_time at 4.68 mV | 10.25 ns at ss_cold (4.07 at tt, 2.66 at ff_hot) | at most 25 ns | tt, ss_cold, ff_hot | 1751 um2 | 243 fF |
+| latch | decision_time at 4.68 mV | 11.44 ns at ss_cold (4.78 at tt, 3.14 at ff_hot) | at most 25 ns | tt, ss_cold, ff_hot | 1934 um2 | 251 fF |
 
 ![Core layout](core_layout.png)

@@ -98,3 +98,7 @@ The stacked array also makes every bench that holds the comparator slower, becau
 ### Not run
 
 Attempt 3 missed its stop point on the extracted cell, so comparator_trim at the three corners, converter_dc and wake were not run on it. The kick is off at every operating point, so it leaves the DC trim of attempt 2 in place (trim_step is unchanged at 0.979 mean steps at worst, extracted). offset_trimmed on the production procedure at tt has not been measured with the stacked array. The built array of main stays, and offset_trimmed stays pending.
+
+## A new draw of the same seeds
+
+For the sleep goal the trim's code inverters and several latch PMOS moved to L = 0.25, and both cells were redrawn (design notes: latch, trim and clock route asleep). Their extracted netlists list the devices in another order, so the fixed seeds now draw different mismatch. In the full run of commit e658781, offset_trimmed is 0.96, 0.70 and 1.13 mV at worst at tt, ss_cold and ff_hot, which meets the 2 mV row, and the step across zero reaches 1.81 mV (6 of 60 samples over 1.22 mV). The carry itself is not changed. In the earlier draw, sample 19 at tt kept 2.15 mV next to a step of that size, and nothing in the design prevents such a part now, so the carry stays open in signoff/pending (trim_carry_step) rather than under the offset row, which signoff removes once nothing fails under it.
