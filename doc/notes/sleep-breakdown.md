@@ -77,7 +77,7 @@ Three pieces of work took the analog sleep current from 2.592 to 1.523 uA at ff_
 - The latch's and the trim's PMOS that sit off asleep moved to L = 0.25. The latch went from 0.181 to 0.0005 uA and the trim from 0.076 to 0.0003 uA.
 - The latch's clk spine has empty places beside it, which takes 4.4 fF off the clock route. The clock buffer then draws 0.403 uA instead of 0.421 uA. Its first stage's crowbar current is only about 0.005 uA, so the buffer's devices were left as they were.
 
-The split is now made by `make sleep-breakdown`, which runs the sleep bench at ff_hot and then benches/sleep_breakdown.py on its run deck, by the method above, and writes doc/sleep_breakdown.md with its command and commit. On commit 5ea40c5 it gives the following.
+The split is now made by `make sleep-breakdown`, which runs the sleep bench at ff_hot and then benches/sleep_breakdown.py on its run deck, by the method above, and writes doc/sleep_breakdown.md with its command and commit. On commit ed9f82c it gives the following.
 
 | Block | Running | Stopped low | Stopped high |
 |---|---|---|---|

@@ -34,7 +34,7 @@ The scale factor changed first. flow/run.py now measures the leakage of the rout
 | Part | Change | Before | After | Run |
 |---|---|---|---|---|
 | controller | every register behind one clock gate that opens only for edges that can change a register, kit clock gate cell, fewer reset flops, low-leakage cell choices | 1.848 uA Liberty | 1.1544 uA Liberty, 1.5993 uA scaled | `timeout 3000 signoff sim signoff/nemwakesar.toml flow -j 2 --out build/signoff/flow_unbuf` on e5bc1fd |
-| detector | tail cut after each side decides, fewer phase gates, shorter firing delay | 1.905 uA | 1.108 uA | `make sleep-breakdown` on 5ea40c5 |
+| detector | tail cut after each side decides, fewer phase gates, shorter firing delay | 1.905 uA | 1.108 uA | `make sleep-breakdown` on ed9f82c |
 | latch and trim | PMOS off asleep at L = 0.25 | 0.257 uA | 0.001 uA | the same |
 | clock buffer | 4.4 fF less clk wiring in the latch | 0.421 uA | 0.403 uA | the same |
 
