@@ -95,9 +95,9 @@ The sleep row sits at ff, 105 C and 1.98 V, with the clock running and the detec
 |---|---|---|
 | sleep_current plus the logic's figure from the flow's ff_100C_1v95 Liberty, as measured | 1.52 + 1.15 = 2.68 uA | transistors with the extracted core, routed logic |
 | the same at 105 C and 1.98 V, the logic scaled by its own cells' leakage ratio of 1.385 (an estimate); sleep_total_ua and sleep_goal_ua are judged on this sum | 1.52 + 1.60 = 3.12 uA | the same |
-| by block, analog part | detector 1.108, clock buffer 0.403, bias 0.010 uA, the rest under 0.002 uA | `make sleep-breakdown` (doc/sleep_breakdown.md) |
+| by block, analog part | detector 1.108, clock buffer 0.403, bias 0.010 uA, the rest under 0.002 uA | transistors with the extracted core, `make sleep-breakdown` on commit ed9f82c (doc/sleep_breakdown.md) |
 
-The detector's spread (detector_spread above) is 1.81 mV sigma, against 2.33 mV before its switched charge was cut.
+The detector's spread (detector_spread above) is 1.81 mV sigma at tt over 20 samples, against 2.33 mV before its switched charge was cut (full run of commit 1ed4fd7), both transistors with the extracted core.
 
 ### Rows of the project's own
 

@@ -161,9 +161,9 @@ Asleep at ff, 105 C and 1.98 V, with the clock running and the detector deciding
 |---|---|---|
 | the signed-off rows as measured: sleep_current plus the logic's figure from the flow's ff_100C_1v95 Liberty | 1.52 + 1.15 = 2.68 uA | transistors with the extracted core, and routed logic with Icarus activity |
 | at the row's own 105 C and 1.98 V: the logic's figure scaled by 1.385, the leakage ratio of its own cells measured in ngspice, an estimate. sleep_total_ua (at most 5 uA) and the project's sleep_goal_ua (at most 3.2 uA) are judged on this sum | 1.52 + 1.60 = 3.12 uA | the same, with the ratio from the flow's ngspice runs |
-| by block, analog part | detector 1.108, clock buffer 0.403, bias 0.010, preamp 0.001 uA; latch, trim, sampler and DAC drivers under 0.001 uA each | `make sleep-breakdown` (doc/sleep_breakdown.md), transistors with the extracted core |
+| by block, analog part | detector 1.108, clock buffer 0.403, bias 0.010, preamp 0.001 uA; latch, trim, sampler and DAC drivers under 0.001 uA each | `make sleep-breakdown` on commit ed9f82c (doc/sleep_breakdown.md), transistors with the extracted core |
 
-With the clock stopped the analog part draws 0.049 uA (clock low) or 0.061 uA (clock high), in the same record. The detector's trip points spread by 1.81 mV sigma over 20 mismatch samples at tt (detector_spread, same full run), beside 2.33 mV before its switched charge was cut. The goal of 3.2 uA leaves room for the sample-and-sum logic, about 1.0 uA at the row's corner, with 1 uA of margin under the specification's 5 uA.
+With the clock stopped the analog part draws 0.049 uA (clock low) or 0.061 uA (clock high), in the same record. The detector's trip points spread by 1.81 mV sigma over 20 mismatch samples at tt (detector_spread, same full run), beside 2.33 mV before its switched charge was cut (full run of commit 1ed4fd7). The goal of 3.2 uA leaves room for the sample-and-sum logic, about 1.0 uA at the row's corner, with 1 uA of margin under the specification's 5 uA.
 
 ## Curves
 
