@@ -19,16 +19,23 @@ def _codes(codes, least):
 
 
 def sndr_db(codes, cycles):
+    """SNDR of a coherently sampled sine of codes."""
+    return record_sndr_db(_codes(codes, 32), cycles)
+
+
+def record_sndr_db(values, cycles):
     """SNDR of a coherently sampled sine: the power in the input's bin against every other bin but DC.
 
     The record must hold a whole number of cycles, prime to its length, so no window is used and the sine
     falls in one bin.
     """
-    codes = _codes(codes, 64)
-    samples = codes.size
+    values = np.asarray(values, dtype=float)
+    samples = values.size
+    if not np.all(np.isfinite(values)):
+        raise ValueError("the record holds a value that is no number")
     if not 0 < cycles < samples / 2 or math.gcd(int(cycles), samples) != 1 or cycles != int(cycles):
         raise ValueError(f"{cycles} cycles in {samples} samples is no coherent record")
-    spectrum = np.abs(np.fft.rfft(codes - codes.mean())) ** 2
+    spectrum = np.abs(np.fft.rfft(values - values.mean())) ** 2
     signal = spectrum[int(cycles)]
     rest = spectrum[1:].sum() - signal
     if signal <= 0 or rest <= 0:

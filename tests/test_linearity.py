@@ -39,6 +39,10 @@ def test_wrong_bin_or_record_fails():
         linearity.sndr_db(codes, 64)  # shares a factor with the record length
     with pytest.raises(ValueError):
         linearity.sndr_db(codes[:10], 3)
+    short = quantise(sine(15, 1.0, samples=32))
+    assert linearity.sndr_db(short, 15) > 55
+    with pytest.raises(ValueError):
+        linearity.sndr_db(short[:31], 15)  # coherent, but one code short
     with pytest.raises(ValueError):
         linearity.sndr_db(codes.astype(float), 67)
     with pytest.raises(ValueError):
