@@ -80,11 +80,14 @@ def square_side(capacitance_ff, corner="tt"):
     return math.ceil(100 * (math.sqrt(capacitance_ff / area) - growth)) / 100
 
 
-# The unit was fixed on the estimate before layout. The drawn wiring goes into the termination while Cp stays
-# below one unit at every corner.
+# The unit was fixed at 1.25 times the worst-corner Cp estimated before layout, 62.4 fF at ss_cold. Cp added since,
+# the drawn preamp wiring and the body-tied sampler, goes into the termination while Cp stays below one unit at
+# every corner.
+UNIT_SIDE = 6.1
+
+
 def unit_side():
-    worst = max(estimate_ff(corner) for corner in tables.CORNERS)
-    return square_side(UNIT_MARGIN * worst)
+    return UNIT_SIDE
 
 
 def termination_side():

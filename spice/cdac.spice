@@ -23,7 +23,7 @@ XC1D b1d top sky130_fd_pr__cap_mim_m3_1 W=6.1 L=6.1 mult=1 m=1  $ dn half of wei
 XC0D b0d top sky130_fd_pr__cap_mim_m3_1 W=6.1 L=6.1 mult=1 m=1  $ weight 1, one unit of 1.25 Cp
 
 * TERMINATION AND ROUTE
-XCT vssa top sky130_fd_pr__cap_mim_m3_1 W=2.37 L=2.37 mult=1 m=1  $ termination, one unit minus Cp at tt, so array and Cp add up to 512 units
+XCT vssa top sky130_fd_pr__cap_mim_m3_1 W=2.2 L=2.2 mult=1 m=1  $ termination, one unit minus Cp at tt, so array and Cp add up to 512 units
 Cwire top vssa 10f  $ wire estimate, 250 um of met4 from the array to the comparator and sampler
 
 .ends cdac

@@ -2,6 +2,7 @@ import importlib
 import re
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -72,6 +73,33 @@ def test_top_plate_parasitic_stays_below_one_unit(corner):
     side = cdac.unit_side()
     assert cdac.parasitic_ff(corner) < cdac.mim_ff(side, side, corner)
     assert cdac.termination_side() > 0
+
+
+# SAMPLER TRACKING
+
+def test_tracking_spread_of_a_known_on_resistance():
+    sampler = importlib.import_module("sampler")
+    volts = np.linspace(0.0, 1.2, 49)
+    flat = np.full(volts.size, 500.0)
+    odd = 500.0 + 800.0 * (volts - 0.6)  # rises on one side as much as it falls on the other
+    bowl = 500.0 + 1000.0 * (volts - 0.6) ** 2
+    assert sampler.tracking_spread_ns(volts, flat, 40.0) == pytest.approx(0.0, abs=1e-9)
+    assert sampler.tracking_spread_ns(volts, odd, 40.0) == pytest.approx(0.0, abs=1e-6)
+    # the pair is 1000 + 2000 u^2, so half its spread over 0.57 V is 1000 * 0.57^2 Ohm, 13.0 ns on 40 pF
+    assert sampler.tracking_spread_ns(volts, bowl, 40.0) == pytest.approx(1000 * 0.57 ** 2 * 40e-12 * 1e9, rel=1e-3)
+    assert sampler.tracking_spread_ns(volts, bowl, 80.0) == pytest.approx(2 * 13.0, rel=1e-3)
+
+
+def test_tracking_spread_needs_a_sweep_over_the_swing():
+    sampler = importlib.import_module("sampler")
+    volts = np.linspace(0.1, 1.1, 21)
+    with pytest.raises(ValueError):
+        sampler.tracking_spread_ns(volts, np.full(volts.size, 500.0), 40.0)
+    volts = np.linspace(0.0, 1.2, 25)
+    ohms = np.full(volts.size, 500.0)
+    ohms[3] = -1.0
+    with pytest.raises(ValueError):
+        sampler.tracking_spread_ns(volts, ohms, 40.0)
 
 
 # TRIM STEP WITH MISMATCH
