@@ -19,6 +19,11 @@ UP_GROUPS = range(1, 9)
 BIAS_RELEASE_US = 1.0
 BIAS_TOLERANCE = 0.02       # the bias_startup window
 NOISE_BAND = "dec 20 1k 100G"
+SWEEP_START_V = -0.05
+SWEEP_STOP_V = 1.25
+SWEEP_STEP_V = 0.025
+PLATE_STEP_V = 1e-3
+SOURCE_OHMS = 1000.0        # Rinput of every transistor bench, the largest source impedance the specification allows
 
 # DAC
 # Each top plate is driven in antiphase by a small-signal source at the conversion's common mode, and every
@@ -116,6 +121,24 @@ XLspare ib_spare ib_spare vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=1 nf=1 ad=0.58
 """
 
 
+# SAMPLER
+# The closed sampler at DC, one side swept at a time while the other sits at vcm. Each top plate is held a small
+# step above its pin, so the current through that step gives the on-resistance at the pin's voltage.
+SAMPLER_DECK = """* characterise: sampler on-resistance at {corner}
+.include {header}
+.include {netlist}
+
+Vsupply vdda 0 {vdd}
+Vsample sample 0 {vdd}
+Vinput_p in_p 0 {vcm}
+Vinput_n in_n 0 {vcm}
+Vstep_p top_p in_p {step}
+Vstep_n top_n in_n {step}
+Xsampler in_p in_n top_p top_n sample vdda 0 sampler
+.end
+"""
+
+
 def trim_sources(code, vdd):
     return "\n".join(f"Vt{bit} t{bit} 0 dc {vdd if code >> bit & 1 else 0}" for bit in range(trim_search.BITS))
 
@@ -154,6 +177,38 @@ def side_parameters(charge, side):
     return {"dn_f": dn, "up_f": up, "termination_f": termination, "parasitic_f": parasitic}
 
 
+def sweep_volts():
+    count = round((SWEEP_STOP_V - SWEEP_START_V) / SWEEP_STEP_V) + 1
+    return [round(SWEEP_START_V + index * SWEEP_STEP_V, 9) for index in range(count)]
+
+
+def on_resistance(path, source, step=PLATE_STEP_V):
+    """Pin voltages and on-resistances of one side from the wrdata file of its sweep.
+
+    The plate sits above the pin, so the current must leave the source's positive end, which ngspice counts as
+    negative. Any other sweep, a missing or unreadable row, or a current of the wrong sign raises ValueError.
+    """
+    path = Path(path)
+    lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
+    if not lines or lines[0] != ["v-sweep", f"i({source})"]:
+        raise ValueError(f"{path}: expected the columns v-sweep and i({source})")
+    expected = sweep_volts()
+    if len(lines) - 1 != len(expected):
+        raise ValueError(f"{path}: {len(lines) - 1} sweep points, expected {len(expected)}")
+    ohms = []
+    for row, volts in zip(lines[1:], expected):
+        try:
+            swept, current = (float(field) for field in row)
+        except ValueError as error:
+            raise ValueError(f"{path}: unreadable row {' '.join(row)!r}") from error
+        if abs(swept - volts) > 1e-6:
+            raise ValueError(f"{path}: sweep point {swept} V where {volts} V was expected")
+        if not -math.inf < current < 0:
+            raise ValueError(f"{path}: current {current} A at {volts} V does not flow from plate to pin")
+        ohms.append(step / -current)
+    return expected, ohms
+
+
 def settle_time(time, signal, start, tolerance, final_from):
     """First time after start from which signal stays within tolerance of its mean after final_from."""
     time = np.asarray(time, dtype=float)
@@ -186,6 +241,18 @@ def summary(parameters):
     lines.append(f"comparator offset after trim {parameters['offset_v'] * 1e3:.3f} mV")
     lines.append(f"comparator noise {parameters['noise_v_rms'] * 1e3:.3f} mV rms (estimate from .noise)")
     lines.append(f"bias ready {parameters['bias_ready_us']:.3f} us after release")
+
+    table = parameters["sampler"]
+    points = (0.0, parameters["vcm_v"], 0.8)
+    sides = []
+    for side in "pn":
+        ohms = np.asarray(table[f"{side}_ohms"])
+        values = ", ".join(f"{np.interp(volts, table['volts'], ohms) / 1e3:.3f}" for volts in points)
+        largest = int(np.argmax(ohms))
+        sides.append(f"{side} {values} kOhm, largest {ohms[largest] / 1e3:.3f} kOhm at "
+                     f"{table['volts'][largest]:.3f} V")
+    lines.append(f"sampler on-resistance at 0 V, vcm and 0.8 V: {'; '.join(sides)}; source "
+                 f"{parameters['source_ohms'] / 1e3:.3f} kOhm")
     return lines
 
 
@@ -240,6 +307,22 @@ class Characterisation:
             raise SpiceError(f"the preamp's low-frequency gain is {gain}")
         return output_rms / gain
 
+    def sampler(self):
+        """The on-resistance table of each side, closed through its own gate driver."""
+        files = {side: self.folder / f"characterise_sampler_{side}.txt" for side in "pn"}
+        for path in files.values():
+            path.unlink(missing_ok=True)
+        with self.session("characterise_sampler", SAMPLER_DECK, step=PLATE_STEP_V) as session:
+            session.command("set wr_singlescale")
+            session.command("set wr_vecnames")
+            for side in "pn":
+                session.command(f"dc vinput_{side} {SWEEP_START_V} {SWEEP_STOP_V} {SWEEP_STEP_V}")
+                session.command(f"wrdata {files[side].name} i(vstep_{side})")
+        table = {}
+        for side in "pn":
+            table["volts"], table[f"{side}_ohms"] = on_resistance(files[side], f"vstep_{side}")
+        return table
+
     def wake(self, trim_code):
         release = BIAS_RELEASE_US
         with self.session("characterise_wake", WAKE_DECK, release=release, release_end=release + 0.001,
@@ -263,9 +346,13 @@ class Characterisation:
             "offset_v": offset_v,
             "noise_v_rms": self.noise(trim_code),
             "bias_ready_us": self.wake(trim_code),
+            "sampler": self.sampler(),
+            "source_ohms": SOURCE_OHMS,
         }
         notes = {"corner": self.values["corner"], "trim_code": trim_code,
-                 "noise_v_rms": "estimate from .noise of the preamp and trim at the latch's reset state"}
+                 "noise_v_rms": "estimate from .noise of the preamp and trim at the latch's reset state",
+                 "sampler": f"DC on-resistance of each closed side with {PLATE_STEP_V * 1e3:g} mV across it",
+                 "source_ohms": "the transistor benches' source on each pin"}
         (self.folder / "model_parameters.json").write_text(json.dumps({"parameters": parameters, "notes": notes},
                                                                       indent=1) + "\n")
         return parameters

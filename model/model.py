@@ -14,9 +14,14 @@ UNIT_F = 50e-15
 GROUPS = 9
 UP_GROUPS = 8
 SIDE_KEYS = {"dn_f", "up_f", "termination_f", "parasitic_f"}
-TOP_KEYS = {"vref_v", "vcm_v", "cdac", "offset_v", "noise_v_rms", "bias_ready_us"}
+SAMPLER_KEYS = {"volts", "p_ohms", "n_ohms"}
+TOP_KEYS = {"vref_v", "vcm_v", "cdac", "offset_v", "noise_v_rms", "bias_ready_us", "sampler", "source_ohms"}
+TABLE_MAX = 256              # sampler table entries the model holds
+CLOCK_NS = 500.0
+FRAME_NS = 16 * CLOCK_NS     # continuous mode
+SINE_STEP_NS = 25.0          # divides 250 ns; SNDR within 0.05 dB of a 10 ns step on both sines at ss_cold
 COMPILE_TIMEOUT_S = 60
-RUN_TIMEOUT_S = 120          # hang guard; 20 000 frames take about 5 s
+RUN_TIMEOUT_S = 120          # hang guard; 20 000 frames take about 5 s, and 4096 frames of a sine about 30 s
 WAKE_STEP_NS = 20001.0       # 1 ns after a falling clock edge, macro long asleep
 
 
@@ -33,8 +38,9 @@ def ideal_parameters():
         "termination_f": UNIT_F - parasitic,
         "parasitic_f": parasitic,
     }
+    sampler = {"volts": [0.0, 1.2], "p_ohms": [0.0, 0.0], "n_ohms": [0.0, 0.0]}
     return {"vref_v": 1.2, "vcm_v": 0.6, "cdac": {"p": copy.deepcopy(side), "n": copy.deepcopy(side)},
-            "offset_v": 0.0, "noise_v_rms": 0.0, "bias_ready_us": 1.0}
+            "offset_v": 0.0, "noise_v_rms": 0.0, "bias_ready_us": 1.0, "sampler": sampler, "source_ohms": 0.0}
 
 
 # PARAMETER CHECKS
@@ -69,14 +75,38 @@ def _capacitances(values, length, where):
     return result
 
 
+def _sampler(table):
+    _keys(table, SAMPLER_KEYS, "sampler")
+    checked = {}
+    for key in sorted(SAMPLER_KEYS):
+        values = table[key]
+        if not isinstance(values, (list, tuple)):
+            raise ValueError(f"sampler.{key}: expected a list")
+        checked[key] = [_number(value, f"sampler.{key}[{index}]") for index, value in enumerate(values)]
+    size = len(checked["volts"])
+    if not 2 <= size <= TABLE_MAX:
+        raise ValueError(f"sampler.volts: {size} entries, 2 to {TABLE_MAX} needed")
+    for index in range(1, size):
+        if checked["volts"][index] <= checked["volts"][index - 1]:
+            raise ValueError(f"sampler.volts[{index}]: {checked['volts'][index]} does not increase")
+    for side in "pn":
+        ohms = checked[f"{side}_ohms"]
+        if len(ohms) != size:
+            raise ValueError(f"sampler.{side}_ohms: {len(ohms)} entries against {size} volts")
+        for index, value in enumerate(ohms):
+            if value < 0:
+                raise ValueError(f"sampler.{side}_ohms[{index}]: negative resistance {value}")
+    return checked
+
+
 def validate(parameters):
     """A checked copy with plain floats; raises ValueError on any missing, extra or unusable entry."""
     _keys(parameters, TOP_KEYS, "parameters")
     _keys(parameters["cdac"], {"p", "n"}, "cdac")
-    checked = {key: _number(parameters[key], key) for key in TOP_KEYS - {"cdac"}}
+    checked = {key: _number(parameters[key], key) for key in TOP_KEYS - {"cdac", "sampler"}}
     if checked["vref_v"] <= 0:
         raise ValueError(f"vref_v: {checked['vref_v']} must be positive")
-    for key in ("noise_v_rms", "bias_ready_us"):
+    for key in ("noise_v_rms", "bias_ready_us", "source_ohms"):
         if checked[key] < 0:
             raise ValueError(f"{key}: {checked[key]} must not be negative")
     checked["cdac"] = {}
@@ -93,6 +123,7 @@ def validate(parameters):
         if sum(entry["dn_f"]) + sum(entry["up_f"]) + entry["termination_f"] <= 0:
             raise ValueError(f"{where}: the array has no capacitance")
         checked["cdac"][side] = entry
+    checked["sampler"] = _sampler(parameters["sampler"])
     return checked
 
 
@@ -106,8 +137,10 @@ def parameter_lines(parameters):
         lines += [f"up_{side} {group} {value!r}" for group, value in enumerate(entry["up_f"], 1)]
         lines.append(f"termination_{side} 0 {entry['termination_f']!r}")
         lines.append(f"parasitic_{side} 0 {entry['parasitic_f']!r}")
-    for key in ("offset_v", "noise_v_rms", "bias_ready_us"):
+    for key in ("offset_v", "noise_v_rms", "bias_ready_us", "source_ohms"):
         lines.append(f"{key} 0 {checked[key]!r}")
+    for name, key in (("sampler_v", "volts"), ("sampler_p", "p_ohms"), ("sampler_n", "n_ohms")):
+        lines += [f"{name} {index} {value!r}" for index, value in enumerate(checked["sampler"][key])]
     return checked, "\n".join(lines) + "\n"
 
 
@@ -132,7 +165,7 @@ def run_icarus(command, folder, timeout, what):
 
 def compile_bench(bench, folder):
     """iverilog -g2012 of the model, the controller and one bench into folder; returns the compiled file."""
-    folder = Path(folder)
+    folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     output = folder / bench
     output.unlink(missing_ok=True)
@@ -161,7 +194,7 @@ def parse_code(text):
 
 def convert(parameters, differential_volts, seed, folder):
     """Codes of the continuous mode, one frame per input (inp = vcm + v/2, inn = vcm - v/2), in order."""
-    folder = Path(folder)
+    folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     volts = [_number(value, "input") for value in differential_volts]
     if not volts:
@@ -185,6 +218,60 @@ def convert(parameters, differential_volts, seed, folder):
     return codes
 
 
+def convert_sine(parameters, cycles, samples, level_dbfs, phase, seed, folder, step_ns=SINE_STEP_NS):
+    """Codes of the continuous mode on inp = vcm + a/2 sin(2 pi f t + phase), inn = vcm - a/2 sin(...).
+
+    a is vref at level_dbfs, f puts cycles periods in samples frames, and phase is taken at time zero of the
+    simulation. The pins move every step_ns, which must divide half a clock period, and each code's sampling
+    instant must lie exactly one frame after the one before.
+    """
+    folder = Path(folder).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    if isinstance(samples, bool) or not isinstance(samples, numbers.Integral) or samples < 1:
+        raise ValueError(f"samples: {samples!r} is no positive count")
+    cycles = _number(cycles, "cycles")
+    if not 0 < cycles < samples / 2:
+        raise ValueError(f"cycles: {cycles} must lie between 0 and half of {samples} samples")
+    level = _number(level_dbfs, "level_dbfs")
+    phase = _number(phase, "phase")
+    step = _number(step_ns, "step_ns")
+    if not 0 < step <= CLOCK_NS / 2 or abs(CLOCK_NS / 2 / step - round(CLOCK_NS / 2 / step)) > 1e-9:
+        raise ValueError(f"step_ns: {step} does not divide half a clock period")
+    checked, lines = parameter_lines(parameters)
+    amplitude = checked["vref_v"] * 10 ** (level / 20)
+    frequency = cycles / (samples * FRAME_NS * 1e-9)
+    (folder / "parameters.txt").write_text(lines)
+    codes_file = folder / "codes.txt"
+    codes_file.unlink(missing_ok=True)
+
+    bench = compile_bench("sine_bench", folder)
+    command = ["vvp", "-n", str(bench)] + _plusargs(checked, folder / "parameters.txt", seed)
+    command += [f"+amplitude={amplitude!r}", f"+frequency={frequency!r}", f"+phase={phase!r}",
+                f"+step_ns={step!r}", f"+samples={samples}", f"+codes={codes_file}"]
+    run_icarus(command, folder, RUN_TIMEOUT_S + samples // 10, "sine_bench")
+
+    if not codes_file.exists():
+        raise ModelError("the model wrote no codes")
+    codes = []
+    instants = []
+    for line in codes_file.read_text().splitlines():
+        fields = line.split()
+        if len(fields) != 2:
+            raise ModelError(f"unusable sine bench line {line!r}")
+        codes.append(parse_code(fields[0]))
+        try:
+            instants.append(float(fields[1]))
+        except ValueError as error:
+            raise ModelError(f"unusable sampling instant in {line!r}") from error
+    if len(codes) != samples:
+        raise ModelError(f"{len(codes)} codes for {samples} samples")
+    for index in range(1, samples):
+        if abs(instants[index] - instants[index - 1] - FRAME_NS) > 1e-3:
+            raise ModelError(f"code {index} was sampled {instants[index] - instants[index - 1]} ns after the one "
+                             f"before, not {FRAME_NS}")
+    return codes
+
+
 # WAKE FROM SLEEP
 
 def wake(parameters, step_volts, band_v, folder, seed=1, waveform=None):
@@ -193,7 +280,7 @@ def wake(parameters, step_volts, band_v, folder, seed=1, waveform=None):
     Returns the delay to the first rising edge of valid, its code and the event flags held with it. With
     waveform set, a CSV of the pins and top plates at every clock edge (2 ns after it) is written there.
     """
-    folder = Path(folder)
+    folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     step = _number(step_volts, "step_volts")
     band = _number(band_v, "band_v")

@@ -22,6 +22,7 @@ module nemwakesar_model (
     localparam int P = 0;
     localparam int N = 1;
     localparam real UNIT_F = 50e-15;
+    localparam int TABLE_MAX = 256;
 
     // PARAMETERS
     real dn_f [0:1][0:8];         // dn half of each group, group 0 is the single 1-unit element
@@ -30,9 +31,15 @@ module nemwakesar_model (
     real parasitic_f [0:1];       // top plate to ground
     real total_f [0:1];           // every element and the termination
     real parasitic_gain [0:1];    // total_f / (total_f + parasitic_f)
+    real plate_f [0:1];           // total_f + parasitic_f
     real offset_v;                // differential input at which the comparator flips
     real noise_v_rms;             // estimate from .noise
     real bias_ready_us;           // from awake rising
+    real source_ohms;             // driving each pin
+    real table_v [0:TABLE_MAX-1]; // sampler on-resistance against the pin voltage
+    real table_ohms [0:1][0:TABLE_MAX-1];
+    integer table_size;
+    integer table_lines [0:2];    // sampler_v, sampler_p, sampler_n
     integer noise_seed;
     integer wake_seed;
     event parameters_loaded;
@@ -76,6 +83,7 @@ module nemwakesar_model (
     // DEFAULTS AND PARAMETER FILE
     // Each line of the file is "name index value" (index 0 for a scalar), e.g. "dn_p 8 6.4e-12".
     task automatic set_parameter(input reg [8*24:1] name, input integer index, input real value);
+        int column;
         case (name)
             "dn_p", "dn_n": begin
                 if (index < 0 || index > 8) $fatal(1, "model: %0s index %0d outside 0..8", name, index);
@@ -92,6 +100,15 @@ module nemwakesar_model (
             "offset_v":      offset_v = value;
             "noise_v_rms":   noise_v_rms = value;
             "bias_ready_us": bias_ready_us = value;
+            "source_ohms":   source_ohms = value;
+            "sampler_v", "sampler_p", "sampler_n": begin
+                column = name == "sampler_v" ? 0 : name == "sampler_p" ? 1 : 2;
+                if (index != table_lines[column] || index >= TABLE_MAX)
+                    $fatal(1, "model: %0s index %0d out of order or beyond %0d", name, index, TABLE_MAX - 1);
+                if (column == 0) table_v[index] = value;
+                else table_ohms[column - 1][index] = value;
+                table_lines[column]++;
+            end
             default: $fatal(1, "model: unknown parameter %0s", name);
         endcase
     endtask
@@ -136,7 +153,27 @@ module nemwakesar_model (
         offset_v = 0.0;
         noise_v_rms = 0.0;
         bias_ready_us = 1.0;
+        source_ohms = 0.0;
+        table_v[0] = 0.0;
+        table_ohms[P][0] = 0.0;
+        table_ohms[N][0] = 0.0;
+        table_size = 1;
+        for (int column = 0; column < 3; column++) table_lines[column] = 0;
         if ($value$plusargs("parameters=%s", path)) read_parameters(path);
+
+        if (table_lines[0] != 0 || table_lines[1] != 0 || table_lines[2] != 0) begin
+            if (table_lines[0] < 2 || table_lines[1] != table_lines[0] || table_lines[2] != table_lines[0])
+                $fatal(1, "model: sampler tables of %0d, %0d and %0d entries", table_lines[0], table_lines[1],
+                       table_lines[2]);
+            table_size = table_lines[0];
+        end
+        for (int index = 0; index < table_size; index++) begin
+            if (index > 0 && !(table_v[index] > table_v[index - 1]))
+                $fatal(1, "model: sampler volts not increasing at entry %0d", index);
+            if (!(table_ohms[P][index] >= 0.0) || !(table_ohms[N][index] >= 0.0))
+                $fatal(1, "model: negative on-resistance at entry %0d", index);
+        end
+        if (!(source_ohms >= 0.0)) $fatal(1, "model: negative source resistance");
 
         for (int side = P; side <= N; side++)
             if (!(array_f(side) > 0.0) || parasitic_f[side] < 0.0)
@@ -152,11 +189,12 @@ module nemwakesar_model (
         for (int side = P; side <= N; side++) begin
             total_f[side] = array_f(side);
             parasitic_gain[side] = total_f[side] / (total_f[side] + parasitic_f[side]);
+            plate_f[side] = total_f[side] + parasitic_f[side];
         end
         -> parameters_loaded;
     end
 
-    // SAMPLER AND CAPACITOR DAC
+    // CAPACITOR DAC
     // A bottom plate sits on vref while its driver input is 0, on vssa while it is 1. The sum is written out
     // because a loop here triples the run time in Icarus.
     function automatic real bottom_charge(input int side, input logic [8:0] cdn, input logic [8:1] cup,
@@ -186,17 +224,87 @@ module nemwakesar_model (
         held_charge_n = 0.0;
     end
 
-    // The top plate follows its pin while sample is high, then moves by the bottom plates' change of charge
-    // over the whole array, which the parasitic attenuates.
-    always @(sample, inp, inn, vref, cdn_p, cup_p, cdn_n, cup_n, parameters_loaded)
+    // ON-RESISTANCE
+    // Linear between entries and held at the end values outside the table. The search starts from the entry last
+    // found on that side, because the pin moves little between updates.
+    integer entry [0:1];
+
+    initial begin
+        entry[P] = 0;
+        entry[N] = 0;
+    end
+
+    function automatic real on_resistance(input int side, input real volts);
+        integer low;
+        if (volts <= table_v[0]) return table_ohms[side][0];
+        if (volts >= table_v[table_size - 1]) return table_ohms[side][table_size - 1];
+        low = entry[side];
+        while (table_v[low] > volts) low--;
+        while (table_v[low + 1] <= volts) low++;
+        entry[side] = low;
+        return table_ohms[side][low] + (volts - table_v[low]) / (table_v[low + 1] - table_v[low])
+                                       * (table_ohms[side][low + 1] - table_ohms[side][low]);
+    endfunction
+
+    // TRACKING
+    // Each plate is a first-order RC onto its pin, through the source and the sampler. The pin is taken as
+    // constant since the last update, which is exact for a staircase, and tau comes from the on-resistance at that
+    // voltage. A zero tau is the ideal switch, whose plate is the pin itself.
+    logic tracking;
+    real pin_p;                   // pins at the last update
+    real pin_n;
+    real tracked_ns;
+
+    initial tracking = 1'b0;
+
+    function automatic real settle(input int side, input real plate, input real pin_before, input real pin_now,
+                                   input real elapsed_ns);
+        real tau_ns;
+        tau_ns = (source_ohms + on_resistance(side, pin_before)) * plate_f[side] * 1.0e9;
+        if (!(tau_ns > 0.0)) return pin_now;
+        return pin_before + (plate - pin_before) * $exp(-elapsed_ns / tau_ns);
+    endfunction
+
+    task automatic track();
+        real elapsed_ns;
+        elapsed_ns = $realtime - tracked_ns;
+        top_p = settle(P, top_p, pin_p, inp, elapsed_ns);
+        top_n = settle(N, top_n, pin_n, inn, elapsed_ns);
+        pin_p = inp;
+        pin_n = inn;
+        tracked_ns = $realtime;
+    endtask
+
+    // The bottom plates return to their tracking levels at the edge that closes the sampler, so each top plate
+    // starts from the value it held.
+    always @(posedge sample) begin
+        top_p = held_p;
+        top_n = held_n;
+        pin_p = inp;
+        pin_n = inn;
+        tracked_ns = $realtime;
+        track();
+        tracking = 1'b1;
+    end
+
+    // Clock edges update the plates too, so that a waveform shows them between pin changes.
+    always @(inp, inn, clk)
+        if (sample && tracking) track();
+
+    // HOLD
+    // The held plate moves by the bottom plates' change of charge over the whole array, which the parasitic
+    // attenuates.
+    always @(sample, vref, cdn_p, cup_p, cdn_n, cup_n, parameters_loaded)
         if (sample) begin
-            held_p = inp;
-            held_n = inn;
             held_charge_p = bottom_charge(P, cdn_p, cup_p, vref);
             held_charge_n = bottom_charge(N, cdn_n, cup_n, vref);
-            top_p = inp;
-            top_n = inn;
         end else begin
+            if (tracking) begin
+                track();
+                held_p = top_p;
+                held_n = top_n;
+                tracking = 1'b0;
+            end
             top_p = held_p + parasitic_gain[P] * (bottom_charge(P, cdn_p, cup_p, vref) - held_charge_p) / total_f[P];
             top_n = held_n + parasitic_gain[N] * (bottom_charge(N, cdn_n, cup_n, vref) - held_charge_n) / total_f[N];
         end

@@ -1,9 +1,16 @@
+import json
 import math
+import sys
+from pathlib import Path
 
 import numpy as np
 import pytest
 
 import characterise
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "model"))
+
+import model  # noqa: E402
 
 OMEGA = 2 * math.pi * characterise.AC_FREQUENCY
 SWING = characterise.AC_SWING
@@ -242,3 +249,135 @@ def test_dac_without_a_source_fails(tmp_path, monkeypatch):
     stand_in(monkeypatch, ArraySession(values))
     with pytest.raises(characterise.SpiceError):
         characterisation(tmp_path).dac(16)
+
+
+# SAMPLER
+
+def knee(low, high):
+    """An on-resistance that rises linearly from low at 0 V to high at 0.8 V and falls back to low at 1.6 V."""
+    return lambda volts: low + (high - low) * max(0.0, 1 - abs(volts - 0.8) / 0.8)
+
+
+class SamplerSession(StandIn):
+    """The sampler deck with each side a resistor of the given law and its plate 1 mV above its pin. wrdata writes
+    the named source's current over the last sweep, which is flat for the side left at vcm, for the sides in
+    written only."""
+
+    def __init__(self, folder, laws, written="pn", vcm=0.6, step=1e-3):
+        self.folder = folder
+        self.laws = laws
+        self.written = written
+        self.vcm = vcm
+        self.step = step
+
+    def command(self, text):
+        words = text.split()
+        if words[0] == "dc":
+            self.swept = words[1][-1]
+            self.sweep = np.arange(float(words[2]), float(words[3]) + float(words[4]) / 2, float(words[4]))
+        elif words[0] == "wrdata":
+            side = words[2][len("i(vstep_"):-1]
+            if side not in self.written:
+                return
+            pins = self.sweep if side == self.swept else np.full(self.sweep.size, self.vcm)
+            rows = [f"{swept:.8e} {-self.step / self.laws[side](pin):.8e}" for swept, pin in zip(self.sweep, pins)]
+            (self.folder / words[1]).write_text(f" v-sweep {words[2]}\n" + "\n".join(rows) + "\n")
+
+
+@pytest.mark.parametrize("p_law, n_law", [(knee(340, 3400), knee(300, 5000)), (knee(300, 5000), knee(340, 3400))])
+def test_sampler_keeps_each_side_own_table(tmp_path, monkeypatch, p_law, n_law):
+    stand_in(monkeypatch, SamplerSession(tmp_path, {"p": p_law, "n": n_law}))
+    table = characterisation(tmp_path).sampler()
+    assert len(table["volts"]) == 53
+    assert table["volts"][0] == pytest.approx(-0.05) and table["volts"][-1] == pytest.approx(1.25)
+    assert table["volts"][34] == pytest.approx(0.8)
+    for side, law in (("p", p_law), ("n", n_law)):
+        assert table[f"{side}_ohms"] == pytest.approx([law(volts) for volts in table["volts"]], rel=1e-6)
+    assert "Xsampler in_p in_n top_p top_n sample vdda 0 sampler" in (tmp_path / "characterise_sampler.sp").read_text()
+
+
+def sweep_file(path, source, volts, currents):
+    path.write_text(f" v-sweep i({source})\n" + "".join(f"{v:.8e} {i:.8e}\n" for v, i in zip(volts, currents)))
+    return path
+
+
+def test_on_resistance_is_the_step_over_the_current(tmp_path):
+    volts = characterise.sweep_volts()
+    currents = [-1e-3 / (1000 + 100 * index) for index in range(len(volts))]
+    path = sweep_file(tmp_path / "sweep.txt", "vstep_n", volts, currents)
+    swept, ohms = characterise.on_resistance(path, "vstep_n")
+    assert swept == pytest.approx(volts)
+    assert ohms == pytest.approx([1000 + 100 * index for index in range(len(volts))], rel=1e-6)
+    # Half the plate step halves every resistance.
+    assert characterise.on_resistance(path, "vstep_n", step=0.5e-3)[1][0] == pytest.approx(500, rel=1e-6)
+
+
+@pytest.mark.parametrize("garble", ["header", "source", "short", "long", "grid", "sign", "zero", "nan", "text"])
+def test_garbled_sweep_fails(tmp_path, garble):
+    volts = characterise.sweep_volts()
+    currents = [-1e-6] * len(volts)
+    source = "vstep_p"
+    if garble == "short":
+        volts, currents = volts[:-1], currents[:-1]
+    elif garble == "long":
+        volts, currents = volts + [1.275], currents + [-1e-6]
+    elif garble == "grid":
+        volts = [value + 0.01 for value in volts]
+    elif garble == "sign":
+        currents[20] = 1e-6
+    elif garble == "zero":
+        currents[20] = 0.0
+    elif garble == "nan":
+        currents[20] = math.nan
+    elif garble == "source":
+        source = "vstep_n"
+    path = sweep_file(tmp_path / "sweep.txt", source, volts, currents)
+    if garble == "header":
+        path.write_text("\n".join(path.read_text().splitlines()[1:]) + "\n")
+    elif garble == "text":
+        path.write_text(path.read_text().replace("-1.00000000e-06", "-1.0e-06 x", 1))
+    with pytest.raises(ValueError):
+        characterise.on_resistance(path, "vstep_p")
+
+
+def test_sampler_without_its_file_fails(tmp_path, monkeypatch):
+    # A file left by an earlier run must not stand in for the sweep.
+    stand_in(monkeypatch, SamplerSession(tmp_path, {"p": knee(340, 3400), "n": knee(340, 3400)}, written="p"))
+    sweep_file(tmp_path / "characterise_sampler_n.txt", "vstep_n", characterise.sweep_volts(), [-1e-6] * 53)
+    with pytest.raises(FileNotFoundError):
+        characterisation(tmp_path).sampler()
+
+
+def sampler_parameters(p_ohms, n_ohms):
+    volts = [0.0, 0.55, 0.8, 1.2]
+    return {"vcm_v": 0.55, "source_ohms": 1000.0, "sampler": {"volts": volts, "p_ohms": p_ohms, "n_ohms": n_ohms},
+            "cdac": {side: {"dn_f": [50e-15] * 9, "up_f": [50e-15] * 8, "termination_f": 10e-15,
+                            "parasitic_f": 40e-15} for side in "pn"},
+            "offset_v": 0.0, "noise_v_rms": 0.0, "bias_ready_us": 1.0}
+
+
+@pytest.mark.parametrize("p_ohms, n_ohms", [([340, 1000, 3400, 500], [300, 1100, 5000, 520]),
+                                            ([300, 1100, 5000, 520], [340, 1000, 3400, 500])])
+def test_summary_names_each_side_table(p_ohms, n_ohms):
+    line = characterise.summary(sampler_parameters(p_ohms, n_ohms))[-1]
+    for side, ohms in (("p", p_ohms), ("n", n_ohms)):
+        kilohms = [f"{value / 1e3:.3f}" for value in ohms]
+        assert f"{side} {kilohms[0]}, {kilohms[1]}, {kilohms[2]} kOhm, largest {kilohms[2]} kOhm" in line
+    assert "at 0.800 V" in line and "source 1.000 kOhm" in line
+
+
+def test_run_gives_the_model_its_sampler_and_source(tmp_path, monkeypatch):
+    bench = characterisation(tmp_path)
+    side = {"dn_f": [50e-15] * 9, "up_f": [50e-15] * 8, "termination_f": 10e-15, "parasitic_f": 40e-15}
+    table = {"volts": [0.0, 1.2], "p_ohms": [340.0, 500.0], "n_ohms": [300.0, 520.0]}
+    monkeypatch.setattr(bench, "offset", lambda code: (16, 0.1e-3))
+    monkeypatch.setattr(bench, "dac", lambda code: {"p": dict(side), "n": dict(side)})
+    monkeypatch.setattr(bench, "noise", lambda code: 0.2e-3)
+    monkeypatch.setattr(bench, "wake", lambda code: 0.4)
+    monkeypatch.setattr(bench, "sampler", lambda: table)
+    parameters = bench.run()
+    assert parameters["sampler"] == table
+    assert parameters["source_ohms"] == 1000.0
+    model.validate(parameters)
+    written = json.loads((tmp_path / "model_parameters.json").read_text())["parameters"]
+    assert written["sampler"] == table and written["source_ohms"] == 1000.0

@@ -33,3 +33,7 @@ The kit's parasitic diodes of the p-well and n-well stalled the transient (time 
 ## Cost
 
 The runs below are `signoff sim` runs of the dac_step and converter_dc benches at each corner on the commit that added this note. The wider PMOS injects about twice the channel charge when it opens. In the dac_step bench the sampled error at +0.9 of full scale went from 0.16, 0.09 and 0.28 LSB to 0.32, 0.15 and 0.61 LSB at tt, ss_cold and ff_hot, a gain expansion that the model does not carry. converter_dc then reads -0.9 and -0.6 of full scale one code low at ff_hot, so code_error and model_agreement sit at 1 LSB there (0 LSB at tt and ss_cold). Before the change the same 1 LSB stood at ss_cold instead.
+
+## The model's sampler
+
+The model tracks each top plate as a first-order RC onto its pin, through the bench's 1 kOhm source and the sampler's DC on-resistance, which converter_dc and model_sine sweep at their own corner. Run on the on-resistance swept from the sampler of commit 1ded2bd with model_sine's seeds, it gives 54.9 dB at 12.24 kHz and 43.2 dB at 58.4 kHz, beside the transistors' 43.8 dB for the sampler alone at 58.6 kHz. With a DC input it gives the same codes as the model before it.
