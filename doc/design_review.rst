@@ -157,3 +157,21 @@ A review of the landed macro gave R14 to R21, and a hand check of the changed ar
      - risk to CI
      - One frame offset per corner in CI, the 16 offsets in a make target.
      - Not built. signoff/pending, nemwakesar2.
+
+Findings from the project's own runs
+------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 26 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run that covers it
+   * - S1
+     - At ss_cold the sampler's on-resistance varied tenfold with the input, so a sine near Nyquist fell to 43.5 dB.
+     - breaks sndr
+     - Switch bodies follow the input while tracking. The model carries the tracking lag.
+     - sampler_tracking, sndr_transistors, sndr_nyquist (design notes: sampler tracking error at ss_cold).
