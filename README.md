@@ -2,7 +2,7 @@
 
 nemwakesar is a 10-bit, 125 kS/s differential SAR ADC hard macro in SKY130 that sleeps until its input leaves a band. It digitises piezoelectric vibration and impact sensors behind a charge amplifier. While asleep, the sampler tracks the input, the bias is off, and a clocked window detector compares the input against the band set by the threshold pins on every falling clock edge. When the input leaves the band, the macro wakes its bias, converts one 16-cycle frame and goes back to sleep, unless the input is still outside the band or continuous mode is selected. The first valid code arrives within 10 us of an event.
 
-Every analog block is hand-written SPICE on the kit's devices, sized by Python scripts from gm/ID and delay tables that ngspice sweeps of the kit devices produce. The controller is one SystemVerilog FSM, run inside ngspice through d_cosim and Icarus. A real-number SystemVerilog model (model/) runs that same controller in its loop. It takes its DAC weights, top-plate parasitic, comparator offset and noise, and bias start-up from block simulations made at the bench's own corner, and it carries the records too long for transistors: the SNDR and the DNL. The controller also goes through the kit's stock OpenROAD flow on sky130hd (flow/), whose routed netlist gives the logic's timing and, simulated in Icarus, its share of the supply current.
+Every analog block is hand-written SPICE on the kit's devices, sized by Python scripts from gm/ID and delay tables that ngspice sweeps of the kit devices produce. The controller is one SystemVerilog FSM, run inside ngspice through d_cosim and Icarus. A real-number SystemVerilog model (model/) runs that same controller in its loop. It takes its DAC weights, top-plate parasitic, the sampler's on-resistance, comparator offset and noise, and bias start-up from block simulations made at the bench's own corner, and it carries the records too long for transistors: the SNDR and the DNL. The controller also goes through the kit's stock OpenROAD flow on sky130hd (flow/), whose routed netlist gives the logic's timing and, simulated in Icarus, its share of the supply current.
 
 The comparator core (preamp, trim array and latch) is drawn by one gdstk script, layout/core.py. The input pairs, load resistors and trim units are common-centroid with dummies, inside guard rings. Each drawn cell is held to zero DRC errors and an LVS match in a configuration of its own, and every bench of the converter simulates the three extracted netlists. The other blocks are simulated as schematics with junction areas and estimated wire loads. doc/core_layout.png shows the three cells (drawn by `make plots` from the GDS files).
 
@@ -31,7 +31,7 @@ The comparator core (preamp, trim array and latch) is drawn by one gdstk script,
 | vddd, vssd | supply | logic, same range |
 | vref | input | 1.2 V reference, returned to vssa |
 | inp, inn | input | differential input, plus or minus 1.2 V about 0.6 V, source impedance up to 1 kOhm |
-| th_hi, th_lo | input | band: abs(inp - inn) < V(th_hi) - V(th_lo), 20 to 300 mV; the pins' mean must lie within 30 mV of the inputs' common mode |
+| th_hi, th_lo | input | band: abs(inp - inn) < V(th_hi) - V(th_lo), 20 to 300 mV; the pins' mean must lie within 30 mV of the inputs' common mode; source impedance up to 1 kOhm |
 | clk | input | 2 MHz |
 | rst_n | input | asynchronous assert, synchronous release |
 | en | input | 0 turns everything off, sampler open, detector stopped |
@@ -44,22 +44,22 @@ The comparator core (preamp, trim array and latch) is drawn by one gdstk script,
 
 ## Results
 
-doc/datasheet.md holds the full datasheet: ports, operating conditions, timing, every row with its corner and source, and the main curves. Its tables are repeated here. Every figure comes from the full `signoff run signoff/nemwakesar.toml` in `.ci/run` on a clean clone of commit e658781, unless a line names another run. That run ended SIGNOFF PASS, as did the runs of the preamp, trim and latch configurations. signoff/pending lists the parts of the plan not built yet (the sample-and-sum mode, the drawn arrays, drivers and sampler, and the two-channel macro) and the trim's carry step, which the present draw of offset_trimmed's fixed seeds no longer shows. The preamp, trim array and latch are simulated from their extracted layouts in every bench that holds them (source "extracted core"), every other block from its schematic.
+doc/datasheet.md holds the full datasheet: ports, operating conditions, timing, every row with its corner and source, and the main curves. Its tables are repeated here. Every figure comes from the full `signoff run signoff/nemwakesar.toml` in `.ci/run` on a clean clone of commit d774716, unless a line names another run. That run ended SIGNOFF PASS, as did the runs of the preamp, trim and latch configurations. signoff/pending lists the parts of the plan not built yet (the sample-and-sum mode, the drawn arrays, drivers and sampler, and the two-channel macro) and the trim's carry step, which the present draw of offset_trimmed's fixed seeds no longer shows. The preamp, trim array and latch are simulated from their extracted layouts in every bench that holds them (source "extracted core"), every other block from its schematic.
 
 ### Binding rows
 
 | Row | Figure | Limit | Corner | Source |
 |---|---|---|---|---|
 | code_error_typical | 0 LSB on all eight inputs, trim code 13 | at most 1.5 LSB | tt | transistors, extracted core |
-| code_error | 0 LSB at tt and ff_hot, 1 LSB at ss_cold, where the +0.90 FS input gives 971 against 972 (design notes: one code low at ss_cold); trim codes 13, 12 and 13 | at most 1.5 LSB | tt, ss_cold, ff_hot | transistors, extracted core |
+| code_error | 0 LSB at tt and ss_cold, 1 LSB at ff_hot, where -0.90 and -0.60 FS give 50 and 203 against 51 and 204, from the sampler's injection (design notes: sampler tracking error at ss_cold); trim codes 13, 12 and 13 | at most 1.5 LSB | tt, ss_cold, ff_hot | transistors, extracted core |
 | event_to_code | 9.234 us at ff_hot, the worst of three steps at the production trim code, each 5 ns after its side's detector decision (9.229 to 9.234 us over the corners) | at most 10 us | tt, ss_cold, ff_hot | transistors, extracted core |
 | detector_window | 0 wrong decisions of 29 cases at every corner | 0 | tt, ss_cold, ff_hot | transistors, extracted core |
-| active_current | 6.76 uA, analog blocks and clock buffer at 125 kS/s (vdda 6.41, vddd 0.35) | at most 150 uA | tt | transistors, extracted core |
+| active_current | 6.78 uA, analog blocks and clock buffer at 125 kS/s (vdda 6.43, vddd 0.35) | at most 150 uA | tt | transistors, extracted core |
 | sleep_current | 1.52 uA, analog blocks and clock buffer asleep, clock running (vdda 1.12, vddd 0.40) | at most 5 uA | ff_hot | transistors, extracted core |
 | bias_startup | 0.996 to 1.000 of the settled current, 3 us after release and after a supply ramp | 0.98 to 1.02 | tt, ss_cold, ff_hot | transistors (schematic) |
 | offset_trimmed | 1.13 mV worst of 60 samples at the production code (0.96, 0.70 and 1.13 mV at tt, ss_cold and ff_hot). This draw of the fixed seeds changed with the latch and trim netlists. The earlier draw left 2.15 mV at tt, and the trim's carry step behind it is unchanged (signoff/pending, trim_carry_step) | at most 2 mV | tt, ss_cold, ff_hot, 20 samples each | extracted core |
-| model_agreement | 0 LSB at tt and ff_hot, 1 LSB at ss_cold | at most 1 LSB | tt, ss_cold, ff_hot | model against transistors |
-| sndr | 60.8 dB (9.80 bits) at -0.5 dBFS | at least 56 dB | ss_cold | model |
+| model_agreement | 0 LSB at tt and ss_cold, 1 LSB at ff_hot, where the model does not carry the sampler's injection | at most 1 LSB | tt, ss_cold, ff_hot | model against transistors |
+| sndr | 60.7 dB (9.79 bits) at 12.24 kHz (401 cycles in 4096 samples) and 59.5 dB at 58.4 kHz (1913 cycles), -0.5 dBFS | at least 56 dB | ss_cold | model, sampler tracking from its on-resistance at the corner |
 | fsm_bench | 0 failures | 0 | none (logic) | logic around the model |
 | fsm_reset | 0 unknown outputs | 0 | none (logic) | logic, Icarus |
 | route_violations | 0 | 0 | slow and fast Liberty | routed logic |
@@ -83,7 +83,7 @@ doc/datasheet.md holds the full datasheet: ports, operating conditions, timing, 
 
 | Goal | Figure | Limit |
 |---|---|---|
-| active_total_ua, analog plus logic | 10.08 uA | at most 150 uA |
+| active_total_ua, analog plus logic | 10.10 uA | at most 150 uA |
 | sleep_total_ua, analog plus logic | 3.12 uA, with the clock buffer counted and the logic scaled to 105 C | at most 5 uA |
 | sleep_goal_ua, the project's own goal on the same sum | 3.12 uA | at most 3.2 uA |
 
@@ -104,9 +104,12 @@ The detector's spread (detector_spread above) is 1.81 mV sigma at tt over 20 sam
 | Row | Figure | Limit | Corner | Source |
 |---|---|---|---|---|
 | dac_step, weight-256 step against vref times 256/512 | 0.20 LSB | at most 0.4 LSB | tt, ss_cold, ff_hot | transistors, extracted preamp as load |
-| hold_droop, held top plate over 4.75 us | 0.026 mV | at most 0.23 mV | ff_hot | transistors, extracted preamp as load |
-| sndr_mismatch, the sndr row over ten mismatch samples | 60.63 dB at worst (60.63 to 60.86, nominal 60.83) | at least 56 dB | ss_cold, 10 samples | model |
-| dnl_mismatch_stretch | 0.30 LSB at worst (0.25 to 0.30, nominal 0.30) | at most 0.5 LSB | ss_cold, 10 samples | model |
+| hold_droop, held top plate over 4.75 us | 0.074 mV | at most 0.23 mV | ff_hot | transistors, extracted preamp as load |
+| sndr_mismatch, the sndr row at 12.24 kHz over ten mismatch samples | 60.54 dB at worst (60.54 to 60.79, nominal 60.67) | at least 56 dB | ss_cold, 10 samples | model |
+| sndr_nyquist, -0.5 dBFS at 58.4 kHz (1913 cycles in 4096 samples) | 59.49 dB (59.34 to 59.62 over the ten mismatch samples) | at least 56 dB | ss_cold | model, sampler tracking from its on-resistance at the corner |
+| sndr_transistors, -0.5 dBFS at 58.6 kHz (15 cycles in 32 frames), production trim code 12 | 60.36 dB | at least 56 dB | ss_cold | transistors, extracted core |
+| sampler_tracking, held samples of sampler and arrays alone at 58.6 kHz, the project's own SNDR budget line for the sampler | 65.4 dB at ss_cold (77.8 at tt, 80.4 at ff_hot) | at least 62 dB | tt, ss_cold, ff_hot | transistors, extracted preamp as load |
+| dnl_mismatch_stretch | 0.35 LSB at worst (0.25 to 0.35, nominal 0.30) | at most 0.5 LSB | ss_cold, 10 samples | model |
 | trim_step_at_zero, stretch: step from the production code to its neighbour across zero | 1.81 mV at ss_cold and ff_hot (1.69 at tt), missed, 6 samples of 60 over 1.22 mV | at most 1.22 mV | tt, ss_cold, ff_hot, 20 samples each | extracted core |
 
 ### Drawn cells
@@ -117,7 +120,7 @@ The detector's spread (detector_spread above) is 1.81 mV sigma at tt over 20 sam
 | trim | trim_step, smallest of the 31 steps | 0.977 mean steps at worst | at least 0.5 | tt, ss_cold, ff_hot | 3773 um2 | 322 fF |
 | latch | decision_time at 4.68 mV | 11.44 ns at ss_cold (4.78 at tt, 3.14 at ff_hot) | at most 25 ns | tt, ss_cold, ff_hot | 1934 um2 | 251 fF |
 
-`signoff run signoff/nemwakesar.toml --release` on a clean clone of commit f12398a, before offset_trimmed was measured on the production trim procedure alone, ended SIGNOFF PASS with nothing open. The current design has not been run with `--release`, which the parts listed in signoff/pending as not built yet would keep from passing. Four planted faults are caught: bias_startup_open (the start-up device's drain left unconnected) fails bias_startup, cdac_group_short (each half of the weight-256 group one unit short) takes the model's SNDR at ss_cold to 51.35 dB, sar_register_bit_off (each decision written one bit low) fails fsm_bench with 39 failures, and trim_unit_drain_open (one trim unit's drain left open in the layout) fails the trim cell's LVS. The crossings of the specification's ranges are recorded in doc/crossings.md, from `make crossings` on a clean clone of commit 8e69db9: every row met there, with model_agreement at its 1 LSB limit at ff, 105 C, 1.98 V and high passives, and event_to_code 9.227 us at worst. That run predates the changes to the detector, latch, trim and controller made for the sleep goal, and the crossings were not rerun after them.
+`signoff run signoff/nemwakesar.toml --release` on a clean clone of commit f12398a, before offset_trimmed was measured on the production trim procedure alone, ended SIGNOFF PASS with nothing open. The current design has not been run with `--release`, which the parts listed in signoff/pending as not built yet would keep from passing. Four planted faults are caught: bias_startup_open (the start-up device's drain left unconnected) fails bias_startup, cdac_group_short (each half of the weight-256 group one unit short) takes the model's SNDR at ss_cold to 51.33 dB (full run of commit d774716), sar_register_bit_off (each decision written one bit low) fails fsm_bench with 39 failures, and trim_unit_drain_open (one trim unit's drain left open in the layout) fails the trim cell's LVS. The crossings of the specification's ranges are recorded in doc/crossings.md, from `make crossings` on a clean clone of commit 8e69db9: every row met there, with model_agreement at its 1 LSB limit at ff, 105 C, 1.98 V and high passives, and event_to_code 9.227 us at worst. That run predates the changes to the detector, latch, trim and controller made for the sleep goal, and the crossings were not rerun after them.
 
 ## Using it
 
@@ -125,7 +128,7 @@ The detector's spread (detector_spread above) is 1.81 mV sigma at tt over 20 sam
 
 ### Run times
 
-`.ci/run` on a clean clone of commit e658781 took 1569 s on 8 cores, with an empty HOME, on an otherwise idle machine. The sign-off of the macro takes most of it, because its benches run at three corners and its comparator and detector rows over 20 mismatch samples each. The longest benches were timed with `signoff sim signoff/nemwakesar.toml BENCH` on an otherwise idle 8-core machine, one core a run:
+`.ci/run` on a clean clone of commit d774716 took 5496 s on 8 cores, with an empty HOME, on a machine that was otherwise idle but for one simulation in its last 12 minutes. This misses the 30-minute aim. converter_sine sets the wall time: it started 36 minutes into the run and took 52 minutes at ss_cold, against its own limit of 60 minutes. The rest of the sign-off takes about as long as before, because its benches run at three corners and its comparator and detector rows over 20 mismatch samples each. The longest benches were timed with `signoff sim signoff/nemwakesar.toml BENCH` on an otherwise idle 8-core machine, one core a run:
 
 | Bench | Time | Limit | Run |
 |---|---|---|---|
@@ -135,7 +138,9 @@ The detector's spread (detector_spread above) is 1.81 mV sigma at tt over 20 sam
 | flow | 76 s | 30 min | the same |
 | detector, one mismatch sample | 89 to 99 s | 30 min | `--corner tt -j 5`, commit ac73a3f |
 | comparator_trim, one mismatch sample | 79 s on average | 20 min | `--corner ss_cold -j 5`, commit 5613884 |
-| model_sine, one sample | 49 s on average | 10 min | `--corner ss_cold -j 5`, commit 04c2887 |
+| model_sine, one sample | about 2 min, 48 s of block simulations and about 20 s for each of its two sines | 10 min | `--corner ss_cold -j 1` beside other runs, commit 1c21171 |
+| converter_sine | 54 min | 60 min | `--corner ss_cold -j 1` beside seven other runs, commit f7c913c |
+| sampler_sine | 35 s | 30 min | `--corner ss_cold`, commit f7c913c |
 
 The project needs the `signoff` command, which is installed on the machine and is the project's sign-off. Only a run whose last line is SIGNOFF PASS is signed off. A last line of SIGNOFF OPEN means that everything that failed is listed in signoff/pending, with its reason.
 

@@ -2,7 +2,7 @@
 
 nemwakesar is a 10-bit, 125 kS/s differential SAR ADC hard macro in SKY130 that sleeps until its input leaves a band. It is meant for piezoelectric vibration and impact sensors behind a charge amplifier. While asleep, the sampler tracks the input, the bias is off, and a clocked window detector compares the input with the band set by two threshold pins on every falling clock edge. An input outside the band wakes the bias, the converter takes one 16-cycle frame, and the macro returns to sleep unless the input is still outside the band or continuous mode is selected. The first valid code arrives within 10 us of an event.
 
-The converter is a top-plate-sampled, binary-weighted capacitor DAC of 511 cap_mim_m3_1 units a side, switched so that the comparator's common mode stays at the input's. The comparator is a resistively loaded preamplifier in weak inversion with a 5-bit current-steering offset trim, driving a StrongARM latch. A beta multiplier with start-up and power-down biases it. The clock enters through the macro's own buffer on vddd. The event detector holds the band on small capacitors and compares it with the input by charge, in two StrongARM comparators that decide 250 ns away from every DAC and sampler edge. One SystemVerilog controller runs the frame, the SAR register and the wake sequence, with its frame and SAR registers behind a latch-based clock gate while asleep.
+Each input is sampled through a transmission gate whose switches' bodies follow the input while it tracks, so neither threshold moves with the signal and the tracking lag stays nearly constant over the swing. The converter is a top-plate-sampled, binary-weighted capacitor DAC of 511 cap_mim_m3_1 units a side, switched so that the comparator's common mode stays at the input's. The comparator is a resistively loaded preamplifier in weak inversion with a 5-bit current-steering offset trim, driving a StrongARM latch. A beta multiplier with start-up and power-down biases it. The clock enters through the macro's own buffer on vddd. The event detector holds the band on small capacitors and compares it with the input by charge, in two StrongARM comparators that decide 250 ns away from every DAC and sampler edge. One SystemVerilog controller runs the frame, the SAR register and the wake sequence, with its frame and SAR registers behind a latch-based clock gate while asleep.
 
 ## Block diagram
 
@@ -31,7 +31,7 @@ The converter is a top-plate-sampled, binary-weighted capacitor DAC of 511 cap_m
 | vddd, vssd | supply | logic supply |
 | vref | input | 1.2 V reference, returned to vssa |
 | inp, inn | input | differential input, plus or minus 1.2 V about a 0.6 V common mode |
-| th_hi, th_lo | input | the band is abs(inp - inn) < V(th_hi) - V(th_lo) |
+| th_hi, th_lo | input | the band is abs(inp - inn) < V(th_hi) - V(th_lo), source impedance up to 1 kOhm |
 | clk | input | 2 MHz conversion clock |
 | rst_n | input | reset, asserted asynchronously, released on the second rising edge |
 | en | input | 0 turns everything off: sampler open, detector stopped, bias off |
@@ -53,7 +53,7 @@ en and cont are sampled on the rising clock edge and must be synchronous to clk.
 | process corners judged | tt at 1.8 V and 27 C; ss, high resistors and capacitors, 1.62 V, -40 C (ss_cold); ff, low resistors and capacitors, 1.98 V, 105 C (ff_hot) |
 | reference | 1.2 V, source impedance up to 50 Ohm |
 | input | plus or minus 1.2 V differential about 0.6 V, source impedance up to 1 kOhm |
-| band, V(th_hi) - V(th_lo) | 20 to 300 mV, the pins' mean within 30 mV of the input common mode |
+| band, V(th_hi) - V(th_lo) | 20 to 300 mV, the pins' mean within 30 mV of the input common mode, source impedance up to 1 kOhm |
 | clock | 2 MHz, 1 ns edges |
 
 ## Timing
@@ -78,30 +78,30 @@ Every frame is 16 clock cycles. DAC switches and the sampler move on rising edge
 | total | 8.75 us |
 | an event at the ignored detector edge just after entering sleep | 9.25 us |
 
-On entering sleep the sampler closes onto the input, and the held arrays drain through the source impedance, so the detector's decision at the first falling edge after that is ignored. The transistor detector follows its input until its latches decide, the high side 12.9 to 17.6 ns and the low side 21.3 to 28.1 ns after a falling edge over the corners. The wake bench finds both instants on the macro's own waveform at each corner and steps 5 ns after the deciding side's latch: from sleep, again after the macro has slept, and after the last awake decision, which puts the event on the ignored edge. The transistors give 8.72 to 8.73 us for the first two steps and 9.229, 9.232 and 9.234 us for the third at ss_cold, tt and ff_hot, with the trim at the production code (schematic blocks with the extracted core, in the full run of commit e658781; the decision times come from the same run). The model gives 8.75 us for a step 1 ns after a falling edge, which its detector waits a full half cycle to see (model at ss_cold, in the full run of commit 102b462).
+On entering sleep the sampler closes onto the input, and the held arrays drain through the source impedance, so the detector's decision at the first falling edge after that is ignored. The transistor detector follows its input until its latches decide, the high side 12.9 to 17.6 ns and the low side 21.3 to 28.1 ns after a falling edge over the corners. The wake bench finds both instants on the macro's own waveform at each corner and steps 5 ns after the deciding side's latch: from sleep, again after the macro has slept, and after the last awake decision, which puts the event on the ignored edge. The transistors give 8.72 to 8.73 us for the first two steps and 9.229, 9.232 and 9.234 us for the third at ss_cold, tt and ff_hot, with the trim at the production code (schematic blocks with the extracted core, in the full run of commit d774716; the decision times come from the same run). The model gives 8.75 us for a step 1 ns after a falling edge, which its detector waits a full half cycle to see (model at ss_cold, in the full run of commit 102b462).
 
 ## Production trim
 
-With inp and inn shorted at the common mode and cont high, the trim search sets trim[4:0] one bit at a time from the top, keeping a bit where the first decision of the frame stays 0. It takes five frames and leaves at most one trim step of offset. The trim's sizing puts the mean step at 0.76 to 1.12 mV over the corners (`python3 sizing/trim.py`, an estimate from the schematic's devices). With mismatch the step across zero at the 15/16 carry reaches 1.81 mV in the full run of commit e658781, and the parts of that draw keep at most 1.13 mV after trim (comparator_trim over 20 samples at each corner, extracted core). An earlier draw of the same seeds, before the latch and trim netlists changed, gave steps up to 3.50 mV and a part with 2.15 mV after trim (full run of commit 1ed4fd7; design notes: trim steps at the carries). The chosen code is written to trim[4:0].
+With inp and inn shorted at the common mode and cont high, the trim search sets trim[4:0] one bit at a time from the top, keeping a bit where the first decision of the frame stays 0. It takes five frames and leaves at most one trim step of offset. The trim's sizing puts the mean step at 0.76 to 1.12 mV over the corners (`python3 sizing/trim.py`, an estimate from the schematic's devices). With mismatch the step across zero at the 15/16 carry reaches 1.81 mV in the full run of commit d774716, and the parts of that draw keep at most 1.13 mV after trim (comparator_trim over 20 samples at each corner, extracted core). An earlier draw of the same seeds, before the latch and trim netlists changed, gave steps up to 3.50 mV and a part with 2.15 mV after trim (full run of commit 1ed4fd7; design notes: trim steps at the carries). The chosen code is written to trim[4:0].
 
 ## Performance
 
-Source says whether a figure comes from the transistors with schematic blocks, from the extracted core (preamp, trim and latch from their layouts, inside the whole converter), from the real-number model, or from the logic. Every figure below comes from the full `signoff run signoff/nemwakesar.toml` in `.ci/run` on a clean clone of commit e658781, unless its row names another run. That run ended SIGNOFF PASS, as did the runs of the preamp, trim and latch configurations. The model's parameters are characterised in the same run, at the same corner, by the bench that uses them.
+Source says whether a figure comes from the transistors with schematic blocks, from the extracted core (preamp, trim and latch from their layouts, inside the whole converter), from the real-number model, or from the logic. Every figure below comes from the full `signoff run signoff/nemwakesar.toml` in `.ci/run` on a clean clone of commit d774716, unless its row names another run. That run ended SIGNOFF PASS, as did the runs of the preamp, trim and latch configurations. The model's parameters are characterised in the same run, at the same corner, by the bench that uses them.
 
 ### Binding rows
 
 | Row | Figure | Limit | Corner | Source |
 |---|---|---|---|---|
 | code_error_typical | 0 LSB on all eight inputs, trim code 13 | at most 1.5 LSB | tt | transistors, extracted core |
-| code_error | 0 LSB at tt and ff_hot, 1 LSB at ss_cold, where the +0.90 FS input gives 971 against 972 (design notes: one code low at ss_cold); trim codes 13, 12 and 13 | at most 1.5 LSB | tt, ss_cold, ff_hot | transistors, extracted core |
+| code_error | 0 LSB at tt and ss_cold, 1 LSB at ff_hot, where -0.90 and -0.60 FS give 50 and 203 against 51 and 204, from the sampler's injection (design notes: sampler tracking error at ss_cold); trim codes 13, 12 and 13 | at most 1.5 LSB | tt, ss_cold, ff_hot | transistors, extracted core |
 | event_to_code | 9.234 us at ff_hot, the worst of three steps at the production trim code, each 5 ns after its side's detector decision (9.229 to 9.234 us over the corners) | at most 10 us | tt, ss_cold, ff_hot | transistors, extracted core |
 | detector_window | 0 wrong decisions of 29 cases at every corner | 0 | tt, ss_cold, ff_hot | transistors, extracted core |
-| active_current | 6.76 uA, analog blocks and clock buffer at 125 kS/s (vdda 6.41, vddd 0.35) | at most 150 uA | tt | transistors, extracted core |
+| active_current | 6.78 uA, analog blocks and clock buffer at 125 kS/s (vdda 6.43, vddd 0.35) | at most 150 uA | tt | transistors, extracted core |
 | sleep_current | 1.52 uA, analog blocks and clock buffer asleep, clock running (vdda 1.12, vddd 0.40) | at most 5 uA | ff_hot | transistors, extracted core |
 | bias_startup | 0.996 to 1.000 of the settled current, 3 us after release and after a supply ramp | 0.98 to 1.02 | tt, ss_cold, ff_hot | transistors (schematic) |
 | offset_trimmed | 1.13 mV worst of 60 samples at the production code (0.96, 0.70 and 1.13 mV at tt, ss_cold and ff_hot). This draw of the fixed seeds changed with the latch and trim netlists. The earlier draw left 2.15 mV at tt, and the trim's carry step behind it is unchanged (signoff/pending, trim_carry_step) | at most 2 mV | tt, ss_cold, ff_hot, 20 samples each | extracted core |
-| model_agreement | 0 LSB at tt and ff_hot, 1 LSB at ss_cold | at most 1 LSB | tt, ss_cold, ff_hot | model against transistors |
-| sndr | 60.8 dB (9.80 bits) at -0.5 dBFS | at least 56 dB | ss_cold | model |
+| model_agreement | 0 LSB at tt and ss_cold, 1 LSB at ff_hot, where the model does not carry the sampler's injection | at most 1 LSB | tt, ss_cold, ff_hot | model against transistors |
+| sndr | 60.7 dB (9.79 bits) at 12.24 kHz (401 cycles in 4096 samples) and 59.5 dB at 58.4 kHz (1913 cycles), -0.5 dBFS | at least 56 dB | ss_cold | model, sampler tracking from its on-resistance at the corner |
 | fsm_bench | 0 failures | 0 | none (logic) | logic around the model |
 | fsm_reset | 0 unknown outputs | 0 | none (logic) | logic, Icarus |
 | route_violations | 0 | 0 | slow and fast Liberty | routed logic |
@@ -125,7 +125,7 @@ Source says whether a figure comes from the transistors with schematic blocks, f
 
 | Goal | Figure | Limit |
 |---|---|---|
-| active_total_ua, analog plus logic | 10.08 uA | at most 150 uA |
+| active_total_ua, analog plus logic | 10.10 uA | at most 150 uA |
 | sleep_total_ua, analog plus logic | 3.12 uA, with the clock buffer counted and the logic scaled to 105 C | at most 5 uA |
 | sleep_goal_ua, the project's own goal on the same sum | 3.12 uA | at most 3.2 uA |
 
@@ -134,18 +134,23 @@ Source says whether a figure comes from the transistors with schematic blocks, f
 | Row | Figure | Limit | Corner | Source |
 |---|---|---|---|---|
 | dac_step, weight-256 step against vref times 256/512 | 0.20 LSB | at most 0.4 LSB | tt, ss_cold, ff_hot | transistors, extracted preamp as load |
-| hold_droop, held top plate over 4.75 us | 0.026 mV | at most 0.23 mV | ff_hot | transistors, extracted preamp as load |
-| sndr_mismatch, the sndr row over ten mismatch samples | 60.63 dB at worst (60.63 to 60.86, nominal 60.83) | at least 56 dB | ss_cold, 10 samples | model |
-| dnl_mismatch_stretch | 0.30 LSB at worst (0.25 to 0.30, nominal 0.30) | at most 0.5 LSB | ss_cold, 10 samples | model |
+| hold_droop, held top plate over 4.75 us | 0.074 mV | at most 0.23 mV | ff_hot | transistors, extracted preamp as load |
+| sndr_mismatch, the sndr row at 12.24 kHz over ten mismatch samples | 60.54 dB at worst (60.54 to 60.79, nominal 60.67) | at least 56 dB | ss_cold, 10 samples | model |
+| sndr_nyquist, -0.5 dBFS at 58.4 kHz (1913 cycles in 4096 samples) | 59.49 dB (59.34 to 59.62 over the ten mismatch samples) | at least 56 dB | ss_cold | model, sampler tracking from its on-resistance at the corner |
+| sndr_transistors, -0.5 dBFS at 58.6 kHz (15 cycles in 32 frames), production trim code 12 | 60.36 dB | at least 56 dB | ss_cold | transistors, extracted core |
+| sampler_tracking, held samples of sampler and arrays alone at 58.6 kHz, the project's own SNDR budget line for the sampler | 65.4 dB at ss_cold (77.8 at tt, 80.4 at ff_hot) | at least 62 dB | tt, ss_cold, ff_hot | transistors, extracted preamp as load |
+| dnl_mismatch_stretch | 0.35 LSB at worst (0.25 to 0.35, nominal 0.30) | at most 0.5 LSB | ss_cold, 10 samples | model |
 | trim_step_at_zero, stretch: step from the production code to its neighbour across zero | 1.81 mV at ss_cold and ff_hot (1.69 at tt), missed, 6 samples of 60 over 1.22 mV | at most 1.22 mV | tt, ss_cold, ff_hot, 20 samples each | extracted core |
 
 The model's parameters at each corner, from converter_dc's characterisation with the trim code its search found:
 
 | Corner | Trim code | Offset after trim | Noise, estimate from .noise | Bias ready after release | Unit | Cp, p and n | Parasitic gain |
 |---|---|---|---|---|---|---|---|
-| tt | 13 | 0.227 mV | 0.305 mV | 0.250 us | 78.12 fF | 52.58 and 53.62 fF | 0.998685 |
-| ss_cold | 12 | 0.617 mV | 0.277 mV | 0.378 us | 89.78 fF | 52.10 and 53.01 fF | 0.998866 |
-| ff_hot | 13 | 0.617 mV | 0.335 mV | 0.246 us | 67.43 fF | 53.08 and 54.20 fF | 0.998463 |
+| tt | 13 | 0.227 mV | 0.305 mV | 0.250 us | 78.12 fF | 55.49 and 56.53 fF | 0.998613 |
+| ss_cold | 12 | 0.617 mV | 0.277 mV | 0.378 us | 89.78 fF | 55.23 and 56.14 fF | 0.998798 |
+| ff_hot | 13 | 0.617 mV | 0.335 mV | 0.246 us | 67.43 fF | 55.74 and 56.86 fF | 0.998386 |
+
+The sampler's on-resistance, swept in the same characterisation with 1 mV across each closed side, runs from 0.111 kOhm at 0 V to 0.503 kOhm at 0.9 V at ss_cold (0.117 to 0.249 kOhm at tt, 0.122 to 0.181 kOhm at ff_hot), and the model tracks each top plate through it and the bench's 1 kOhm source.
 
 The comparator noise is an estimate from .noise of the preamp and trim, integrated over the preamp's output bandwidth and divided by its gain, with the latch in reset. ngspice has no periodic noise analysis, so the latch's own noise is not included.
 
@@ -155,7 +160,7 @@ The current design has not been run with `--release`, which the parts listed in 
 
 ## Sleep current
 
-Asleep at ff, 105 C and 1.98 V, with the clock running and the detector deciding on every falling edge, the macro draws the following (full run of commit e658781, unless a line names another run).
+Asleep at ff, 105 C and 1.98 V, with the clock running and the detector deciding on every falling edge, the macro draws the following (full run of commit d774716, unless a line names another run).
 
 | View | Figure | Source |
 |---|---|---|
@@ -167,7 +172,7 @@ With the clock stopped the analog part draws 0.049 uA (clock low) or 0.061 uA (c
 
 ## Curves
 
-Each plot is drawn by doc/figures.py (`make figures`) from the run folders of the full run of commit e658781.
+Each plot is drawn by doc/figures.py (`make figures`) from the run folders of the full run of commit d774716.
 
 ![Code error against input at each corner](code_error.png)
 
@@ -179,7 +184,7 @@ The wake bench's third step at tt, transistors with the extracted core: the inpu
 
 ![Model spectrum](model_spectrum.png)
 
-The model at ss_cold, on a -0.5 dBFS sine of 401 cycles in 4096 samples.
+The model at ss_cold, on a -0.5 dBFS sine of 401 cycles in 4096 samples (12.24 kHz), with the sampler's tracking.
 
 ![Model DNL](model_dnl.png)
 
