@@ -138,9 +138,9 @@ The detector's spread (detector_spread above) is 1.81 mV sigma at tt over 20 sam
 | flow | 76 s | 30 min | the same |
 | detector, one mismatch sample | 89 to 99 s | 30 min | `--corner tt -j 5`, commit ac73a3f |
 | comparator_trim, one mismatch sample | 79 s on average | 20 min | `--corner ss_cold -j 5`, commit 5613884 |
-| model_sine, one sample | about 2 min, 48 s of block simulations and about 20 s for each of its two sines | 10 min | `--corner ss_cold -j 1` beside other runs, commit 1c21171 |
-| converter_sine | 54 min | 60 min | `--corner ss_cold -j 1` beside seven other runs, commit f7c913c |
-| sampler_sine | 35 s | 30 min | `--corner ss_cold`, commit f7c913c |
+| model_sine, one sample | 101 to 111 s, of which about 20 s for each of its two sines | 10 min | the CI run of d774716, eight runs side by side |
+| converter_sine | 52 min | 60 min | the CI run of d774716, alone for most of its run; 54 min with `--corner ss_cold -j 1` beside seven other runs on the sampler of f7c913c |
+| sampler_sine | 50 s at ss_cold, 52 s at tt | 30 min | the CI run of d774716, eight runs side by side |
 
 The project needs the `signoff` command, which is installed on the machine and is the project's sign-off. Only a run whose last line is SIGNOFF PASS is signed off. A last line of SIGNOFF OPEN means that everything that failed is listed in signoff/pending, with its reason.
 

@@ -11,7 +11,7 @@ Both are `signoff sim` runs at ss_cold of the sampler of commit 1ded2bd, with th
 
 ## Attempts
 
-Each was run on the sampler_sine deck at ss_cold (`signoff sim` with the candidate sampler in place of the schematic), and Cp was read from an AC run of the open sampler at ff_hot, where Cp is nearest one unit (6.1 fF for the built sampler, 5.7 fF of room).
+Each was run on the sampler_sine deck at ss_cold (`signoff sim` with the candidate sampler in place of the schematic and every other block as in commit 1ded2bd), unless it is marked as a first-order estimate, and Cp was read from an AC run of the open sampler at ff_hot, where Cp is nearest one unit (6.1 fF for the built sampler, 5.7 fF of room).
 
 | Sampler a side | SNDR at 58.6 kHz | Sampler Cp at ff_hot |
 |---|---|---|
