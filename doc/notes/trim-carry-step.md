@@ -101,4 +101,12 @@ Attempt 3 missed its stop point on the extracted cell, so comparator_trim at the
 
 ## A new draw of the same seeds
 
-For the sleep goal the trim's code inverters and several latch PMOS moved to L = 0.25, and both cells were redrawn (design notes: latch, trim and clock route asleep). Their extracted netlists list the devices in another order, so the fixed seeds now draw different mismatch. In the full run of commit e658781, offset_trimmed is 0.96, 0.70 and 1.13 mV at worst at tt, ss_cold and ff_hot, which meets the 2 mV row, and the step across zero reaches 1.81 mV (6 of 60 samples over 1.22 mV). The carry itself is not changed. In the earlier draw, sample 19 at tt kept 2.15 mV next to a step of that size, and nothing in the design prevents such a part now, so the carry stays open in signoff/pending (trim_carry_step) rather than under the offset row, which signoff removes once nothing fails under it.
+For the sleep goal the trim's code inverters and several latch PMOS moved to L = 0.25, and both cells were redrawn (design notes: latch, trim and clock route asleep). Their extracted netlists list the devices in another order, so the fixed seeds now draw different mismatch. In the full run of commit e658781, offset_trimmed is 0.96, 0.70 and 1.13 mV at worst at tt, ss_cold and ff_hot, and the step across zero reaches 1.81 mV (6 of 60 samples over 1.22 mV). The carry itself is not changed. In the earlier draw, sample 19 at tt kept 2.15 mV next to a step of that size. The carry stays open in signoff/pending (trim_carry_step) rather than under the offset row, because signoff asks for a pending row to be removed once nothing fails under it, and nothing fails under offset_trimmed on the present draw.
+
+## The row is unmet for parts just below the carry
+
+The search keeps a bit only where the first decision stays 0. A part whose threshold at code 16 lies a little below zero therefore ends at code 15 and keeps nearly the whole 15/16 step. Wherever that step can exceed 2 mV, offset_trimmed is unmet for such parts, whatever one draw of the fixed seeds shows.
+
+comparator_trim covers tt, ss_cold and ff_hot only, and the specification's corners include ff devices at -40 C and 1.98 V. The finding came from a scratch run of the front end at that corner with low resistors and capacitors, outside the project's benches. That run had the sampler, both arrays with their DAC drivers, the biased comparator with the extracted preamp, trim and latch, the inputs shorted at 0.6 V through 1 kOhm each, vref at 1.2 V through 50 Ohm, and a 2 MHz clock with 1 ns edges. The production search ran on 20 mismatch samples. One sample ended at code 15 with +3.30 mV (-0.06 mV at code 16, a step of 3.36 mV). The other 19 samples there, and 20 at each of tt, ss_cold, ff_hot and four more crossings, kept 1.68 mV at worst. On the same part the old and new samplers set the threshold within 0.011 mV, so the miss comes from the carry and not from the sampler's repair. That run is not kept in the project and was not repeated here. Its deck orders the devices differently from comparator_trim, so its draw differs.
+
+The project's own comparator_trim bench was run at the same corner, on the tree of commit 437ee78, with a configuration that includes signoff/nemwakesar.toml and adds one corner (process ff, vdd 1.98, temp -40, res and cap low): `signoff sim CONFIG comparator_trim --corner ff_cold_high_supply -j 8` (20 samples, 3 min 46 s on 8 cores). Every sample kept at most 0.74 mV. The step across zero reached 2.02 mV, in sample 9 at the 15/16 carry (+0.32 and -1.70 mV), with 2 of 20 over 1.22 mV. A part of that draw whose code-16 threshold lay just below zero would keep more than 2 mV. The row is therefore printed as unmet in the README and the datasheet for parts whose code lands just below the carry. The fix remains a trim without the carry step (attempts above).
