@@ -109,4 +109,4 @@ The search keeps a bit only where the first decision stays 0. A part whose thres
 
 comparator_trim covers tt, ss_cold and ff_hot only, and the specification's corners include ff devices at -40 C and 1.98 V. The finding came from a scratch run of the front end at that corner with low resistors and capacitors, outside the project's benches. That run had the sampler, both arrays with their DAC drivers, the biased comparator with the extracted preamp, trim and latch, the inputs shorted at 0.6 V through 1 kOhm each, vref at 1.2 V through 50 Ohm, and a 2 MHz clock with 1 ns edges. The production search ran on 20 mismatch samples. One sample ended at code 15 with +3.30 mV (-0.06 mV at code 16, a step of 3.36 mV). The other 19 samples there, and 20 at each of tt, ss_cold, ff_hot and four more crossings, kept 1.68 mV at worst. On the same part the old and new samplers set the threshold within 0.011 mV, so the miss comes from the carry and not from the sampler's repair. That run is not kept in the project and was not repeated here. Its deck orders the devices differently from comparator_trim, so its draw differs.
 
-The project's own comparator_trim bench was run at the same corner, on the tree of commit 437ee78, with a configuration that includes signoff/nemwakesar.toml and adds one corner (process ff, vdd 1.98, temp -40, res and cap low): `signoff sim CONFIG comparator_trim --corner ff_cold_high_supply -j 8` (20 samples, 3 min 46 s on 8 cores). Every sample kept at most 0.74 mV. The step across zero reached 2.02 mV, in sample 9 at the 15/16 carry (+0.32 and -1.70 mV), with 2 of 20 over 1.22 mV. A part of that draw whose code-16 threshold lay just below zero would keep more than 2 mV. The row is therefore printed as unmet in the README and the datasheet for parts whose code lands just below the carry. The fix remains a trim without the carry step (attempts above).
+The project's own comparator_trim bench was run at the same corner, on the tree of commit 437ee78, with a configuration that includes signoff/nemwakesar.toml and adds one corner (process ff, vdd 1.98, temp -40, res and cap low): `signoff sim CONFIG comparator_trim --corner ff_cold_high_supply -j 8` (20 samples, extracted core, 3 min 46 s on 8 cores). Every sample kept at most 0.74 mV. The step across zero reached 2.02 mV, in sample 9 at the 15/16 carry (+0.32 and -1.70 mV), with 2 of 20 over 1.22 mV. A part of that draw whose code-16 threshold lay just below zero would keep more than 2 mV. The row is therefore printed as unmet in the README and the datasheet for parts whose code lands just below the carry. The fix remains a trim without the carry step (attempts above).
