@@ -176,7 +176,7 @@ Findings from the project's own runs
      - Switch bodies follow the input while tracking. The model carries the tracking lag.
      - sampler_tracking, sndr_transistors, sndr_nyquist (design notes: sampler tracking error at ss_cold).
    * - S2
-     - A part whose trim code lands just below the 15/16 carry keeps nearly that step.
+     - A trim code just below the 15/16 carry keeps nearly that step.
      - breaks offset_trimmed
-     - Open: signoff/pending, trim_carry_step.
-     - comparator_trim at ff, -40 C, 1.98 V: step across zero 2.02 mV (design notes: trim steps at the carries).
+     - Open (trim_carry_step).
+     - comparator_trim at ff, -40 C, 1.98 V, one run outside CI: step 2.02 mV (design notes: trim steps at the carries).

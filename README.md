@@ -57,7 +57,7 @@ doc/datasheet.md holds the full datasheet: ports, operating conditions, timing, 
 | active_current | 6.78 uA, analog blocks and clock buffer at 125 kS/s (vdda 6.43, vddd 0.35) | at most 150 uA | tt | transistors, extracted core |
 | sleep_current | 1.52 uA, analog blocks and clock buffer asleep, clock running (vdda 1.12, vddd 0.40) | at most 5 uA | ff_hot | transistors, extracted core |
 | bias_startup | 0.996 to 1.000 of the settled current, 3 us after release and after a supply ramp | 0.98 to 1.02 | tt, ss_cold, ff_hot | transistors (schematic) |
-| offset_trimmed | Unmet for parts whose production code lands just below the 15/16 carry, which keep up to that step after trim (2.15 mV at tt in the earlier draw of the fixed seeds, full run of commit 22b03ed), and such a part fails the row at ff, -40 C and 1.98 V, where the step across zero reaches 2.02 mV (comparator_trim over 20 samples at that corner on commit 437ee78; design notes: trim steps at the carries; signoff/pending, trim_carry_step). The present draw's 60 samples keep 1.13 mV (0.96, 0.70 and 1.13 mV at tt, ss_cold and ff_hot) | at most 2 mV | tt, ss_cold, ff_hot, 20 samples each | extracted core |
+| offset_trimmed | Unmet for parts whose production code lands just below the 15/16 carry, which keep up to that step after trim (2.15 mV at tt in the earlier draw of the fixed seeds, full run of commit 22b03ed), and such a part fails the row at ff, -40 C and 1.98 V, where the step across zero reaches 2.02 mV (comparator_trim over 20 samples at that corner, added outside CI, on commit 437ee78; design notes: trim steps at the carries; signoff/pending, trim_carry_step). The present draw's 60 samples keep 1.13 mV (0.96, 0.70 and 1.13 mV at tt, ss_cold and ff_hot) | at most 2 mV | tt, ss_cold, ff_hot, 20 samples each | extracted core |
 | model_agreement | 0 LSB at tt and ss_cold, 1 LSB at ff_hot, where the model does not carry the sampler's injection | at most 1 LSB | tt, ss_cold, ff_hot | model against transistors |
 | sndr | 60.7 dB (9.79 bits) at 12.24 kHz (401 cycles in 4096 samples) and 59.5 dB at 58.4 kHz (1913 cycles), -0.5 dBFS | at least 56 dB | ss_cold | model, sampler tracking from its on-resistance at the corner |
 | fsm_bench | 0 failures | 0 | none (logic) | logic around the model |
